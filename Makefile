@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl test test-python test-rtl signoff check demo pending clean
+.PHONY: all rtl layout test test-python test-rtl signoff check demo pending clean
 
 all: rtl
 
@@ -19,6 +19,19 @@ build/rtl/np_timing_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# drawn core, from the kit's device generators
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/np_core.gds
+
+# Magic exits 0 even when the script stops on an error, so the target checks for the GDS itself.
+build/layout/np_core.gds: layout/np_core.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/np_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
+
 # own tests
 test: test-python test-rtl
 
@@ -29,7 +42,7 @@ test-rtl: build/rtl/np_timing_tb.vvp
 	vvp -n $<
 
 # sign-off on every configuration
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -86,40 +86,39 @@ xinv3_p shunt_gate series_gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
 
 * supply decoupling
 * Each rail gets 1.8 pF plus 3.6 pF damped by 10 ohm against the package inductance.
+* The damping resistors sit at the generator's shortest length, 1.65 um, widened to keep 10 ohm.
 xdecap_vdd VDD VGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap_hvdd HVDD VGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap_hvss VGND HVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdamp_vdd VDD damp_vdd sky130_fd_pr__res_generic_po w=5 l=1
+xdamp_vdd VDD damp_vdd sky130_fd_pr__res_generic_po w=8.25 l=1.65
 xsnub_vdd1 damp_vdd VGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsnub_vdd2 damp_vdd VGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdamp_hvdd HVDD damp_hvdd sky130_fd_pr__res_generic_po w=5 l=1
+xdamp_hvdd HVDD damp_hvdd sky130_fd_pr__res_generic_po w=8.25 l=1.65
 xsnub_hvdd1 damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsnub_hvdd2 damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdamp_hvss damp_hvss HVSS sky130_fd_pr__res_generic_po w=5 l=1
+xdamp_hvss damp_hvss HVSS sky130_fd_pr__res_generic_po w=8.25 l=1.65
 xsnub_hvss1 VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsnub_hvss2 VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * An NRZ edge from HVSS to HVDD draws MP's full current at once and rang HVDD to 5.58 V at ff,
-* 0 C. Another 10 pF on each HV snubber holds the HV gates within 5.5 V.
-xsnub_hvdd3 damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsnub_hvdd4 damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsnub_hvss3 VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsnub_hvss4 VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 0 C. Another 10 pF on each HV snubber holds the HV gates within 5.5 V. Each 50 um MIM is drawn
+* as three of 28.8 um, because the generator stops at 30 um.
+xsnub_hvdd3a damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvdd3b damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvdd3c damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvdd4a damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvdd4b damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvdd4c damp_hvdd VGND sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvss3a VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvss3b VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvss3c VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvss4a VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvss4b VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xsnub_hvss4c VGND damp_hvss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 * A rail-to-rail edge rings VDD against VGND by 0.3 V at ff, 0 C. About 20 pF of thin-oxide
 * gate, 8 um long so that its channel damps the ring, holds the 1.8 V pairs within 2.2 V.
 xmoscap_vdd1 VGND VDD VGND VGND sky130_fd_pr__nfet_01v8 w=150 l=8 nf=15
 + ad=43.5 pd=177.4 as=43.5 ps=177.4
 xmoscap_vdd2 VGND VDD VGND VGND sky130_fd_pr__nfet_01v8 w=150 l=8 nf=15
 + ad=43.5 pd=177.4 as=43.5 ps=177.4
-
-* wire loads
-cw_out OUT HVSS 50f
-cw_xr xr HVSS 20f
-cw_gp gp HVSS 10f
-cw_sp sp HVSS 30f
-cw_gn gn HVSS 10f
-cw_sn sn HVSS 20f
-cw_rxn RXN HVSS 10f
-cw_tx TX VGND 10f
-cw_sleep SLEEP VGND 10f
 
 .ends np_core

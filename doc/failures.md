@@ -119,3 +119,12 @@ thin-oxide gate from VDD to VGND, whose channel damps the ring: 2.14 V.
 The extra VDD decoupling moved the ring to HVDD, which reached 5.58 V against VGND at ff 0 C, so a
 shifter output pfet saw 5.57 V of VGS. Each HV snubber of the core got another 10 pF: 5.32 V,
 with 2.16 V on the 1.8 V devices.
+
+## Core sizes the generators cannot draw
+
+Drawing the core with the kit's generators (`make layout`, then `signoff extract signoff/np_core.toml`)
+met two sizes out of their range. The MIM generator stops at 30 um a side, so each 50 um snubber
+MIM became three of 28.8 um (5.04 pF against 5.04 pF, from the kit's 2 fF/um2 and 0.19 fF/um of
+edge). The poly resistor generator draws no body shorter than 1.65 um, so each 10 ohm damping
+resistor went from w = 5, l = 1 to w = 8.25, l = 1.65, which keeps its squares. LVS matched
+after both changes.
