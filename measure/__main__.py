@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from . import channel, netlist, rawfile, waves
+from . import channel, core, netlist, rawfile, waves
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -42,6 +42,8 @@ def deck_params(path):
 
 def figures(bench, vectors, devices, params):
     found, notes = {}, []
+    if bench == "core":
+        return core.figures(vectors, devices, params), notes
     if bench in ("burst", "modes", "wake"):
         for name, (value, where) in channel.stress(vectors, devices).items():
             found[name] = value
