@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl layout test test-python test-rtl signoff check demo pending clean
+.PHONY: all rtl layout layout-png test test-python test-rtl signoff check demo pending clean
 
 all: rtl
 
@@ -31,6 +31,12 @@ build/layout/np_core.gds: layout/np_core.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/np_core.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
+
+# committed picture of the drawn core, written by layout/snapshot.py through KLayout's Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: build/layout/np_core.gds
+	$(KLAYOUT_PYTHON) layout/snapshot.py $< doc/np_core_layout.png
 
 # own tests
 test: test-python test-rtl
