@@ -339,11 +339,13 @@ foreach item [concat $wells [list $dnwell $lv]] {
 set channel [expr {$row_top + 2.0}]
 
 # Track order, from the devices up: nets of the devices only, then nets that reach the MIMs.
+# OUT and xr carry the edge and return currents, up to 30 mA, so they get the widest tracks.
+# Each floating gate runs beside its own common node and away from OUT and the rails.
 set tracks {
-    OUT 2.0 PG 0.5 NG 0.5 DP 0.5 XN 0.5 RXN 0.5 TX 0.5 SLEEP 0.5 xr 2.0
+    OUT 12.0 PG 0.5 NG 0.5 DP 0.5 XN 0.5 RXN 0.5 TX 0.5 SLEEP 0.5 xr 8.0
     series_gate 0.5 shunt_gate 0.5 receive 0.5 transmit 0.5 nor_mid 0.5
-    HVDD 2.0 HVSS 2.0 VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND 2.0
-    gn 0.5 sn 0.5 gp 0.5 sp 0.5
+    HVDD 4.0 HVSS 4.0 VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND 4.0
+    sp 0.5 gp 0.5 gn 0.5 sn 0.5
 }
 set level $channel
 set track [dict create]
@@ -404,7 +406,7 @@ set dry 0
 set start -1.0
 while {![clear $start]} {
     set start [expr {$start + 0.25}]
-    if {$start > 5.0} { error "no column offset clears the risers" }
+    if {$start > 30.0} { error "no column offset clears the risers" }
 }
 set x $start
 foreach {lower upper} $columns {

@@ -120,6 +120,19 @@ The extra VDD decoupling moved the ring to HVDD, which reached 5.58 V against VG
 shifter output pfet saw 5.57 V of VGS. Each HV snubber of the core got another 10 pF: 5.32 V,
 with 2.16 V on the 1.8 V devices.
 
+## Drawing the core
+
+Found with `signoff extract signoff/np_core.toml` and `signoff run signoff/np_core.toml --only drc`
+on the layout from `make layout`.
+
+- LVS left the 1.8 V nfets' p-well apart from VGND. Magic turns p+ tap into n+ tap when n-well is
+  painted over it, and the script painted the deep n-well's n-well before cutting the p-well
+  hole. Every tap ring is now drawn after the wells.
+- Magic and KLayout found metal1 at 0.135 um from the first source strip of every device, beside
+  the gate's via stack. The gate pin moved 0.1 um further out.
+- MIM drops on neighbouring lanes had 0.2 um of metal4 between their via pads. The pads shrank
+  to 0.6 um.
+
 ## Core sizes the generators cannot draw
 
 Drawing the core with the kit's generators (`make layout`, then `signoff extract signoff/np_core.toml`)
