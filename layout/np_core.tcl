@@ -52,8 +52,7 @@ proc stack {x y from to} {
     set first [lsearch $layers $from]
     set last [lsearch $layers $to]
     for {set index $first} {$index <= $last} {incr index} {
-        set half 0.3
-        rect [lindex $layers $index] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect [lindex $layers $index] [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
     for {set index $first} {$index < $last} {incr index} {
         set half [expr {[lindex $sizes $index] / 2.0}]
@@ -289,15 +288,15 @@ box values [u [expr {$px1 - 1.2}]] [u [expr {$py1 - 1.2}]] [u [expr {$px2 + 1.2}
 erase nwell
 tapring n VDD [expr {$dx1 + 0.8}] [expr {$dy1 + 0.8}] [expr {$dx2 - 0.8}] [expr {$dy2 - 0.8}]
 
-
+# tap rings of the device groups
 foreach item $rings { tapring {*}$item }
+
 # MIM columns above the channel
 #
 # Each column holds one MIM near the channel and one above it. A MIM's top plate drops on a
 # metal4 lane to its left, its bottom plate (the generator's metal4 strip) on a lane to its right,
 # the lower MIM on the inner lanes.
 
-set lanes_top 0.0
 proc mim {name w x y lane_top lane_bottom top bottom} {
     global dry
     if {$dry} {
