@@ -1,5 +1,4 @@
 np shifters: np_bias with both HVDD and both HVSS shifters on their core loads
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../blocks/np_bias.spice
 .include ../blocks/np_lshv.spice
 .include ../blocks/np_lslv.spice
@@ -91,6 +90,11 @@ rlift lift_src lift 50
 .csparam pvdd={vdd}
 .csparam phvdd={hvdd}
 .csparam phvss={hvss}
+.csparam t_idle={t0}
+.csparam t_up={t0+off1-3n}
+.csparam t_rzp={t0+off2-3n}
+.csparam t_down={t0+off3-3n}
+.csparam t_rzn={t0+off4-3n}
 
 .control
 save v(UP) v(RZP) v(DOWN) v(RZN) v(PG) v(DP) v(NG) v(XN) v(BH1) v(BH2) v(BL1) v(BL2)
@@ -130,6 +134,24 @@ foreach node BH1 BH2 BL1 BL2
   let settle = vecmax(both)
 end
 
+* output swing, from the idle level to the level 3 ns before the first command ends
+meas tran pg_idle find v(PG) at=$&t_idle
+meas tran pg_on find v(PG) at=$&t_up
+meas tran dp_idle find v(DP) at=$&t_idle
+meas tran dp_on find v(DP) at=$&t_rzp
+meas tran ng_idle find v(NG) at=$&t_idle
+meas tran ng_on find v(NG) at=$&t_down
+meas tran xn_idle find v(XN) at=$&t_idle
+meas tran xn_on find v(XN) at=$&t_rzn
+let pg_swing = (pg_idle - pg_on) / $&phvdd
+let dp_swing = (dp_on - dp_idle) / $&phvdd
+let ng_swing = (ng_on - ng_idle) / -$&phvss
+let xn_swing = (xn_on - xn_idle) / -$&phvss
+compose swings values $&pg_swing $&dp_swing
+let lshv_swing = 100 * vecmin(swings)
+compose swings values $&ng_swing $&xn_swing
+let lslv_swing = 100 * vecmin(swings)
+
 * supply current, the sum of the magnitudes of the three rail currents
 * A current from VDD to HVSS counts on both rails.
 let itotal = abs(i(lvdd)) + abs(i(lhvdd)) + abs(i(lhvss))
@@ -149,6 +171,8 @@ let sleep_ua = asleep * 1e6
 let burst_mw = burst * 1e3
 echo "lshv_delay_ns = $&lshv_ns"
 echo "lslv_delay_ns = $&lslv_ns"
+echo "lshv_swing_pct = $&lshv_swing"
+echo "lslv_swing_pct = $&lslv_swing"
 echo "bias_settle_ns = $&settle_ns"
 echo "idle_ua = $&idle_ua"
 echo "active_ua = $&active_ua"
