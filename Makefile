@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl test test-python test-rtl signoff check demo pending clean
+.PHONY: all rtl test test-python test-rtl signoff check demo pending crossed clean
 
 all: rtl
 
@@ -46,6 +46,10 @@ check: test signoff
 demo: rtl
 	-signoff sim signoff/notchpulser.toml burst --corner tt
 	$(PYTHON) -m measure.plot build/signoff/notchpulser.sim.burst/spec/burst doc/burst_tt.png
+
+# crossed corners, outside CI; doc/crossed_corners.md records the last run
+crossed: rtl
+	signoff run -j 2 corners/crossed.toml
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from . import channel, netlist, rawfile, waves
+from . import channel, netlist, parasitic, rawfile, waves
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -42,17 +42,27 @@ def deck_params(path):
 
 def figures(bench, vectors, devices, params):
     found, notes = {}, []
-    if bench in ("burst", "modes", "wake"):
+    # The parasitic bench is the burst with the tub devices added, so it gets every burst figure.
+    plain = "burst" if bench == "parasitic" else bench
+    if plain in ("burst", "modes", "wake"):
         for name, (value, where) in channel.stress(vectors, devices).items():
             found[name] = value
             notes.append(f"{name} at {where}")
         found["npn_vce_max_v"], where = channel.npn_vce(vectors, devices)
         notes.append(f"npn_vce_max_v at {where}")
-    if bench in ("burst", "modes"):
+    if plain in ("burst", "modes"):
         found["feedthrough_mv"] = channel.feedthrough_mv(vectors, params["vdd"])
-    if bench == "burst":
+    if plain == "burst":
         found.update(channel.burst(vectors, params))
         found.update(channel.hazards(vectors, devices, params))
+        try:
+            found.update(parasitic.injection(vectors, devices, params["vdd"]))
+        except parasitic.FigureError as error:
+            if bench == "parasitic":
+                raise
+            notes.append(f"injection_pc is missing, so its row fails: {error}")
+        if bench == "parasitic":
+            found.update(parasitic.collector_charge(vectors, devices, params["vdd"]))
     elif bench == "wake":
         found.update(channel.wake(vectors, params))
     elif bench == "ron":
@@ -60,7 +70,7 @@ def figures(bench, vectors, devices, params):
     elif bench == "power":
         supplies = {"vhvdd": params["hvdd"], "vhvss": params["hvss"], "vvdd": params["vdd"]}
         found.update(channel.power(vectors, supplies, params["hvdd"]))
-    elif bench not in ("modes",):
+    elif plain not in ("modes",):
         raise ValueError(f"no figures are defined for bench {bench}")
     return found, notes
 

@@ -119,3 +119,32 @@ thin-oxide gate from VDD to VGND, whose channel damps the ring: 2.14 V.
 The extra VDD decoupling moved the ring to HVDD, which reached 5.58 V against VGND at ff 0 C, so a
 shifter output pfet saw 5.57 V of VGS. Each HV snubber of the core got another 10 pF: 5.32 V,
 with 2.16 V on the 1.8 V devices.
+
+## RZP's driver drain forward-biased at every RZP turn-off
+
+The first HVDD shifter pulled DP from HVDD to GND in about 2 ns with a 12 um nfet, faster than
+RZP's driver could empty the 3 pF on gp. gp sat up to 1.23 V above DP, and the driver's p+ drain
+junction, the emitter of the substrate PNP, carried 5.96 pC at each turn-off at tt and 6.56 pC at
+ss_hot (hand runs of the burst deck, first burst, with the driver's [ibd] saved). The shifter's
+Z output now falls through a 12 um pfet gated by its node a, which stops about a threshold above
+GND where the driver's channel gives out too, and a 4 um nfet finishes the swing. In a small deck
+of the RZP shifter, driver and gate (schematic, first turn-off) the junction then carries 0.89 pC
+at tt and 0.97 pC at ss_hot. MN's fall edge slowed from 7.46 to 8.56 ns at ss_hot, below that
+corner's worst edge of 9.16 ns (the return from HVSS), and no other burst figure moved beyond
+a few picoseconds or millivolts at the five corners
+(`signoff sim signoff/notchpulser.toml burst --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`).
+Two slower variants were tried at ss_hot. A 3.5 um nfet brought the parasitic bench's substrate
+charge (below) from 4.46 to 3.36 pC a cycle, and a 3 um nfet with a 24 um pfet made MN's fall the
+corner's worst edge (9.27 ns, burst bench).
+
+With the kit's pnp_05v5 at gp (parasitic bench), 4.46 pC a cycle still reaches the substrate at
+ss_hot. The PNP's emitter conducts about a hundred times more than the driver's own drain junction
+at the same forward voltage, so it starts below the 0.9 to 1 V that gp keeps over DP once the
+driver's channel has given out. Slowing DP further costs the fall edge, so the rest belongs to the
+core: a driver that can empty gp into DP, or less capacitance on gp.
+
+The substrate-injection rows hold 1 pC a cycle. The charge leaves in the 2 to 3 ns after each
+turn-off, so 1 pC is a pulse of about 0.4 mA into the substrate. Through the kilohm or so of
+spreading resistance to an HVSS tap that an unguarded spot can see, it lifts the substrate by
+0.4 V, short of the 0.6 V at which MN's n+ source would start the p+ (gp), n-well (DP), substrate,
+n+ (HVSS) latch-up path.
