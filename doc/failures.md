@@ -137,8 +137,9 @@ Two slower variants were tried at ss_hot. A 3.5 um nfet brought the parasitic be
 charge (below) from 4.46 to 3.36 pC a cycle, and a 3 um nfet with a 24 um pfet made MN's fall the
 corner's worst edge (9.27 ns, burst bench).
 
-With the kit's pnp_05v5 at gp (parasitic bench), 4.46 pC a cycle still reaches the substrate at
-ss_hot. The PNP's emitter conducts about a hundred times more than the driver's own drain junction
+With the kit's pnp_05v5 at gp, 3.38 pC a cycle still reaches the substrate at tt and 4.46 pC at
+ss_hot (schematic, `signoff sim signoff/notchpulser.toml parasitic --corner tt` and the same at
+ss_hot). The PNP's emitter conducts about a hundred times more than the driver's own drain junction
 at the same forward voltage, so it starts below the 0.9 to 1 V that gp keeps over DP once the
 driver's channel has given out. Slowing DP further costs the fall edge, so the rest belongs to the
 core: a driver that can empty gp into DP, or less capacitance on gp.
