@@ -2,10 +2,11 @@
 `default_nettype none
 
 // Pulse timing generator of one transmit channel, clocked at 150 MHz.
-// A fire in receive raises tx, turns the RZ pairs off, waits start clocks and then plays ncyc
-// cycles of four slots (positive, RZ, negative, RZ), each command starting one dead clock into
-// its slot. Every entry into receive runs a fixed return (rzn, rzp, then both pairs) with tx high,
-// and reset, power-down and wake-up pass through holds where tx is high and every HV switch is off.
+// A fire in receive raises tx, turns the RZ pairs off, waits a fixed 12 clocks for RZP's floating
+// gate to fall, then start clocks, and then plays ncyc cycles of four slots (positive, RZ,
+// negative, RZ), each command starting one dead clock into its slot. Every entry into receive runs
+// a fixed return with tx high (rzn for 5 clocks, then both pairs for 7), and reset, power-down and
+// wake-up pass through holds where tx is high and every HV switch is off.
 module np_timing (
     input  wire        clk,
     input  wire        rst_n,
@@ -23,11 +24,15 @@ module np_timing (
     output logic       sleep
 );
 
-    localparam logic [11:0] RESET_HOLD  = 12'd255;
-    localparam logic [11:0] WAKE_HOLD   = 12'd31;
-    localparam logic [11:0] RETURN_RZN  = 12'd4;
-    localparam logic [11:0] RETURN_RZP  = 12'd4;
-    localparam logic [11:0] RETURN_BOTH = 12'd1;
+    localparam logic [12:0] RESET_HOLD  = 13'd255;
+    localparam logic [12:0] WAKE_HOLD   = 13'd31;
+    localparam logic [12:0] RETURN_RZN  = 13'd4;
+    localparam logic [12:0] RETURN_BOTH = 13'd6;
+
+    // RZP's driver leaves its gate about 1 V above the common node, and the gate falls from there
+    // only through the driver's body diode, so an up command soon after the pairs turn off finds
+    // RZP conducting. These clocks are added to every start count.
+    localparam logic [12:0] GATE_SETTLE = 13'd12;
 
     typedef enum logic [3:0] {
         SLEEPING,
@@ -51,12 +56,11 @@ module np_timing (
 
     localparam slot_t STEP_DEAD = POSITIVE;
     localparam slot_t STEP_RZN  = RZ_LOW;
-    localparam slot_t STEP_RZP  = RZ_HIGH;
     localparam slot_t STEP_BOTH = NEGATIVE;
 
     state_t      state, state_next;
     slot_t       phase, phase_next;
-    logic [11:0] count, count_next;
+    logic [12:0] count, count_next;
     logic [5:0]  cycles, cycles_next;
     logic        cold, cold_next;
     logic        pending, pending_next;
@@ -114,8 +118,8 @@ module np_timing (
                     rzw_next     = rzw;
                     ncyc_next    = ncyc;
                 end
-                if (count != 12'd0) begin
-                    count_next = count - 12'd1;
+                if (count != 13'd0) begin
+                    count_next = count - 13'd1;
                 end else if (sleep_req) begin
                     state_next   = SLEEPING;
                     pending_next = 1'b0;
@@ -144,22 +148,22 @@ module np_timing (
             ARM: launch = 1'b1;
 
             DELAY: begin
-                if (count != 12'd0) begin
-                    count_next = count - 12'd1;
+                if (count != 13'd0) begin
+                    count_next = count - 13'd1;
                 end else begin
                     state_next  = BURST;
                     phase_next  = POSITIVE;
-                    count_next  = 12'd0;
+                    count_next  = 13'd0;
                     cycles_next = ncyc_q;
                 end
             end
 
             // count runs up from the dead clock of each slot
             BURST: begin
-                if (count != {7'd0, width - 5'd1}) begin
-                    count_next = count + 12'd1;
+                if (count != {8'd0, width - 5'd1}) begin
+                    count_next = count + 13'd1;
                 end else begin
-                    count_next = 12'd0;
+                    count_next = 13'd0;
                     case (phase)
                         POSITIVE: begin
                             if (rzw_q == 5'd0) phase_next = NEGATIVE;
@@ -189,8 +193,8 @@ module np_timing (
             end
 
             RETURN: begin
-                if (count != 12'd0) begin
-                    count_next = count - 12'd1;
+                if (count != 13'd0) begin
+                    count_next = count - 13'd1;
                 end else begin
                     case (phase)
                         STEP_DEAD: begin
@@ -198,10 +202,6 @@ module np_timing (
                             count_next = RETURN_RZN;
                         end
                         STEP_RZN: begin
-                            phase_next = STEP_RZP;
-                            count_next = RETURN_RZP;
-                        end
-                        STEP_RZP: begin
                             phase_next = STEP_BOTH;
                             count_next = RETURN_BOTH;
                         end
@@ -218,17 +218,10 @@ module np_timing (
             default:    state_next = SLEEPING;
         endcase
 
-        // start count, or the burst at once when it is zero
+        // settling and start count
         if (launch) begin
-            if (start_q == 12'd0) begin
-                state_next  = BURST;
-                phase_next  = POSITIVE;
-                count_next  = 12'd0;
-                cycles_next = ncyc_q;
-            end else begin
-                state_next = DELAY;
-                count_next = start_q - 12'd1;
-            end
+            state_next = DELAY;
+            count_next = {1'b0, start_q} + GATE_SETTLE - 13'd1;
         end
     end
 
@@ -240,7 +233,7 @@ module np_timing (
             RECEIVE:      commands = 6'b001100;
             ARM, PARK_TX: commands = 6'b001110;
             BURST: begin
-                if (count_next != 12'd0) begin
+                if (count_next != 13'd0) begin
                     case (phase_next)
                         POSITIVE: commands = 6'b100010;
                         RZ_HIGH:  commands = 6'b001010;
@@ -253,8 +246,8 @@ module np_timing (
                 case (phase_next)
                     STEP_DEAD: commands = 6'b000010;
                     STEP_RZN:  commands = 6'b000110;
-                    STEP_RZP:  commands = 6'b001010;
                     STEP_BOTH: commands = 6'b001110;
+                    default:   commands = 6'b000010;
                 endcase
             end
             default: commands = 6'b000010;
@@ -265,7 +258,7 @@ module np_timing (
         if (!rst_n) begin
             state   <= SLEEPING;
             phase   <= POSITIVE;
-            count   <= 12'd0;
+            count   <= 13'd0;
             cycles  <= 6'd0;
             cold    <= 1'b1;
             pending <= 1'b0;

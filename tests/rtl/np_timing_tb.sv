@@ -12,6 +12,9 @@ module np_timing_tb;
     localparam logic [5:0] LISTEN = 6'b001100;
     localparam logic [5:0] ASLEEP = 6'b000011;
 
+    // clocks added to every start count while RZP's gate falls
+    localparam int SETTLE = 12;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        fire = 1'b0;
@@ -111,7 +114,6 @@ module np_timing_tb;
 
     function automatic logic [5:0] return_expect(input int r);
         if (r < 5) return RZN;
-        if (r < 10) return RZP;
         if (r < 12) return BOTH;
         return LISTEN;
     endfunction
@@ -184,9 +186,9 @@ module np_timing_tb;
         pw = width;
         rzw = rz;
         ncyc = count;
-        length = burst_length(first, width, rz, count);
+        length = burst_length(first + SETTLE, width, rz, count);
         fire_from_receive(length + 8);
-        check(trace[0] === BOTH && mismatch(1, length + 7, 1, first, width, rz, count) == 0,
+        check(trace[0] === BOTH && mismatch(1, length + 7, 1, first + SETTLE, width, rz, count) == 0,
               {name, ": command trace"});
     endtask
 
@@ -203,46 +205,47 @@ module np_timing_tb;
         rst_n = 1'b1;
         capture(280);
         check(all_equal(0, 256, OFF), "reset release: 256 clocks with tx high and HV off");
-        check(trace[256] === RZN && trace[261] === RZP && trace[266] === BOTH
-              && all_equal(268, 12, LISTEN), "reset release: return, then receive");
+        check(all_equal(256, 5, RZN) && all_equal(261, 7, BOTH) && all_equal(268, 12, LISTEN),
+              "reset release: return, then receive");
 
         // the channel benches' burst
         start = 20;
         pw = 5;
         rzw = 5;
         ncyc = 4;
-        length = burst_length(20, 5, 5, 4);
+        length = burst_length(20 + SETTLE, 5, 5, 4);
         fire_from_receive(length + 8);
         check(trace[0] === BOTH && trace[1] === OFF, "rz burst: tx rises one clock before the pairs fall");
-        check(trace[22] === UP && trace[21] === OFF && all_equal(1, 21, OFF),
-              "rz burst: first positive command start + 1 clocks after the pairs fall");
+        check(trace[22 + SETTLE] === UP && all_equal(1, 21 + SETTLE, OFF),
+              "rz burst: first positive command settle + start + 1 clocks after the pairs fall");
         check(rises_every(length, 5, 20, 4), "rz burst: up period 20 clocks, 4 pulses");
         check(rises_every(length, 4, 20, 4), "rz burst: down period 20 clocks, 4 pulses");
-        check(mismatch(1, length + 7, 1, 20, 5, 5, 4) == 0, "rz burst: command trace with return");
-        check(trace[length] === LISTEN && trace[length - 1] === BOTH && trace[length - 2] === BOTH
-              && trace[length - 3] === RZP, "rz burst: tx falls after both pairs are on for 2 clocks");
+        check(mismatch(1, length + 7, 1, 20 + SETTLE, 5, 5, 4) == 0, "rz burst: command trace with return");
+        check(trace[length] === LISTEN && all_equal(length - 7, 7, BOTH) && all_equal(length - 12, 5, RZN),
+              "rz burst: rzn alone for 5 clocks, then both pairs for 7 before tx falls");
 
         // start = 0, with fires during the burst and the return
         start = 0;
         ncyc = 2;
-        length = burst_length(0, 5, 5, 2);
+        length = burst_length(SETTLE, 5, 5, 2);
         @(negedge clk);
         fire = 1'b1;
-        capture(length + 8, 30);
-        check(trace[1] === OFF && trace[2] === UP, "start 0: up rises one clock after the pairs fall");
-        check(mismatch(1, length + 7, 1, 0, 5, 5, 2) == 0, "start 0: fire in the burst ignored");
+        capture(length + 8, 30 + SETTLE);
+        check(all_equal(1, SETTLE + 1, OFF) && trace[SETTLE + 2] === UP,
+              "start 0: up rises settle + 1 clocks after the pairs fall");
+        check(mismatch(1, length + 7, 1, SETTLE, 5, 5, 2) == 0, "start 0: fire in the burst ignored");
         @(negedge clk);
         fire = 1'b1;
         capture(length + 8, length - 4);
-        check(mismatch(1, length + 7, 1, 0, 5, 5, 2) == 0, "start 0: fire in the return ignored");
+        check(mismatch(1, length + 7, 1, SETTLE, 5, 5, 2) == 0, "start 0: fire in the return ignored");
 
         // NRZ and the width limits
         burst_case("nrz burst", 3, 5, 0, 3);
-        check(rises_every(burst_length(3, 5, 0, 3), 5, 10, 3), "nrz burst: up period 10 clocks");
+        check(rises_every(burst_length(3 + SETTLE, 5, 0, 3), 5, 10, 3), "nrz burst: up period 10 clocks");
         burst_case("pw = rzw = 2", 0, 2, 2, 3);
-        check(rises_every(burst_length(0, 2, 2, 3), 5, 8, 3), "pw = rzw = 2: period 8 clocks");
+        check(rises_every(burst_length(SETTLE, 2, 2, 3), 5, 8, 3), "pw = rzw = 2: period 8 clocks");
         burst_case("pw = rzw = 31", 1, 31, 31, 2);
-        check(rises_every(burst_length(1, 31, 31, 2), 4, 124, 2), "pw = rzw = 31: period 124 clocks");
+        check(rises_every(burst_length(1 + SETTLE, 31, 31, 2), 4, 124, 2), "pw = rzw = 31: period 124 clocks");
         burst_case("nrz at pw = 2", 0, 2, 0, 4);
 
         // reset in mid-burst, then a fire during the hold after release
@@ -263,10 +266,10 @@ module np_timing_tb;
         start = 4;
         ncyc = 1;
         rst_n = 1'b1;
-        length = burst_length(4, 5, 5, 1);
+        length = burst_length(4 + SETTLE, 5, 5, 1);
         capture(256 + length + 8, 99);
         check(all_equal(0, 256, OFF), "reset mid-burst: 256 clocks with tx high and HV off");
-        check(mismatch(256, length + 7, 256, 4, 5, 5, 1) == 0,
+        check(mismatch(256, length + 7, 256, 4 + SETTLE, 5, 5, 1) == 0,
               "reset mid-burst: fire in the hold starts the burst at its end");
 
         // sleep entry, fire while asleep, wake without fire
@@ -278,8 +281,8 @@ module np_timing_tb;
         @(negedge clk);
         sleep_req = 1'b0;
         capture(56);
-        check(all_equal(0, 32, OFF) && trace[32] === RZN && trace[37] === RZP
-              && trace[42] === BOTH && all_equal(44, 12, LISTEN),
+        check(all_equal(0, 32, OFF) && all_equal(32, 5, RZN) && all_equal(37, 7, BOTH)
+              && all_equal(44, 12, LISTEN),
               "wake: 32 clocks with HV off, return, receive");
 
         // fire at sleep release
@@ -288,18 +291,18 @@ module np_timing_tb;
         capture(10);
         start = 20;
         ncyc = 4;
-        length = burst_length(20, 5, 5, 4);
+        length = burst_length(20 + SETTLE, 5, 5, 4);
         @(negedge clk);
         sleep_req = 1'b0;
         fire = 1'b1;
         capture(32 + length + 8);
-        check(all_equal(0, 32, OFF) && mismatch(32, length + 7, 32, 20, 5, 5, 4) == 0,
+        check(all_equal(0, 32, OFF) && mismatch(32, length + 7, 32, 20 + SETTLE, 5, 5, 4) == 0,
               "fire at sleep release: burst after the 32-clock hold");
 
         // sleep request during a burst waits for the return
         start = 2;
         ncyc = 2;
-        length = burst_length(2, 5, 5, 2);
+        length = burst_length(2 + SETTLE, 5, 5, 2);
         @(negedge clk);
         fire = 1'b1;
         fork
@@ -309,7 +312,7 @@ module np_timing_tb;
                 sleep_req = 1'b1;
             end
         join
-        check(mismatch(1, length - 1, 1, 2, 5, 5, 2) == 0 && trace[length] === OFF
+        check(mismatch(1, length - 1, 1, 2 + SETTLE, 5, 5, 2) == 0 && trace[length] === OFF
               && all_equal(length + 1, 7, ASLEEP),
               "sleep during a burst: after the return, pairs off, then sleep");
         sleep_req = 1'b0;
