@@ -48,17 +48,21 @@ def figures(bench, vectors, devices, params):
             notes.append(f"{name} at {where}")
         found["npn_vce_max_v"], where = channel.npn_vce(vectors, devices)
         notes.append(f"npn_vce_max_v at {where}")
+    supplies = {"vhvdd": params["hvdd"], "vhvss": params["hvss"], "vvdd": params["vdd"]}
     if bench in ("burst", "modes"):
         found["feedthrough_mv"] = channel.feedthrough_mv(vectors, params["vdd"])
     if bench == "burst":
         found.update(channel.burst(vectors, params))
-        found.update(channel.hazards(vectors, devices, params))
+        found.update(channel.receive_vgs(vectors, params))
+        found.update(channel.hazards(vectors, devices, params, notes))
     elif bench == "wake":
         found.update(channel.wake(vectors, params))
+        found["pair_leak_ua"] = channel.hazards(vectors, devices, params, notes)["pair_leak_ua"]
     elif bench == "ron":
-        found.update(channel.ron(vectors, params, params["ron_from"], params["ron_to"]))
+        found["ron_ohm"] = channel.ron(vectors, params["ron_from"], params["ron_to"])
+        found["ron_wake_ohm"] = channel.ron(vectors, params["ron_wake_from"], params["ron_wake_to"])
+        found["rx_power_uw"] = channel.rail_power(vectors, supplies, params["ron_from"], params["ron_to"]) * 1e6
     elif bench == "power":
-        supplies = {"vhvdd": params["hvdd"], "vhvss": params["hvss"], "vvdd": params["vdd"]}
         found.update(channel.power(vectors, supplies, params["hvdd"]))
     elif bench not in ("modes",):
         raise ValueError(f"no figures are defined for bench {bench}")

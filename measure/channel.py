@@ -160,6 +160,28 @@ def burst(vectors, params):
     return figures
 
 
+def receive_vgs(vectors, params, settle=50e-9):
+    """Each pair's lowest VGS in receive after a burst, from settle past each tx fall to the next tx rise."""
+    time, vdd = vectors["time"], params["vdd"]
+    tx = voltage(vectors, "tx")
+    ups = command_pulses(vectors, "up", vdd)
+    if not ups:
+        raise FigureError("the run has no up command")
+    falls = [fall for fall in waves.crossings(time, tx, vdd / 2, -1) if fall > ups[0][0]]
+    rises = waves.crossings(time, tx, vdd / 2, +1)
+    if not falls:
+        raise FigureError("the run never returns to receive after a burst")
+    spans = []
+    for fall in falls:
+        later = rises[rises > fall]
+        spans.append((fall + settle, later[0] if later.size else time[-1]))
+    found = {}
+    for name, gate, source in (("rzp", "gp", "sp"), ("rzn", "gn", "sn")):
+        vgs = voltage(vectors, CORE + gate) - voltage(vectors, CORE + source)
+        found[f"{name}_vgs_receive_v"] = min(float(np.min(vgs[waves.window(time, *span)])) for span in spans)
+    return found
+
+
 def edges(time, out, commands, tail):
     """Worst 10-90% time of each edge kind, the longest, and the spread between kinds."""
     kinds = {"rise": [], "return_from_high": [], "fall": [], "return_from_low": []}
@@ -182,48 +204,68 @@ def current(vectors, device, quantity):
     raise FigureError(f"the deck does not save {name}")
 
 
-def _classify(devices):
-    """The output devices and the pair devices on OUT, found by their nodes."""
-    on_out = [device for device in devices if device.is_hv and "out" in (device.nodes[0], device.nodes[2])]
-    pairs = {"gp": [], "gn": []}
-    for device in devices:
-        if device.is_hv and device.nodes[1] in (CORE + "gp", CORE + "gn"):
-            pairs[device.nodes[1].rsplit(".", 1)[1]].append(device)
+def channel_current(vectors, device, node):
+    """Channel current of a MOS into node, one of its two diffusions.
+
+    ngspice reports the kit's [id] as a magnitude whichever way the current flows, so the sign is
+    taken from the diffusions: the current runs from the higher one to the lower.
+    """
+    drain, _, source, _ = device.nodes
+    if node not in (drain, source):
+        raise FigureError(f"{device.name} has no diffusion on {node}")
+    other = source if node == drain else drain
+    magnitude = np.abs(current(vectors, device, "id"))
+    return np.sign(voltage(vectors, other) - voltage(vectors, node)) * magnitude
+
+
+def crowbar(time, flows, start, stop):
+    """Charge that passes straight from the paths delivering into a node to the paths taking from it."""
+    sources = sum(np.maximum(flow, 0) for flow in flows)
+    sinks = sum(np.maximum(-flow, 0) for flow in flows)
+    return waves.integral(time, np.minimum(sources, sinks), start, stop)
+
+
+def output_paths(devices):
+    """The pull-up, the pull-down and each pair's devices on out, found by their nets and kinds."""
+    on_out = [device for device in devices if device.is_hv and device.name.startswith(CORE)
+              and "out" in (device.nodes[0], device.nodes[2])]
+    pairs = {gate: [device for device in on_out if device.is_nmos and device.nodes[1] == CORE + gate]
+             for gate in ("gp", "gn")}
+    paired = pairs["gp"] + pairs["gn"]
     pull_up = [device for device in on_out if not device.is_nmos]
-    pull_down = [device for device in on_out if device.is_nmos and device not in pairs["gp"] + pairs["gn"]]
+    pull_down = [device for device in on_out if device.is_nmos and device not in paired]
     if not pull_up or not pull_down or not pairs["gp"] or not pairs["gn"]:
         raise FigureError("the deck lacks a pull-up, a pull-down or an RZ pair on out")
     return pull_up, pull_down, pairs
 
 
-def hazards(vectors, devices, params):
-    """Pair current against the opposite rail, crowbar charge and p-well junction charge, per cycle."""
+def hazards(vectors, devices, params, notes=None):
+    """Pair current in the pulse slots, crowbar charge and p-well junction charge, per cycle."""
     time = vectors["time"]
     ups = command_pulses(vectors, "up", params["vdd"])
     downs = command_pulses(vectors, "down", params["vdd"])
     if not ups or not downs:
         raise FigureError("the run has no up or no down command")
     cycles = len(ups)
-    pull_up, pull_down, pairs = _classify(devices)
-    on_out = {gate: [device for device in found if "out" in (device.nodes[0], device.nodes[2])] for gate, found in pairs.items()}
+    pull_up, pull_down, pairs = output_paths(devices)
 
-    def into_out(device):
-        """Current that the device delivers into out."""
-        return (-1 if device.nodes[0] == "out" else 1) * current(vectors, device, "id")
+    def into_out(found):
+        return sum(channel_current(vectors, device, "out") for device in found)
 
-    # Pair current while the opposite rail holds the output: RZP in negative phases, RZN in positive ones.
-    leak = 0.0
-    for gate, spans in (("gp", downs), ("gn", ups)):
-        flow = sum(into_out(device) for device in on_out[gate])
-        for start, stop in spans:
-            leak = max(leak, abs(waves.mean(time, flow, start + (stop - start) / 2, stop)))
+    # Each pair's current while MP or MN holds the output, over the second half of every pulse slot
+    leak, where = 0.0, ""
+    for gate, found in pairs.items():
+        flow = into_out(found)
+        for kind, spans in (("up", ups), ("down", downs)):
+            for start, stop in spans:
+                value = abs(waves.mean(time, flow, start + (stop - start) / 2, stop))
+                if value > leak:
+                    leak, where = value, f"{gate} pair in the {kind} slot at {start * NS:.1f} ns"
 
-    # Crowbar: current that passes from a path delivering into out straight to a path taking from it.
-    flows = [into_out(device) for device in pull_up + pull_down + on_out["gp"] + on_out["gn"]]
-    sources = sum(np.maximum(flow, 0) for flow in flows)
-    sinks = sum(np.maximum(-flow, 0) for flow in flows)
+    # crowbar between the paths on out
+    flows = [into_out([device]) for device in pull_up + pull_down + pairs["gp"] + pairs["gn"]]
     start, stop = ups[0][0], min(downs[-1][1] + 300e-9, time[-1])
-    crowbar = waves.integral(time, np.minimum(sources, sinks), start, stop)
+    shoot = crowbar(time, flows, start, stop)
 
     # Forward charge of the junctions between each isolated p-well of the core and its n+ diffusions.
     junction = 0.0
@@ -231,19 +273,22 @@ def hazards(vectors, devices, params):
         if device.nodes[3] != DEEP_NWELL_TIE:
             for quantity in ("ibd", "ibs"):
                 junction += waves.integral(time, np.maximum(current(vectors, device, quantity), 0), start, stop)
-    return {"pair_leak_ua": leak * UA, "shoot_nc": crowbar / cycles * 1e9, "well_charge_pc": junction / cycles * 1e12}
+    if notes is not None:
+        notes.append(f"pair_leak_ua at the {where}")
+    return {"pair_leak_ua": leak * UA, "shoot_nc": shoot / cycles * 1e9, "well_charge_pc": junction / cycles * 1e12}
 
 
 # Other benches
 
 def wake(vectors, params):
-    """Time from sleep_req falling to the end of the first output edge that meets the edge row."""
+    """Time from the last fall of sleep_req to the end of the first output edge that meets the edge row."""
     time, out = vectors["time"], voltage(vectors, "out")
     vdd, hvdd = params["vdd"], params["hvdd"]
-    release = waves.crossings(time, voltage(vectors, "sleep_req"), vdd / 2, -1)
-    if not release.size:
+    releases = waves.crossings(time, voltage(vectors, "sleep_req"), vdd / 2, -1)
+    if not releases.size:
         raise FigureError("sleep_req never falls")
-    ups = [span for span in command_pulses(vectors, "up", vdd) if span[0] > release[0]]
+    release = releases[-1]
+    ups = [span for span in command_pulses(vectors, "up", vdd) if span[0] > release]
     for start, stop in ups:
         level = plateau(time, out, start, stop)
         if level < 0.9 * hvdd:
@@ -254,11 +299,11 @@ def wake(vectors, params):
             continue
         if edge <= params.get("edge_limit_ns", 15) / NS:
             ninety = waves.crossings(time[waves.window(time, start, stop)], out[waves.window(time, start, stop)], 0.9 * level, +1)[0]
-            return {"wake_ns": (ninety - release[0]) * NS}
+            return {"wake_ns": (ninety - release) * NS}
     raise FigureError("no output edge after the release meets the edge row")
 
 
-def ron(vectors, params, start, stop, frequency=7.5e6, lna_ohm=10e3, lna_farad=5e-12):
+def ron(vectors, start, stop, frequency=7.5e6, lna_ohm=10e3, lna_farad=5e-12):
     """T/R on-resistance from the phasors of out and rxn and the LNA load's admittance."""
     time = vectors["time"]
     near = waves.phasor(time, voltage(vectors, "out"), frequency, start, stop)
@@ -266,14 +311,23 @@ def ron(vectors, params, start, stop, frequency=7.5e6, lna_ohm=10e3, lna_farad=5
     admittance = 1 / lna_ohm + 2j * np.pi * frequency * lna_farad
     if abs(far) < 1e-6:
         raise FigureError("no signal reaches rxn")
-    return {"ron_ohm": abs(near - far) / abs(far * admittance)}
+    return abs(near - far) / abs(far * admittance)
+
+
+def rail_power(vectors, supplies, start, stop):
+    """Average power that the supplies deliver over [start, stop]; supplies maps each source to its voltage."""
+    time = vectors["time"]
+    total = 0.0
+    for name, volts in supplies.items():
+        branch = next((key for key in (f"{name}#branch", f"i({name})") if key in vectors), None)
+        if branch is None:
+            raise FigureError(f"the deck does not save the current of {name}")
+        total += waves.mean(time, -volts * vectors[branch], start, stop)
+    return total
 
 
 def power(vectors, supplies, hvdd, skip=4, average=8):
-    """Average power of all rails over `average` whole cycles after `skip` cycles.
-
-    supplies maps each supply source to its voltage.
-    """
+    """Average power of all rails over `average` whole cycles after `skip` cycles."""
     time = vectors["time"]
     rises = waves.crossings(time, voltage(vectors, "out"), hvdd / 2, +1)
     if len(rises) < skip + 2:
@@ -283,10 +337,4 @@ def power(vectors, supplies, hvdd, skip=4, average=8):
     stop = start + average * period
     if stop > time[-1]:
         raise FigureError("the run ends before the averaging window")
-    total = 0.0
-    for name, volts in supplies.items():
-        branch = next((key for key in (f"{name}#branch", f"i({name})") if key in vectors), None)
-        if branch is None:
-            raise FigureError(f"the deck does not save the current of {name}")
-        total += waves.mean(time, -volts * vectors[branch], start, stop)
-    return {"power_mw": total * 1e3, "burst_mhz": 1e-6 / period}
+    return {"power_mw": rail_power(vectors, supplies, start, stop) * 1e3, "burst_mhz": 1e-6 / period}

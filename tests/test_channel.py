@@ -170,37 +170,92 @@ def test_burst_with_too_few_cycles_has_no_swing():
 
 # Hazards from device currents
 
-def test_hazards_crowbar_leak_and_junction_charge():
+def hazard_case():
+    """A synthetic 2-cycle burst with the four output paths and magnitude-only [id], as ngspice gives them."""
     vectors, params = synthetic_burst([10e-9, 12e-9, 9e-9, 15e-9], [0.02, -0.03], [0.99] * 4)
-    time = vectors["time"]
-    devices = [Device("xdut.xcore.xmp", PFET, ["out", "pg", "hvdd", "hvdd"]), Device("xdut.xcore.xmn", NFET, ["out", "ng", "hvss", "hvss"]),
+    vectors.update({"v(hvdd)": flat_like(vectors, 5.0), "v(hvss)": flat_like(vectors, -5.0),
+                    "v(pg)": flat_like(vectors, 0.0), "v(ng)": flat_like(vectors, 0.0)})
+    devices = [Device("xdut.xcore.xmp", PFET, ["out", "pg", "hvdd", "hvdd"]), Device("xdut.xcore.xmn", NFET, ["hvss", "ng", "out", "hvss"]),
                Device("xdut.xcore.xp1", NFET, ["out", "xdut.xcore.gp", "xdut.xcore.sp", "xdut.xcore.sp"]),
-               Device("xdut.xcore.xn1", NFET, ["out", "xdut.xcore.gn", "xdut.xcore.sn", "xdut.xcore.sn"])]
+               Device("xdut.xcore.xn1", NFET, ["xdut.xcore.sn", "xdut.xcore.gn", "out", "xdut.xcore.sn"])]
+    zero = np.zeros_like(vectors["time"])
+    for device in devices:
+        for quantity in ("id", "ibd", "ibs"):
+            vectors[current_name(device, quantity)] = zero.copy()
+    return vectors, params, devices
 
-    def name(device, quantity):
-        return f"@m.{device.name}.m{device.model}[{quantity}]"
 
-    zero = np.zeros_like(time)
-    # 1 mA overlap of MP (into out) and RZP (out of out) for 2 ns in the first cycle only
+def flat_like(vectors, value):
+    return np.full_like(vectors["time"], value)
+
+
+def current_name(device, quantity):
+    return f"@m.{device.name}.m{device.model}[{quantity}]"
+
+
+def slot_mask(vectors, name, index):
+    """Second half of the index-th command pulse of up or down."""
+    start, stop = channel.command_pulses(vectors, name, 1.8)[index]
+    time = vectors["time"]
+    return (time > start + (stop - start) / 2) & (time < stop)
+
+
+@pytest.mark.parametrize("rzp_ua, rzn_ua", [(35, 12), (12, 35)])
+def test_pair_leak_holds_both_pairs_in_both_slots(rzp_ua, rzn_ua):
+    vectors, params, devices = hazard_case()
+    # RZP in the second up slot and RZN in the first down slot, where the old figure never looked
+    vectors[current_name(devices[2], "id")] = np.where(slot_mask(vectors, "up", 1), rzp_ua * 1e-6, 0.0)
+    vectors[current_name(devices[3], "id")] = np.where(slot_mask(vectors, "down", 0), rzn_ua * 1e-6, 0.0)
+    notes = []
+    found = channel.hazards(vectors, devices, params, notes)
+    assert found["pair_leak_ua"] == pytest.approx(35, rel=1e-3)
+    assert ("gp pair in the up slot" if rzp_ua > rzn_ua else "gn pair in the down slot") in notes[0]
+
+
+def test_crowbar_takes_direction_from_the_terminals():
+    vectors, params, devices = hazard_case()
+    time = vectors["time"]
+    # 1 mA from MP straight through RZP for 2 ns while out rises in the first cycle. Both [id] are
+    # magnitudes, and MP's named drain is out, so a sign taken from the names would see two sinks.
     overlap = np.where((time > 60e-9) & (time < 62e-9), 1e-3, 0.0)
-    vectors[name(devices[0], "id")] = -overlap
-    vectors[name(devices[1], "id")] = zero
-    # RZP also takes 20 uA from out during every down command
-    down = vectors["v(down)"] > 0.9
-    vectors[name(devices[2], "id")] = overlap + np.where(down, -20e-6, 0.0)
-    vectors[name(devices[3], "id")] = np.where(vectors["v(up)"] > 0.9, 5e-6, 0.0)
-    # 0.5 mA of forward junction current for 1 ns, once
-    vectors[name(devices[2], "ibd")] = np.where((time > 200e-9) & (time < 201e-9), 0.5e-3, -1e-9)
-    vectors[name(devices[2], "ibs")] = zero
-    vectors[name(devices[3], "ibd")] = np.where((time > 300e-9) & (time < 300.5e-9), 0.2e-3, 0.0)
-    vectors[name(devices[3], "ibs")] = zero
+    vectors[current_name(devices[0], "id")] = overlap
+    vectors[current_name(devices[2], "id")] = overlap.copy()
+    # MN alone pulling out down is no crowbar
+    vectors[current_name(devices[1], "id")] = np.where(slot_mask(vectors, "down", 1), 5e-3, 0.0)
     found = channel.hazards(vectors, devices, params)
     assert found["shoot_nc"] == pytest.approx(2e-12 / 2 * 1e9, rel=0.02)
-    assert found["pair_leak_ua"] == pytest.approx(20, rel=1e-3)
+    # the same overlap against MN, with RZN delivering from sn above out, in the second cycle
+    vectors, params, devices = hazard_case()
+    down = channel.command_pulses(vectors, "down", 1.8)[1]
+    overlap = np.where((time > down[0] + 5e-9) & (time < down[0] + 8e-9), 2e-3, 0.0)
+    vectors[current_name(devices[1], "id")] = overlap
+    vectors[current_name(devices[3], "id")] = overlap.copy()
+    assert channel.hazards(vectors, devices, params)["shoot_nc"] == pytest.approx(6e-12 / 2 * 1e9, rel=0.02)
+
+
+def test_junction_charge_and_missing_currents():
+    vectors, params, devices = hazard_case()
+    time = vectors["time"]
+    # 0.5 mA of forward junction current for 1 ns, once, and 0.2 mA for 0.5 ns; reverse leakage does not count
+    vectors[current_name(devices[2], "ibd")] = np.where((time > 200e-9) & (time < 201e-9), 0.5e-3, -1e-9)
+    vectors[current_name(devices[3], "ibs")] = np.where((time > 300e-9) & (time < 300.5e-9), 0.2e-3, 0.0)
+    found = channel.hazards(vectors, devices, params)
     assert found["well_charge_pc"] == pytest.approx((0.5e-12 + 0.1e-12) / 2 * 1e12, rel=0.02)
-    del vectors[name(devices[2], "ibs")]
+    del vectors[current_name(devices[2], "ibs")]
     with pytest.raises(channel.FigureError):
         channel.hazards(vectors, devices, params)
+    vectors, params, devices = hazard_case()
+    del vectors[current_name(devices[0], "id")]
+    with pytest.raises(channel.FigureError):
+        channel.hazards(vectors, devices, params)
+
+
+def test_output_paths_need_every_kind():
+    _, _, devices = hazard_case()
+    assert channel.output_paths(devices)[0] == devices[:1]
+    for missing in range(4):
+        with pytest.raises(channel.FigureError):
+            channel.output_paths(devices[:missing] + devices[missing + 1:])
 
 
 # Power, on-resistance, wake-up
@@ -224,18 +279,64 @@ def test_ron_of_a_known_divider():
     near = far * (1 + 180 * admittance)
     signal = lambda phasor: np.real(phasor * np.exp(2j * np.pi * 7.5e6 * time))
     vectors = {"time": time, "v(out)": signal(near), "v(rxn)": signal(far)}
-    assert channel.ron(vectors, {}, 0.4e-6, 1.6e-6)["ron_ohm"] == pytest.approx(180, rel=1e-3)
+    assert channel.ron(vectors, 0.4e-6, 1.6e-6) == pytest.approx(180, rel=1e-3)
     vectors["v(rxn)"] = np.zeros_like(time)
     with pytest.raises(channel.FigureError):
-        channel.ron(vectors, {}, 0.4e-6, 1.6e-6)
+        channel.ron(vectors, 0.4e-6, 1.6e-6)
+
+
+def test_ron_of_two_windows():
+    time = np.linspace(0, 2e-6, 40001)
+    admittance = 1 / 10e3 + 2j * np.pi * 7.5e6 * 5e-12
+    far = 0.004 * np.exp(2j * np.pi * 7.5e6 * time)
+    # 250 Ohm before 1 us and 120 Ohm after
+    series = np.where(time < 1e-6, 250, 120)
+    vectors = {"time": time, "v(out)": np.real(far * (1 + series * admittance)), "v(rxn)": np.real(far)}
+    assert channel.ron(vectors, 0.2e-6, 0.95e-6) == pytest.approx(250, rel=2e-3)
+    assert channel.ron(vectors, 1.05e-6, 1.9e-6) == pytest.approx(120, rel=2e-3)
+
+
+def test_rail_power_of_a_window():
+    time = np.linspace(0, 2e-6, 20001)
+    # 20 uA from HVDD and into HVSS, 50 uA from VDD after 1 us; 4 mA of charging before it
+    vectors = {"time": time, "vhvdd#branch": np.where(time < 1e-6, -4e-3, -20e-6),
+               "vhvss#branch": np.where(time < 1e-6, 4e-3, 20e-6), "vvdd#branch": np.where(time < 1e-6, -1e-3, -50e-6)}
+    supplies = {"vhvdd": 5.0, "vhvss": -5.0, "vvdd": 1.8}
+    assert channel.rail_power(vectors, supplies, 1.2e-6, 2e-6) == pytest.approx(100e-6 + 100e-6 + 90e-6, rel=1e-6)
+    del vectors["vvdd#branch"]
+    with pytest.raises(channel.FigureError):
+        channel.rail_power(vectors, supplies, 1.2e-6, 2e-6)
 
 
 def test_wake_takes_the_first_good_edge():
     time = np.linspace(0, 600e-9, 60001)
-    sleep_req = np.interp(time, [0, 10e-9, 10.3e-9], [1.8, 1.8, 0])
+    # an earlier release and sleep do not count
+    sleep_req = np.interp(time, [0, 2e-9, 2.3e-9, 5e-9, 5.3e-9, 10e-9, 10.3e-9], [1.8, 1.8, 0, 0, 1.8, 1.8, 0])
     up = np.interp(time, [0, 100e-9, 100.3e-9, 130e-9, 130.3e-9, 250e-9, 250.3e-9, 280e-9, 280.3e-9], [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0])
     # A slow first edge (40 ns ramp, 32 ns 10-90%), then a good one (10 ns ramp)
     out = np.interp(time, [0, 101e-9, 141e-9, 150e-9, 160e-9, 251e-9, 261e-9, 285e-9, 295e-9], [0, 0, 5, 5, 0, 0, 5, 5, 0])
     vectors = {"time": time, "v(sleep_req)": sleep_req, "v(up)": up, "v(out)": out}
     found = channel.wake(vectors, {"vdd": 1.8, "hvdd": 5.0})
     assert found["wake_ns"] == pytest.approx(251 + 9 - 10.15, rel=1e-3)
+
+
+def test_receive_vgs_after_each_burst():
+    time = np.linspace(0, 2e-6, 20001)
+    vdd = 1.8
+    # bursts at 100 ns and 1000 ns, tx low from 400 to 900 ns and from 1300 ns on
+    up = np.interp(time, [0, 100e-9, 100.3e-9, 120e-9, 120.3e-9, 1000e-9, 1000.3e-9, 1020e-9, 1020.3e-9], [0, 0, vdd, vdd, 0, 0, vdd, vdd, 0])
+    tx = np.interp(time, [0, 50e-9, 50.3e-9, 400e-9, 400.3e-9, 900e-9, 900.3e-9, 1300e-9, 1300.3e-9], [0, 0, vdd, vdd, 0, 0, vdd, vdd, 0])
+    # RZN's VGS sags to 2.6 V in the second receive; RZP's is lowest in the first; the dips while tx
+    # is high or within 50 ns of its fall do not count
+    gn = np.interp(time, [0, 380e-9, 400e-9, 1500e-9, 1600e-9, 2e-6], [-0.8, -0.8, 2.9, 2.9, 2.6, 2.7])
+    gn = np.where((time > 950e-9) & (time < 1320e-9), -4.0, gn)
+    gp = np.interp(time, [0, 500e-9, 700e-9, 1400e-9], [5.0, 4.7, 5.0, 4.9])
+    gp = np.where(time < 420e-9, 0.7, gp)
+    vectors = {"time": time, "v(up)": up, "v(tx)": tx, "v(xdut.xcore.gp)": gp, "v(xdut.xcore.sp)": np.zeros_like(time),
+               "v(xdut.xcore.gn)": gn, "v(xdut.xcore.sn)": np.full_like(time, 0.1)}
+    found = channel.receive_vgs(vectors, {"vdd": vdd})
+    assert found["rzn_vgs_receive_v"] == pytest.approx(2.5, abs=2e-3)
+    assert found["rzp_vgs_receive_v"] == pytest.approx(4.7, abs=2e-3)
+    vectors["v(tx)"] = np.where(time > 50e-9, vdd, 0.0)
+    with pytest.raises(channel.FigureError):
+        channel.receive_vgs(vectors, {"vdd": vdd})
