@@ -1,5 +1,4 @@
 * burst: 4-cycle 7.5 MHz RZ burst at start 20, receive, a second burst at start 0, receive, sleep
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 hvdd=5.0 hvss=-5.0
 .param start=20 pw=5 rzw=5 ncyc=4 iref_on=1 bursts=2
 

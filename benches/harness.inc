@@ -3,8 +3,9 @@
 .include ../blocks/np_channel.spice
 
 * ngspice keeps the last definition of a parameter, so a deck that changes the start count in
-* mid-run sets start_b and t_start_b after its .include of this file.
-.param start_b={start} t_start_b=1 t_iref=0.1n
+* mid-run (start_b, t_start_b) or pauses the reference (t_iref_off, t_iref_back) sets them after
+* its .include of this file.
+.param start_b={start} t_start_b=1 t_iref=0.1n t_iref_off=1 t_iref_back=2
 .param tclk={1/150meg}
 .func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
 
@@ -42,8 +43,9 @@ rout out 0 17k
 crxn rxn 0 5p
 rrxn rxn 0 10k
 
-* reference current into the pin
-iiref 0 iref pwl(0 0 {t_iref} 0 {t_iref+1n} {10u*iref_on})
+* reference current into the pin, with an optional pause for a sleep
+iiref 0 iref pwl(0 0 {t_iref} 0 {t_iref+1n} {10u*iref_on} {t_iref_off} {10u*iref_on} {t_iref_off+1n} 0
++ {t_iref_back} 0 {t_iref_back+1n} {10u*iref_on})
 riref iref 0 10meg
 ciref iref 0 1p
 
@@ -108,10 +110,8 @@ abridge_in [clk rst_n fire
 .model harness_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * d_cosim delay stands for a standard-cell flop's clock-to-output time. ngspice lowercases the
-* path, and signoff replaces $ROOT with the project root. For a hand run, build the logic and run
-* ngspice in a folder that holds a link named $root (lowercase) to the project root:
-*   iverilog -g2012 -o build/rtl/np_timing.vvp rtl/np_timing.sv
-*   ln -s /path/to/project '$root'
+* path, and signoff replaces $ROOT with the project root. The decks carry no models either, so
+* a hand run starts from the run.sp that signoff sim leaves in its run folder, after make rtl.
 atiming [logic_clk logic_rst_n logic_fire
 + logic_start11 logic_start10 logic_start9 logic_start8 logic_start7 logic_start6
 + logic_start5 logic_start4 logic_start3 logic_start2 logic_start1 logic_start0

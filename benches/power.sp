@@ -1,5 +1,4 @@
 * power: 63-cycle burst at 7.5 MHz, 12 cycles simulated
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 hvdd=5.0 hvss=-5.0
 .param start=0 pw=5 rzw=5 ncyc=63 iref_on=1
 
@@ -13,7 +12,7 @@ vfire fire_drv 0 pwl(0 0 100n 0 100.3n {vdd} 120n {vdd} 120.3n 0)
 
 .control
 save v(out) vhvdd#branch vhvss#branch vvdd#branch
-tran 0.05n 2000n 0 0.5n
+tran 0.05n 2100n 0 0.5n
 write power.raw
 .endc
 .end

@@ -1,24 +1,23 @@
-* ron: T/R on-resistance in receive after a one-cycle burst, 7.5 MHz into OUT
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ron: T/R on-resistance in receive after wake-up with no burst, then after a one-cycle burst
 .param vdd=1.8 hvdd=5.0 hvss=-5.0
 .param start=0 pw=5 rzw=5 ncyc=1 iref_on=1
-.param ron_from=1200n ron_to=2000n
+.param ron_wake_from=600n ron_wake_to=1150n ron_from=2000n ron_to=2700n
 
 * stimulus, edges on falling clock edges (multiples of 20 ns)
 vrst_n rst_n_drv 0 pwl(0 0 20n 0 20.3n {vdd})
 vsleep_req sleep_req_drv 0 pwl(0 {vdd} 60n {vdd} 60.3n 0)
-vfire fire_drv 0 pwl(0 0 100n 0 100.3n {vdd} 120n {vdd} 120.3n 0)
+vfire fire_drv 0 pwl(0 0 1200n 0 1200.3n {vdd} 1220n {vdd} 1220.3n 0)
 
 .include harness.inc
 
-* about 10 mV at OUT from the element side, after the feedthrough window
-iprobe 0 out sin(0 10.8u 7.5meg 1000n)
+* about 10 mV at OUT from the element side
+iprobe 0 out sin(0 10.8u 7.5meg 300n)
 
 .ic v(xdut.xcore.gp)=0 v(xdut.xcore.sp)=0 v(xdut.xcore.gn)={hvss} v(xdut.xcore.sn)=0
 
 .control
-save v(out) v(rxn) v(tx)
-tran 0.05n 2000n 0 0.5n
+save v(out) v(rxn) v(tx) v(up) vhvdd#branch vhvss#branch vvdd#branch
+tran 0.05n 2700n 0 0.5n
 write ron.raw
 .endc
 .end

@@ -1,5 +1,4 @@
 * sleep: power-down current of the channel, reference off
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 hvdd=5.0 hvss=-5.0
 .param start=0 pw=5 rzw=5 ncyc=1 iref_on=0
 
