@@ -85,8 +85,8 @@ def _split_instance(line):
     return words[0].lower(), [word.lower() for word in words[1:-1]], words[-1].lower()
 
 
-def devices(path):
-    """Every kit device under the deck's top level, flattened."""
+def _parse(path):
+    """Subcircuits and top-level instances of a deck and the project files that it includes."""
     subcircuits, top, stack = {}, [], []
     for line in _lines(path, set()):
         first = line.split()[0].lower()
@@ -96,12 +96,27 @@ def devices(path):
             subcircuits[stack[-1]] = ([word.lower() for word in words[2:]], [])
         elif first == ".ends":
             if not stack:
-                raise NetlistError(".ends without .subckt")
+                raise NetlistError(f"{path}: .ends without .subckt")
             stack.pop()
         elif first.startswith("x"):
             (subcircuits[stack[-1]][1] if stack else top).append(_split_instance(line))
     if stack:
-        raise NetlistError(f"subcircuit {stack[-1]} has no .ends")
+        raise NetlistError(f"{path}: subcircuit {stack[-1]} has no .ends")
+    return subcircuits, top
+
+
+def devices(path, cells=()):
+    """Every kit device under the deck's top level, flattened.
+
+    cells lists netlists, such as an extracted layout, whose subcircuits replace the deck's own of
+    the same name, as the sign-off tool does for a drawn cell.
+    """
+    subcircuits, top = _parse(path)
+    for cell_path in cells:
+        replacements, stray = _parse(cell_path)
+        if stray or not replacements:
+            raise NetlistError(f"{cell_path} must hold subcircuits only")
+        subcircuits.update(replacements)
     found = []
 
     def expand(path_prefix, instances, mapping):
