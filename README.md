@@ -59,7 +59,7 @@ GND..HVDD and HVSS..GND domains.
 | clk | 1 | 150 MHz |
 | rst_n | 1 | asynchronous reset, active low |
 | fire | 1 | starts one transmit period |
-| start | 12 | clocks from the pairs turning off to the first slot |
+| start | 12 | clocks to the first slot, counted after a fixed 12 clocks from the pairs turning off |
 | pw | 5 | clocks in each pulse slot, 2 to 31 |
 | rzw | 5 | clocks in each RZ slot, 2 to 31, or 0 for NRZ pulses |
 | ncyc | 6 | cycles in the burst, 1 to 63 |
@@ -68,10 +68,13 @@ GND..HVDD and HVSS..GND domains.
 
 A cycle is a positive slot, an RZ slot, a negative slot and an RZ slot, so pw = rzw = 5 gives 20
 clocks and 7.5 MHz. Each command starts one clock into its slot, which leaves a dead clock between
-any two paths to different rails. Every entry into receive runs a fixed return with tx high (RZN
-for 5 clocks, RZP for 5, both for 2). After reset the generator holds every HV switch off for 256
-clocks so that a charged output decays through the element first, and after power-down release it
-holds for 32 clocks while the bias settles, remembering a fire that arrives meanwhile.
+any two paths to different rails. A burst from receive begins 12 clocks plus the start count after
+the pairs turn off, because RZP's driver leaves its gate about 1 V above the common node and the
+gate falls from there only through a body diode. Every entry into receive runs a fixed return with
+tx high (RZN for 5 clocks, then both pairs for 7), so RZN enters receive with the gate charge of its
+RZ slot. After reset the generator holds every HV switch off for 256 clocks so that a charged output
+decays through the element first, and after power-down release it holds for 32 clocks while the bias
+settles, remembering a fire that arrives meanwhile.
 
 ## Results
 
@@ -113,7 +116,7 @@ The project holds the plan's own budgets and the review's cases to these rows of
 | p-well junction charge per cycle | at most 1 pC | 2.44 pC, missed | ss_hot | burst |
 | output pulse rate | 7.45 to 7.55 MHz | 7.50 MHz | every corner | burst, power |
 
-The burst at the typical corner, from `make demo` (schematic netlists):
+The burst at the typical corner, from `make plots` (schematic netlists):
 
 ![OUT and RXN through the burst bench at tt](doc/burst_tt.png)
 
@@ -125,7 +128,9 @@ The edge-spread stretch row is missed because RZN's return is the slowest edge a
 ## Use
 
 ```
-make demo     # burst bench at the typical corner, plot of OUT and RXN in doc/burst_tt.png
+make demo     # burst bench at the typical corner, plot of OUT and RXN in build/demo/burst_tt.png
+make plots    # the same, then copies the plot to doc/burst_tt.png
+make probes   # regenerates benches/probes.inc, from the extracted core once it is drawn
 make check    # pytest and the Icarus test, then signoff run on every configuration, then the open items
 ```
 
