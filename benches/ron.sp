@@ -1,7 +1,9 @@
 * ron: T/R on-resistance in receive after wake-up with no burst, then after a one-cycle burst
 .param vdd=1.8 hvdd=5.0 hvss=-5.0
 .param start=0 pw=5 rzw=5 ncyc=1 iref_on=1
-.param ron_wake_from=600n ron_wake_to=1150n ron_from=2000n ron_to=2700n
+* receive after wake-up, and after the burst once its feedthrough window has passed (tx falls
+* near 1505 ns)
+.param ron_wake_from=600n ron_wake_to=1150n ron_from=2050n ron_to=2750n
 
 * stimulus, edges on falling clock edges (multiples of 20 ns)
 vrst_n rst_n_drv 0 pwl(0 0 20n 0 20.3n {vdd})
@@ -17,7 +19,7 @@ iprobe 0 out sin(0 10.8u 7.5meg 300n)
 
 .control
 save v(out) v(rxn) v(tx) v(up) vhvdd#branch vhvss#branch vvdd#branch
-tran 0.05n 2700n 0 0.5n
+tran 0.05n 2750n 0 0.5n
 write ron.raw
 .endc
 .end

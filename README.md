@@ -125,6 +125,12 @@ vertical NPN would carry roughly 39 x 2.4 pC x 7.5 MHz = 0.7 mA from the deep n-
 an estimate from the bench's junction charge and the kit's nominal beta, not a simulated figure.
 The edge-spread stretch row is missed because RZN's return is the slowest edge at the slow corners.
 
+In receive the channel draws 664 uW at tt: 53 uA from HVDD, 46 uA into HVSS and 94 uA from VDD,
+the same after wake-up as after a burst (`ron` bench, `signoff sim signoff/notchpulser.toml ron
+--corner tt`, schematic netlists). Most of it is the tail current of the two RZ shifters, which stay
+active to hold both pairs on. The bench prints it as rx_power_uw, with no bound. A shifter that
+latches its output and draws current only while switching would remove most of it.
+
 ## Use
 
 ```

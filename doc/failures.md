@@ -119,3 +119,27 @@ thin-oxide gate from VDD to VGND, whose channel damps the ring: 2.14 V.
 The extra VDD decoupling moved the ring to HVDD, which reached 5.58 V against VGND at ff 0 C, so a
 shifter output pfet saw 5.57 V of VGS. Each HV snubber of the core got another 10 pF: 5.32 V,
 with 2.16 V on the 1.8 V devices.
+
+## Receive state, burst start and the crowbar figure
+
+These were found by rereading the first channel's runs and then rerunning single benches with
+`signoff sim signoff/notchpulser.toml BENCH --corner CORNER`, all on schematic netlists.
+
+- The crowbar figure `shoot_nc` read 0 at every corner. ngspice gives the kit's `[id]` as a
+  magnitude, so the measurement took every device on OUT for a sink. With the direction taken from
+  the terminal voltages, the same burst raw at tt reads 0.0029 nC a cycle. Most of it is RZP's
+  turn-off in each fall (about 2 pC), where its common node follows OUT down before the clamp shorts
+  its gate. A copy of np_timing whose up command overlaps the RZP command by one clock raised the
+  figure to 0.044 nC a cycle at tt, in a patched copy of the project that is not committed.
+- `pair_leak_ua` looked at RZP only in negative slots and RZN only in positive ones. Held over both
+  pulse slots, the burst bench's second burst (start 0) read 40 uA at tt, RZP in its first up slot
+  with a 144 uA peak. One clock after the pairs turn off, RZP's gate still sits about 1 V above its
+  common node, and from there it falls only through the driver's body diode, so the current fell
+  roughly as one over the time since turn-off (6.8 uA in the first burst, 21 clocks later).
+  np_timing now waits a fixed 12 clocks after the pairs turn off before the start count runs: 10.3
+  uA at tt and 8.7 uA at ff_cold.
+- RZN's VGS in receive after a burst was 0.80 V at tt (burst raw of the first channel), because the
+  return turned RZN off for its RZP step and released it with its common node at GND. RZN's command
+  now stays asserted through the whole return: 2.84 V at tt, 2.87 V at ff_cold.
+- The 12 added clocks moved the modes bench's second burst, so its reset would have landed before
+  the burst. The reset now falls 12 clocks later, and still catches OUT at -4.98 V at tt.
