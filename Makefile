@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl layout layout-png test test-python test-rtl signoff check demo pending crossed clean
+.PHONY: all rtl layout layout-png extracted probes test test-python test-rtl signoff check demo plots pending crossed clean
 
 all: rtl
 
@@ -38,10 +38,19 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: build/layout/np_core.gds
 	$(KLAYOUT_PYTHON) layout/snapshot.py $< doc/np_core_layout.png
 
+# extracted core, as every channel bench simulates it
+extracted: layout
+	signoff extract signoff/np_core.toml
+
+# .save lines of the channel benches, from the extracted core
+probes: extracted
+	$(PYTHON) -m measure.probes benches/burst.sp --core build/extracted/np_core.spice > build/probes.inc
+	mv build/probes.inc benches/probes.inc
+
 # own tests
 test: test-python test-rtl
 
-test-python:
+test-python: extracted
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: build/rtl/np_timing_tb.vvp
@@ -61,10 +70,18 @@ pending:
 check: test signoff
 
 # burst at the typical corner, with a plot of OUT and RXN
-# signoff sim exits 1 while any row of the bench is missed; the plot still needs the run's raw file.
+# signoff sim also exits 1 when a row of the bench is missed, so the demo judges the simulation by
+# its own log and raw file, which measure.plot checks before it draws.
+BURST_RUN := build/signoff/notchpulser.sim.burst/spec/burst/tt
+
 demo: rtl
-	-signoff sim signoff/notchpulser.toml burst --corner tt
-	$(PYTHON) -m measure.plot build/signoff/notchpulser.sim.burst/spec/burst doc/burst_tt.png
+	@signoff sim signoff/notchpulser.toml burst --corner tt || \
+	  echo "signoff sim: exit status $$? (a missed row also gives 1); checking the run itself"
+	$(PYTHON) -m measure.plot $(BURST_RUN) build/demo/burst_tt.png
+
+# the committed plot of the README
+plots: demo
+	cp build/demo/burst_tt.png doc/burst_tt.png
 
 # crossed corners, outside CI; doc/crossed_corners.md records the last run
 crossed: rtl
