@@ -2,10 +2,8 @@
 * Each element reaches the core's inner nets by their instance path (xdut.xcore.sp), which
 * ngspice joins to the net inside the subcircuit.
 
-* Areas and perimeters are estimates from the schematic (device widths, fingers, ad and as) until
-* the drawn core gives its own: each well is its devices' diffusion and gates grown by 3 um for the
-* well enclosure and tap ring, and each deep n-well holds its wells with 3 um strips between them.
-* Replace every figure marked "est." by the drawn one.
+* Areas and perimeters are the drawn ones, measured on the GDS that layout/np_core.tcl writes
+* (wells and deep n-wells by KLayout, n+ and p+ diffusions from the extracted ad and as).
 
 * Tub diode models
 * The kit's cards for these junctions (diode_pw2dn, diode_ps2dn, and the n-well card diode_pd2nw)
@@ -37,46 +35,42 @@
 + tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
 
 * isolated p-wells to their deep n-well at VGND
-* sp holds RZP's pair and clamp (16.8 um by 24 um est.), sn RZN's pair (16.8 by 21.5 est.),
-* XN RZN's driver (16.8 by 11 est.)
-dtub_sp xdut.xcore.sp vgnd np_pw2dn area=403 pj=82
-dtub_sn xdut.xcore.sn vgnd np_pw2dn area=361 pj=77
-dtub_xn xdut.xn vgnd np_pw2dn area=185 pj=56
+dtub_sp xdut.xcore.sp vgnd np_pw2dn area=636.6 pj=104.2
+dtub_sn xdut.xcore.sn vgnd np_pw2dn area=504.8 pj=91.5
+dtub_xn xdut.xn vgnd np_pw2dn area=237.5 pj=61.7
 
 * deep n-wells to the substrate
-* the HV deep n-well at VGND holds the three p-wells (62 um by 30 um est.)
-dtub_hv_dnw hvss vgnd np_ps2dn area=1860 pj=184
-* the LV deep n-well at VDD holds the switches, their logic and the VDD gate capacitors
-* (100 um by 40 um est.), over its p-well at VGND (94 by 34 est.)
-dtub_lv_pw vgnd vdd np_pw2dn area=3196 pj=256
-dtub_lv_dnw hvss vdd np_ps2dn area=4000 pj=280
+* the HV deep n-well at VGND holds the three p-wells
+dtub_hv_dnw hvss vgnd np_ps2dn area=2112.9 pj=221.0
+* the LV deep n-well at VDD holds the switches, their logic and the VDD gate capacitors over its
+* p-well at VGND
+dtub_lv_pw vgnd vdd np_pw2dn area=6037.7 pj=686.4
+dtub_lv_dnw hvss vdd np_ps2dn area=8457.3 pj=763.9
 
-* n-wells on the substrate
-* RZP's driver in its own n-well on DP (12 um by 11.8 um est.), MP in its n-well on HVDD
-* (11 by 19.3 est.)
-dtub_dp hvss xdut.dp np_nw2ps area=141 pj=48
-dtub_mp hvss hvdd np_nw2ps area=212 pj=61
+* n-wells on the substrate: RZP's driver on DP, MP on HVDD
+dtub_dp hvss xdut.dp np_nw2ps area=171.5 pj=52.6
+dtub_mp hvss hvdd np_nw2ps area=223.1 pj=60.1
 
 * vertical NPNs: each n+ diffusion in an isolated p-well is an emitter, the p-well the base and the
 * deep n-well tie the collector
 * One kit device has a 1 um by 1 um emitter, so m is the diffusion's area in square microns (the
-* schematic's ad). A source diffusion tied to its own well has no NPN, since its emitter is the
+* drawn n+ area). A source diffusion tied to its own well has no NPN, since its emitter is the
 * base. Note that each copy brings the kit device's own base-collector capacitance, so the
 * p-wells carry more capacitance to VGND here than drawn.
-xnpn_sp_out vgnd xdut.xcore.sp out hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=12
-xnpn_sp_xr vgnd xdut.xcore.sp xdut.xcore.xr hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=30
-xnpn_sp_gp vgnd xdut.xcore.sp xdut.xcore.gp hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.5
-xnpn_sn_out vgnd xdut.xcore.sn out hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=27
-xnpn_sn_xr vgnd xdut.xcore.sn xdut.xcore.xr hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=16.5
-xnpn_xn_gn vgnd xdut.xn xdut.xcore.gn hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=15
+xnpn_sp_out vgnd xdut.xcore.sp out hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=4.64
+xnpn_sp_xr vgnd xdut.xcore.sp xdut.xcore.xr hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=11.6
+xnpn_sp_gp vgnd xdut.xcore.sp xdut.xcore.gp hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.58
+xnpn_sn_out vgnd xdut.xcore.sn out hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=10.44
+xnpn_sn_xr vgnd xdut.xcore.sn xdut.xcore.xr hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=6.38
+xnpn_xn_gn vgnd xdut.xn xdut.xcore.gn hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=5.8
 
 * substrate PNP at RZP's driver: its p+ drain on gp is the emitter, its n-well on DP the base
-* The kit device has a 3.4 um by 3.4 um emitter, so m is the drain's 9 um2 over 11.56 um2.
+* The kit device has a 3.4 um by 3.4 um emitter, so m is the drawn drain's 3.48 um2 over 11.56 um2.
 * Its emitter junction sits beside the driver's own drain junction, so the forward charge at gp
 * is counted twice in this bench, which is the pessimistic side.
-xpnp_gp hvss xdut.dp xdut.xcore.gp sky130_fd_pr__pnp_05v5_W3p40L3p40 m=0.78
+xpnp_gp hvss xdut.dp xdut.xcore.gp sky130_fd_pr__pnp_05v5_W3p40L3p40 m=0.301
 
-* collector currents of the bipolars and the junction current of the driver's drain
+* collector currents of the bipolars
 .save @q.xnpn_sp_out.qsky130_fd_pr__npn_05v5_w1p00l1p00[ic]
 .save @q.xnpn_sp_xr.qsky130_fd_pr__npn_05v5_w1p00l1p00[ic]
 .save @q.xnpn_sp_gp.qsky130_fd_pr__npn_05v5_w1p00l1p00[ic]
@@ -84,4 +78,3 @@ xpnp_gp hvss xdut.dp xdut.xcore.gp sky130_fd_pr__pnp_05v5_W3p40L3p40 m=0.78
 .save @q.xnpn_sn_xr.qsky130_fd_pr__npn_05v5_w1p00l1p00[ic]
 .save @q.xnpn_xn_gn.qsky130_fd_pr__npn_05v5_w1p00l1p00[ic]
 .save @q.xpnp_gp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-.save @m.xdut.xcore.xrzp_driver.msky130_fd_pr__pfet_g5v0d10v5[ibd]
