@@ -19,8 +19,8 @@ xshup UP SLEEP bh1 up_z PG VDD VGND HVDD HVSS np_lshv
 xshrzp RZP SLEEP bh2 DP dp_zb VDD VGND HVDD HVSS np_lshv
 
 * HVSS side: MN gate and RZN driver
-xshdn DOWN SLEEP bl1 NG VDD VGND HVDD HVSS np_lslv
-xshrzn RZN SLEEP bl2 XN VDD VGND HVDD HVSS np_lslv
+xshdn DOWN SLEEP bl1 dn_z NG VDD VGND HVDD HVSS np_lslv
+xshrzn RZN SLEEP bl2 XN xn_zs VDD VGND HVDD HVSS np_lslv
 
 xcore OUT RXN PG NG DP XN TX SLEEP HVDD HVSS VDD VGND np_core
 

@@ -37,10 +37,14 @@ xb1_p b a HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 * the driver's channel gives out too, and the small nfet finishes the swing.
 xz_n Z b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow enough that gp stays below a diode drop over DP
 xz_fall VGND a Z HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ off while a is at HVDD, stops a threshold above GND
-xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ charges the RZP driver's floating gate, 2 pF
+xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ charges gp's 3 pF slowly enough that RZP's return stays within 20% of RZN's
 xb2_n c b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of about 4 into the ZB stage
 xb2_p c b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
-xzb_n ZB c VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MP gate, 0.15 pF, in about 1 ns
+* MP turns on softly. The resistor under the pull-down sets a near-constant current, so PG falls at
+* about 4 V/ns at ff, 0 C instead of 27 V/ns, and MP's current ramps over 2 to 3 ns. The hard turn-on
+* rang the rails against the package on every NRZ edge. MP still turns off at full strength.
+xzb_n ZB c zb_tail VGND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so the resistor and not the channel sets the current
+xzb_r zb_tail VGND HVSS sky130_fd_pr__res_high_po w=0.35 l=9.8 $ about 10 kOhm, 0.4 mA into the 0.15 pF on PG
 xzb_p ZB c HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice the nfet
 
 * local decoupling for the output stages

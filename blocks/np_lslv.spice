@@ -1,6 +1,6 @@
 * np_lslv: current-mirror level shifter, 1.8 V logic to HVSS..GND
 
-.subckt np_lslv IN SLEEP BIAS Z VDD VGND HVDD HVSS
+.subckt np_lslv IN SLEEP BIAS Z ZS VDD VGND HVDD HVSS
 
 * enable logic, en = IN and not SLEEP
 * IN drives the lower nfet of the NAND. With sleepb there instead, sleep entry kicks the floating
@@ -40,6 +40,13 @@ xb2_p c b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 xz_n Z c HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pulls the RZN gate from +4 V to HVSS through its driver
 xz_p Z c VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ supplies the gate release through the driver's body diode
 
+* soft output for MN's gate
+* MN turns on softly, as MP does, through a pull-up whose resistor sets its current. Z keeps its
+* full strength because RZN's return, the slowest edge, waits on the release of gn through XN.
+xzs_n ZS c HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MN off in about 1 ns, well inside the dead clock
+xzs_p ZS c zs_tail VGND sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor and not the channel sets the current
+xzs_r VGND zs_tail HVSS sky130_fd_pr__res_high_po w=0.35 l=7.6 $ about 8 kOhm, short enough that MN's fall at ss, 85 C stays inside RZN's return
+
 * local decoupling for the output stages
 xdech VGND HVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, carries the RZN gate's discharge peak
 xdecl VDD VGND sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF under the enable logic and the pull-up
@@ -54,5 +61,6 @@ cw3 pull HVSS 3f
 cw4 b HVSS 3f
 cw5 c HVSS 5f
 cw6 Z HVSS 10f
+cw7 ZS HVSS 10f
 
 .ends np_lslv
