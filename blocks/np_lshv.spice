@@ -37,7 +37,7 @@ xb1_p b a HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 * the driver's channel gives out too, and the small nfet finishes the swing.
 xz_n Z b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow enough that gp stays below a diode drop over DP
 xz_fall VGND a Z HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ off while a is at HVDD, stops a threshold above GND
-xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ charges gp's 3 pF slowly enough that RZP's return stays within 20% of RZN's
+xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ charges gp's 3 pF more gently than RZN's release, for the edge match
 xb2_n c b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of about 4 into the ZB stage
 xb2_p c b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 * MP turns on softly. The resistor under the pull-down sets a near-constant current, so PG falls at
