@@ -195,3 +195,97 @@ These were found by rereading the first channel's runs and then rerunning single
   now stays asserted through the whole return: 2.84 V at tt, 2.87 V at ff_cold.
 - The 12 added clocks moved the modes bench's second burst, so its reset would have landed before
   the burst. The reset now falls 12 clocks later, and still catches OUT at -4.98 V at tt.
+
+## Stress margin against the package on NRZ edges
+
+The benches feed every supply through 0.5 Ohm and 2 nH, which is only an estimate of the package.
+On the extracted core the modes bench at ff, 0 C put 2.139 V on a 1.8 V device and 5.330 V of VGS
+on a g5v0d10v5 device (`signoff sim signoff/notchpulser.toml modes --corner ff_cold`, extracted
+core with schematic shifters). Both peaks were rail differences. VDD against VGND peaked under the
+up shifter's enable logic, and HVDD against VGND on the ZB output pfet of the RZP shifter. When MP
+turned on with OUT at the negative rail, PG fell at 27 V/ns, all four rails fell 0.8 V against the
+board within 40 ps, and HVDD against VGND rang between 4.34 V and 5.33 V. MN's NRZ turn-on, with NG
+rising at 56 V/ns, put 2.106 V between VDD and VGND. A package slightly worse than the bench's would
+have broken both limits.
+
+MP and MN now turn on through resistor-limited gate drives and still turn off at full strength.
+In np_lshv the pull-down of ZB (PG) has 10 kOhm of high-resistance poly under its source. np_lslv
+gets a second output, ZS, for MN's gate, whose pull-up has 8 kOhm above its source. Z keeps its
+full strength for RZN's driver, because the release of gn through XN sets the slowest edge. At
+ff, 0 C PG now falls at 4 V/ns and NG rises at 4.6 V/ns, so each device's current ramps over 2 to
+3 ns, longer than the period of the ring. The MN edge's VDD-VGND peak fell from 2.106 V to 2.048 V,
+and the MP edge's from 2.138 V to 2.075 V with 5.15 V between HVDD and VGND (hand runs of the
+modes deck cut at 800 ns). After the change the largest figures of every bench come from the RZ
+edges of the burst, which were not moved.
+
+Figures from `signoff sim signoff/notchpulser.toml BENCH --corner CORNER --samples 0` on the
+extracted core with schematic shifters, before any change here and with the design kept:
+
+| bench | corner | 1.8 V pairs before | after | g5v0d10v5 VGS before | after |
+| --- | --- | --- | --- | --- | --- |
+| modes | ff_cold | 2.139 V | 2.077 V | 5.330 V | 5.182 V |
+| modes | ff_hot | not run | 2.075 V | not run | 5.213 V |
+| burst | ff_cold | 2.078 V | 2.077 V | 5.182 V | 5.182 V |
+| burst | ff_hot | 2.075 V | 2.075 V | 5.212 V | 5.213 V |
+| wake | ff_cold | not run | 2.077 V | not run | 5.182 V |
+| wake | ff_hot | not run | 2.075 V (12 um) | not run | 5.212 V (12 um) |
+| parasitic | tt | 1.903 V | 1.903 V | 5.180 V | 5.179 V |
+| parasitic | ff_cold | not run | 2.078 V (12 um) | not run | 5.182 V (12 um) |
+| parasitic | ss_hot | stopped | 1.721 V | stopped | 4.693 V |
+
+The slow corners sit far lower (burst at ss_hot and ss_cold: 1.73 V and 4.70 V). The rows
+margin_lv_* (2.10 V) and margin_hv_vgs_* (5.30 V) hold the burst, modes, wake and parasitic
+figures at every corner. With the design kept, the burst was run at every corner, the modes bench
+at ff_cold, ff_hot and tt, the wake bench at ff_cold and ss_cold, and the parasitic bench at tt and
+ss_hot. The wake bench at ff_hot and tt and the parasitic bench at ff_cold and ff_hot were run only
+with the 12 um pull-up of the third attempt under Edge match, and the rest were not run.
+
+The softer turn-on has two costs. MN's fall now reaches the middle of its swing about 1 ns later,
+and during that time RZP's gate waits about 0.95 V above DP after each RZP turn-off, so the
+driver's drain junction passes more charge. burst.injection_pc rose from 1.244 to 1.489 pC at
+ss_hot, from 1.115 to 1.272 pC at ss_cold and from 1.020 to 1.091 pC at ff_hot. That row was
+already missed on the extracted core, and its remedy is in the core. The edges moved within each
+corner's slowest edge, which is RZN's return and did not move (9.51 ns at ss_hot). The crowbar and
+junction figures improved: burst.shoot_nc fell from 0.0205 to 0.0145 nC at ss_hot, from 0.0141 to
+0.0107 nC at ss_cold and from 0.0103 to 0.0089 nC at ff_hot, and burst.well_charge_pc from 2.28 to
+1.98 pC at ss_hot.
+
+## Edge match
+
+The stretch row edge_match holds the slowest of the four rail-zero edge kinds within 20% of the
+fastest. On the extracted core RZN's return was the slowest edge at every corner, and RZP's return
+the fastest, with spreads of 26.7% at ss_hot, 33.0% at ss_cold, 21.2% at ff_cold and 17.2% at
+ff_hot (`signoff sim signoff/notchpulser.toml burst --corner CORNER --samples 0`, before any change here).
+RZN's return cannot be made faster from the shifters without a faster release of gn, which would
+also speed MN's turn-on and add to the junction charge of RZN's driver, so the three attempts slow
+the fast edges up to RZN's return and no further. The first two were hand runs of the burst deck
+from a sign-off run folder, cut at 1450 ns after the first burst, on the extracted core.
+
+1. MP's soft turn-on alone (ss_hot): the rise went from 7.68 to 8.39 ns, but RZP's return stayed the
+   fastest edge at 7.50 ns, so the spread stayed at 26.7%. Missed.
+2. In addition, the RZP shifter's Z pull-up went from 30 to 12 um, so gp charges more slowly and RZP
+   turns on more gently, and MN got its soft turn-on with 20 kOhm (ss_cold): 18.2%, with MN's fall
+   slowed from 7.25 to 7.93 ns. At ss_hot MN's fall (9.26 ns) was already within 0.25 ns of RZN's
+   return, so that resistor would have made MN's fall the slowest edge there. It was shortened
+   before any ss_hot run, so this attempt is judged missed.
+3. MN's resistor at 8 kOhm. The hand run at ss_hot gave 13.4% with MN's fall at 8.97 ns, and the
+   full burst runs gave 13.4% at ss_hot, 18.2% at ss_cold, 10.0% at ff_cold and 6.7% at ff_hot.
+   Met at every corner run, but with this design the parasitic bench at tt stopped at 2.56 us on
+   "timestep too small", at RZP's turn-on in the closing return (`signoff sim
+   signoff/notchpulser.toml parasitic --corner tt,ss_hot`). That bench already stopped at 2.04 us at
+   ss_hot before any change here, so it is fragile there, but at tt it had run.
+
+Hand runs of the parasitic deck at tt, cut at 2.7 us, ran through with the RZP shifter's pull-up
+at 30 um and at 16 um. The channel keeps 16 um, where the full parasitic runs at tt and ss_hot both
+finish, and edge_match stays missed at ss_cold. The kept design gives these figures (burst bench,
+extracted core):
+
+| corner | rise | RZP return | fall | RZN return | spread before | spread after |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_hot | 8.39 ns | 8.05 ns | 8.98 ns | 9.51 ns | 26.7% | 18.1% |
+| ss_cold | 7.23 ns | 6.55 ns | 7.30 ns | 8.13 ns | 33.0% | 24.1% |
+| ff_cold | 6.00 ns | 5.48 ns | 6.15 ns | 6.28 ns | 21.2% | 14.5% |
+| ff_hot | 6.95 ns | 6.70 ns | 7.31 ns | 7.42 ns | 17.2% | 10.8% |
+
+No corner's slowest edge moved by more than 5 ps. The best figure at ss_cold is 18.2% from the
+third attempt, against 24.1% kept.
