@@ -61,8 +61,8 @@ rrzn rzn_src RZN 50
 xbias IREF SLEEP BH1 BH2 BL1 BL2 VDD 0 HVDD HVSS np_bias
 xshup UP SLEEP BH1 up_z PG VDD 0 HVDD HVSS np_lshv
 xshrzp RZP SLEEP BH2 DP rzp_zb VDD 0 HVDD HVSS np_lshv
-xshdn DOWN SLEEP BL1 NG VDD 0 HVDD HVSS np_lslv
-xshrzn RZN SLEEP BL2 XN VDD 0 HVDD HVSS np_lslv
+xshdn DOWN SLEEP BL1 dn_z NG VDD 0 HVDD HVSS np_lslv
+xshrzn RZN SLEEP BL2 XN xn_zs VDD 0 HVDD HVSS np_lslv
 
 * MP and MN gates
 cpg PG 0 0.15p

@@ -114,9 +114,11 @@ Second review
        configuration sees the extracted netlist, so 30 fF of layout on RZP's floating gate could
        turn RZP on in every negative phase without any row failing.
      - high
-     - Not built yet. Once the core is drawn, np_channel takes the netlist extracted in the same
-       run for every transistor row and fails when it is missing.
-     - open, listed in ``signoff/pending``
+     - The core is drawn (``layout/np_core.tcl``), and the channel configuration gives np_core its
+       layout, so every transistor row runs on the netlist extracted in the same run. A missing
+       layout fails the run.
+     - every row of ``signoff/notchpulser.toml``; planted layout fault ``gp_under_out`` (RZP's gate
+       strapped under OUT passes DRC and LVS and fails ``core_pair_leak``)
    * - S2
      - A 500 ns reset from the negative phase leaves OUT near -1.3 V. RZN cannot turn on there,
        and RZP's gate then rises to HVDD with about 6.2 V across its OUT-side device.
@@ -145,6 +147,90 @@ Second review
      - The start counter runs only once the pairs are commanded off, so up rises at least one
        clock after the pairs fall.
      - Icarus test (start = 0 from receive); ``burst`` bench, second burst at start = 0
+
+Review of the first channel on transistors
+------------------------------------------
+
+The first landing was read as netlists and waveforms and its benches were rerun at the five
+locked corners. Each finding names the run that showed it (schematic netlists) and the test or run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - RZN was off in every receive state (VGS 0.80 V after the return at tt, burst bench), because
+       the return turned it off for RZP's step and released it with its common node at GND.
+     - high
+     - RZN's command stays asserted through the whole return (RZN for 5 clocks, then both pairs for
+       7), so RZN enters receive with the VGS of its RZ slot.
+     - Icarus test (return order after a burst, after reset and after wake-up); ``burst`` bench
+       ``rzn_vgs_receive_v``; ``ron`` bench ``ron_ohm``
+   * - R2
+     - Receive-state power was large and unreported (664 uW at tt, ``ron`` bench).
+     - medium
+     - It is printed and stated in the README. A shifter that latches its output is later work.
+     - ``ron`` bench ``rx_power_uw`` (no bound); ``ron_wake_ohm`` with the project row
+       ``ron_wake``
+   * - R3
+     - The tub junctions and vertical NPNs were in no simulation, while the common nodes rise
+       0.85 to 0.93 V above the deep n-well tie.
+     - high
+     - A parasitic bench adds the kit's tub diodes (without their picoohm series resistance), the
+       NPNs at every n+ diffusion in an isolated p-well and the substrate PNP at RZP's driver, at
+       the drawn areas, to the whole-channel burst.
+     - ``parasitic`` bench at tt and ss_hot, project rows ``parasitic_*``
+   * - R4
+     - Thin stress margins set by the rails ringing against the package on an NRZ edge (2.157 V
+       and 5.32 V in the ``modes`` bench at ff_cold).
+     - medium
+     - MP and MN turn on through resistor-limited gate drives, which lowers the di/dt that rings
+       the rails. The package model is unchanged.
+     - project rows ``margin_*`` (2.10 V and 5.30 V) on the ``burst``, ``modes`` and ``wake``
+       benches
+   * - R5
+     - Every deck named the kit by an absolute path.
+     - low
+     - Decks name no absolute path and signoff supplies the models.
+     - ``tests/test_benches.py``
+   * - R6
+     - ``make demo`` reported an ignored error on every run and rewrote a committed plot.
+     - low
+     - The demo judges its run by the log and the raw file, and plots under build/. ``make plots``
+       refreshes the committed plot.
+     - ``tests/test_plot.py``; ``make demo`` in a clean clone
+   * - R7
+     - Two block decks ran only by hand.
+     - low
+     - ``benches/core.sp`` is the bench of the core's own configuration, through measure/.
+       ``benches/shifters.sp`` is run at the crossed corners and stays for the model's fit.
+     - ``signoff/np_core.toml``; ``make crossed``
+   * - R8
+     - RZP's driver forward-biased its own p+ drain (the substrate PNP's emitter) at every RZP
+       turn-off, 5.96 pC at tt.
+     - medium
+     - The RZP shifter lets DP fall only as fast as the driver's channel can follow, and a
+       substrate-injection figure counts every p+ diffusion in a moving n-well.
+     - ``burst`` bench ``injection_pc`` with the project row ``substrate_injection``;
+       ``parasitic`` bench ``pnp_charge_pc``. Both still miss their 1 pC bound (see
+       ``signoff/pending``)
+   * - R9
+     - The crowbar figure could not fail (ngspice gives the kit's [id] as a magnitude), and no
+       figure held a pair against its own rail's driver. RZP carried 144 uA peak in the first up
+       slot of a start = 0 burst.
+     - high
+     - Each current's direction comes from the terminal voltages. Both pairs are held in both
+       pulse slots, the generator waits 12 clocks after the pairs turn off, and the wake bench
+       starts from a sleep entered from receive.
+     - ``tests/test_currents.py`` (a raw file that ngspice wrote); project rows ``pair_leak``,
+       ``wake_pair_leak`` and ``shoot_through``; a planted one-clock overlap of up and RZP moved
+       ``shoot_nc`` from 0.0029 to 0.044 nC a cycle at tt (schematic, patched copy)
 
 Changes made during design
 --------------------------

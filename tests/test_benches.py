@@ -9,12 +9,6 @@ BENCHES = Path(__file__).parent.parent / "benches"
 # Expressions such as {1/150meg} and hierarchical names such as x1/n do not start one.
 ABSOLUTE = re.compile(r"""(?:^|[\s'"=(\[,])(~?/[\w.$-]+(?:/[\w.$-]*)*)""", re.M)
 
-# Block decks that are being rewritten apart from the channel benches. Each stays a listed miss
-# until its .lib line goes, and then fails here as an unexpected pass so that it is taken off.
-REWRITTEN = {"core.sp": "the np_core block deck still loads the kit by its path",
-             "shifters.sp": "the shifters block deck still loads the kit by its path"}
-
-
 def absolute_paths(text):
     return ABSOLUTE.findall(text)
 
@@ -33,8 +27,7 @@ def test_the_pattern_finds_absolute_paths():
 def bench_files():
     found = sorted(path for path in BENCHES.rglob("*") if path.is_file())
     assert found, "no bench files"
-    return [pytest.param(path, id=path.name, marks=pytest.mark.xfail(strict=True, reason=REWRITTEN[path.name]))
-            if path.name in REWRITTEN else pytest.param(path, id=path.name) for path in found]
+    return [pytest.param(path, id=path.name) for path in found]
 
 
 @pytest.mark.parametrize("path", bench_files())
