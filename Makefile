@@ -84,7 +84,7 @@ plots: demo
 	cp build/demo/burst_tt.png doc/burst_tt.png
 
 # crossed corners, outside CI; doc/crossed_corners.md records the last run
-crossed: rtl
+crossed: rtl layout
 	signoff run -j 2 corners/crossed.toml
 
 clean:

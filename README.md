@@ -34,9 +34,9 @@ GND..HVDD and HVSS..GND domains.
 
 | block | file | contents |
 | --- | --- | --- |
-| np_core | blocks/np_core.spice | MP, MN, both RZ pairs with their drivers and MIMs, RZP's gate clamp, shunt and series switches with their 1.8 V drivers, rail decoupling |
-| np_lshv | blocks/np_lshv.spice | 1.8 V to GND..HVDD shifter, outputs Z and ZB |
-| np_lslv | blocks/np_lslv.spice | 1.8 V to HVSS..GND shifter |
+| np_core | blocks/np_core.spice, layout/np_core.tcl | MP, MN, both RZ pairs with their drivers and MIMs, RZP's gate clamp, shunt and series switches with their 1.8 V drivers, rail decoupling; drawn and extracted |
+| np_lshv | blocks/np_lshv.spice | 1.8 V to GND..HVDD shifter, outputs Z (RZP's driver) and ZB (MP's gate, soft turn-on) |
+| np_lslv | blocks/np_lslv.spice | 1.8 V to HVSS..GND shifter, outputs Z (RZN's driver) and ZS (MN's gate, soft turn-on) |
 | np_bias | blocks/np_bias.spice | mirrors IREF to the four shifters, cut in sleep |
 | np_channel | blocks/np_channel.spice | wires the blocks, included by the benches |
 | np_timing | rtl/np_timing.sv | counter, start compare, phase sequencer |
@@ -136,13 +136,15 @@ latches its output and draws current only while switching would remove most of i
 ```
 make demo     # burst bench at the typical corner, plot of OUT and RXN in build/demo/burst_tt.png
 make plots    # the same, then copies the plot to doc/burst_tt.png
-make probes   # regenerates benches/probes.inc, from the extracted core once it is drawn
+make probes   # regenerates benches/probes.inc from the extracted core
+make layout   # draws the core into build/layout/np_core.gds; make layout-png refreshes its picture
+make crossed  # the crossed corners, outside CI (doc/crossed_corners.md)
 make check    # pytest and the Icarus test, then signoff run on every configuration, then the open items
 ```
 
 `make check` is the test command that CI runs through `.ci/run`. It needs ngspice 45 with
-d_cosim and Icarus support, Icarus Verilog, GNU make, Python 3 with numpy, pytest and matplotlib,
-the SKY130 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off
+d_cosim and Icarus support, Icarus Verilog, Magic, Netgen, KLayout, GNU make, Python 3 with numpy,
+pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off
 tool and judges every row of the specification. Only its last line `SIGNOFF PASS` means signed
 off; while any row or part is open it ends `SIGNOFF OPEN`, and `signoff/pending` lists what is
 open and why.
@@ -151,8 +153,13 @@ open and why.
 
 - ngspice joins every node called `gnd`, inside subcircuits too, to its ground. The chip ground
   is therefore called VGND in every netlist.
-- The tub junctions (wells to deep n-well, deep n-well to substrate) are not in the schematics.
-  The kit's diode models for them stall ngspice and add milliamps of numerical noise to the rail
-  currents (the design failures record has the details).
+- The tub junctions (wells to deep n-well, deep n-well to substrate) are not in the schematics,
+  and Magic's extraction does not produce them. The kit's diode models for them stall ngspice and
+  add milliamps of numerical noise to the rail currents (the design failures record has the
+  details). The parasitic bench adds copies of those models without their series resistance,
+  with the vertical NPNs and the substrate PNP, at the drawn areas (`benches/tubs.inc`).
+- `benches/probes.inc` names the extracted core's devices, which the extraction numbers afresh.
+  After any change of the layout, `make probes` regenerates it, and a test fails until it is
+  current. For the same reason `signoff sim --schematic` does not run the channel benches.
 - Every channel deck runs with Gear integration (`method=gear`), which the sign-off
   configuration sets.

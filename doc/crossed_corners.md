@@ -21,45 +21,50 @@ plus the project's own bounds on the shifters.
 
 | block | bench | figures held |
 | --- | --- | --- |
-| core and whole channel | `burst` | swing, edge time, feedthrough, stress, vertical NPN VCE, pair leakage; residual and edge spread printed |
+| np_core (extracted) | `core` | longest rail-zero edge of the core alone driving the element |
+| whole channel | `burst` | swing, edge time, feedthrough, stress, vertical NPN VCE, pair leakage; residual and edge spread printed |
 | np_lshv, np_lslv | `shifters` | slowest delay of each shifter kind at most 3 ns, output swing at least 95% of its domain |
 | np_bias | `sleep` | power-down current at most 2 uA |
 
-The core has no bench of its own here. Its block bench is becoming the sign-off deck of the drawn
-core, so the schematic core is judged through the whole-channel burst, which drives it with its
-real shifters. The shifter delay bound is the plan's 3 ns budget, which the 6.67 ns dead clock
-must cover with margin for the skew between an off path and the next on path.
+The core runs extracted from its layout, in the core bench and inside the channel, as in the
+channel's own configuration. The shifters and the bias are schematic. The shifter delay bound is
+the plan's 3 ns budget, which the 6.67 ns dead clock must cover with margin for the skew between
+an off path and the next on path.
 
 ## Results
 
-Every figure below comes from the schematic netlists, in one run of
-`signoff run -j 1 corners/crossed.toml` (the run of `make crossed`, on one core), made after the
-HVDD shifter was changed for the substrate injection of RZP's driver.
+Every figure below comes from one run of `make crossed` (`signoff run -j 2 corners/crossed.toml`)
+on the design with the soft MP and MN turn-on, the extracted core and schematic shifters.
 
 | figure | limit | ss_cold_hisup | ff_hot_losup | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| burst.swing_pct (%) | at least 95 | 99.33 | 99.16 | 99.30 | 99.12 | 99.33 | 99.20 |
-| burst.edge_max_ns (ns) | at most 15 | 7.06 | 7.87 | 7.52 | 8.76 | 6.35 | 7.46 |
-| burst.feedthrough_mv (mV) | at most 150 | 18.1 | 14.2 | 13.2 | 13.5 | 19.4 | 18.5 |
-| burst.hv_vgs_max_v (V) | at most 5.5 | 5.17 | 4.71 | 4.66 | 4.69 | 5.18 | 5.21 |
-| burst.hv_vds_max_v (V) | at most 10.5 | 10.01 | 8.99 | 9.01 | 8.99 | 10.02 | 10.00 |
-| burst.lv_vmax_v (V) | at most 2.2 | 2.11 | 1.71 | 1.83 | 1.74 | 2.08 | 2.07 |
-| burst.npn_vce_max_v (V) | at most 5.5 | 5.13 | 4.59 | 4.60 | 4.59 | 5.13 | 5.12 |
-| burst.pair_leak_ua (uA) | at most 50 | 0.63 | 1.16 | 0.73 | 1.23 | 0.62 | 1.21 |
-| burst.rz_residual_mv (mV) | at most 25 (stretch) | 0.23 | 0.26 | 0.22 | 0.58 | 0.22 | 0.28 |
-| burst.edge_spread_pct (%) | at most 20 (stretch) | 23.3 | 19.5 | 29.4 | 22.9 | 19.5 | 15.1 |
-| burst.well_charge_pc (pC) | printed | 1.87 | 1.61 | 1.15 | 1.91 | 1.60 | 2.59 |
-| shifters.lshv_delay_ns (ns) | at most 3 | 1.67 | 1.95 | 2.13 | 2.44 | 1.57 | 1.71 |
-| shifters.lslv_delay_ns (ns) | at most 3 | 1.36 | 1.59 | 1.65 | 1.79 | 1.27 | 1.41 |
-| shifters.lshv_swing_pct (%) | at least 95 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| shifters.lslv_swing_pct (%) | at least 95 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| sleep.pd_ua (uA) | at most 2 | 0.007 | 0.142 | 0.001 | 0.006 | 0.016 | 0.295 |
+| burst.swing_pct (%) | at least 95 | 99.37 | 99.21 | 99.33 | 99.14 | 99.42 | 99.27 |
+| burst.edge_max_ns (ns) | at most 15 | 7.28 | 8.13 | 7.80 | 9.12 | 6.55 | 7.89 |
+| burst.feedthrough_mv (mV) | at most 150 | 19.6 | 15.2 | 14.7 | 14.9 | 20.3 | 19.5 |
+| burst.hv_vgs_max_v (V) | at most 5.5 | 5.17 | 4.71 | 4.67 | 4.69 | 5.18 | 5.21 |
+| burst.hv_vds_max_v (V) | at most 10.5 | 9.99 | 8.98 | 8.99 | 8.98 | 9.99 | 9.98 |
+| burst.lv_vmax_v (V) | at most 2.2 | 2.09 | 1.71 | 1.73 | 1.72 | 2.08 | 2.08 |
+| burst.npn_vce_max_v (V) | at most 5.5 | 5.14 | 4.60 | 4.61 | 4.60 | 5.14 | 5.12 |
+| burst.pair_leak_ua (uA) | at most 50 | 12.82 | 14.14 | 8.52 | 9.13 | 13.85 | 18.96 |
+| burst.rz_residual_mv (mV) | at most 25 (stretch) | 0.28 | 0.36 | 0.24 | 0.86 | 0.24 | 0.43 |
+| burst.edge_spread_pct (%) | at most 20 (stretch) | 17.4 | 15.2 | 24.9 | 18.9 | 14.1 | 12.4 |
+| core.edge_max_ns (ns) | at most 15 | 6.71 | 7.50 | 7.24 | 8.32 | 6.12 | 7.06 |
+| shifters.lshv_delay_ns (ns) | at most 3 | 3.15 | 3.16 | 2.95 | 3.18 | 3.24 | 3.47 |
+| shifters.lslv_delay_ns (ns) | at most 3 | 2.36 | 2.42 | 2.44 | 2.58 | 2.31 | 2.47 |
+| shifters.lshv_swing_pct (%) | at least 95 | 99.98 | 99.94 | 99.97 | 99.88 | 99.99 | 99.96 |
+| shifters.lslv_swing_pct (%) | at least 95 | 100.00 | 100.00 | 100.00 | 100.00 | 100.00 | 100.00 |
+| sleep.pd_ua (uA) | at most 2 | 0.007 | 0.144 | 0.001 | 0.006 | 0.016 | 0.299 |
 
-Every held row is met at every crossing, so nothing needed mending and no crossing is pending.
-The stretch row on edge spread misses at three slow crossings (23 to 29%), as it already does at
-the locked ss_cold and ss_hot (30.2% and 23.5%). It is RZN's return from HVSS against RZP's return
-from HVDD. The closest held figure is the 1.8 V stress at ss_cold_hisup, 2.11 V, with VDD at the
-top of its range.
+Every row of the specification is met at every crossing, by the core alone and by the whole
+channel. The closest figures are the 1.8 V stress at ss_cold_hisup (2.09 V, with VDD at the top of
+its range) and the edge time at ss_lowrc_hot (9.12 ns).
 
-The slowest HVDD shifter delay, 2.44 ns at ss_lowrc_hot, is the RZP shifter's fall, which is now
-shaped to follow RZP's driver (see the design failures). It is still within the 3 ns budget.
+One project row misses. The HVDD shifter's slowest delay is 2.95 to 3.47 ns against the 3 ns
+budget, worst at ff_highrc_hot. It is UP to PG, the turn-on of MP, which now runs through about
+10 kOhm of high-resistance poly to soften the NRZ edge, so it grows with the poly's resistance.
+A slow turn-on widens the gap after the off path instead of narrowing it, so the dead clock is not
+at risk, but the row holds every delay and stays listed in signoff/pending as it is. The same
+crossings on the schematic core, before the soft turn-on, gave 1.57 to 2.44 ns.
+
+The edge-spread stretch row misses only at ss_lowrc_cold (24.9%), where RZN's return is again the
+slowest edge.

@@ -234,8 +234,8 @@ extracted core with schematic shifters, before any change here and with the desi
 | parasitic | ss_hot | stopped | 1.721 V | stopped | 4.693 V |
 
 The slow corners sit far lower (burst at ss_hot and ss_cold: 1.73 V and 4.70 V). The rows
-margin_lv_* (2.10 V) and margin_hv_vgs_* (5.30 V) hold the burst, modes, wake and parasitic
-figures at every corner. With the design kept, the burst was run at every corner, the modes bench
+margin_lv_* (2.10 V) and margin_hv_vgs_* (5.30 V) hold the burst, modes and wake figures at every
+corner, and the parasitic bench's at tt and ss_hot, where that bench runs. With the design kept, the burst was run at every corner, the modes bench
 at ff_cold, ff_hot and tt, the wake bench at ff_cold and ss_cold, and the parasitic bench at tt and
 ss_hot. The wake bench at ff_hot and tt and the parasitic bench at ff_cold and ff_hot were run only
 with the 12 um pull-up of the third attempt under Edge match, and the rest were not run.
