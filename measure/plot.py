@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import rawfile  # noqa: E402
 from .__main__ import number  # noqa: E402
 
-DEFAULT_TITLE = "burst bench, tt corner, schematic netlists (signoff sim burst --corner tt)"
+DEFAULT_TITLE = "burst bench, tt corner, extracted core with schematic shifters"
 FAILED = re.compile(r"\berror\b|timestep too small|aborted|fatal", re.I)
 
 

@@ -78,58 +78,86 @@ settles, remembering a fire that arrives meanwhile.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/notchpulser.toml`, the run that `make check`
-makes, here by `bash .ci/run` in a fresh clone of the commit "Widen the return paths, RZN's driver
-and MN". Every block was simulated from its schematic netlist. The core is not drawn yet, so no
-figure is from an extracted layout, and the Verilog-A model does not exist yet. Corners are tt (27
-C, 1.8 V, +-5.0 V), ss_cold and ss_hot (0 C and 85 C, 1.62 V, +-4.5 V, high resistance and
-capacitance) and ff_cold and ff_hot (0 C and 85 C, 1.98 V, +-5.0 V, low resistance and capacitance).
+Every figure below comes from one `make check` on the commit "Shifters bench on the new MN output,
+parasitic margin rows at the bench's corners, open items brought up to date" (`signoff run
+signoff/notchpulser.toml` and `signoff run signoff/np_core.toml`). The core np_core is simulated
+from its layout, extracted in the same run with capacitance, in every bench. The shifters, the bias
+and the channel's wiring are schematic netlists, as the specification allows, and the Verilog-A
+model does not exist yet. Corners are tt (27 C, 1.8 V, +-5.0 V), ss_cold and ss_hot (0 C and 85 C,
+1.62 V, +-4.5 V, high resistance and capacitance) and ff_cold and ff_hot (0 C and 85 C, 1.98 V,
++-5.0 V, low resistance and capacitance).
 
 | row of the specification | limit | worst | at | bench |
 | --- | --- | --- | --- | --- |
-| burst swing (function), typical corner | at least 95 % | 99.30 % | tt | burst |
+| burst swing (function), typical corner | at least 95 % | 99.35 % | tt | burst |
 | burst swing (function), every corner | at least 95 % | 99.14 % | ss_hot | burst |
-| 10-90% time of every rail-zero edge | at most 15 ns | 9.15 ns | ss_hot | burst |
-| T/R on-resistance in receive at 7.5 MHz | at most 300 Ohm | 170 Ohm | ss_hot | ron |
-| feedthrough to RXN during a burst | at most 150 mV | 19.4 mV | ff_cold | burst |
-| g5v0d10v5 VGS | at most 5.5 V | 5.22 V | ff_hot | burst |
-| g5v0d10v5 VDS | at most 10.5 V | 10.02 V | ff_cold | burst |
+| 10-90% time of every rail-zero edge | at most 15 ns | 9.51 ns | ss_hot | burst |
+| the same, core alone driving the element | at most 15 ns | 8.59 ns | ss_hot | core |
+| T/R on-resistance in receive at 7.5 MHz | at most 300 Ohm | 110 Ohm | ss_hot | ron |
+| feedthrough to RXN during a burst | at most 150 mV | 20.3 mV | ff_cold | burst |
+| g5v0d10v5 VGS | at most 5.5 V | 5.21 V | ff_hot | burst |
+| g5v0d10v5 VDS | at most 10.5 V | 9.99 V | ff_cold | burst |
 | 1.8 V devices, any terminal pair | at most 2.2 V | 2.08 V | ff_cold | burst |
-| wake-up to the first good edge | at most 500 ns | 233 ns | ss_cold | wake |
-| power-down current, all rails, reference off | at most 2 uA | 0.29 uA | ff_hot | sleep |
-| average power, continuous 7.5 MHz burst | at most 25 mW | 8.82 mW | tt | power |
-| RZ residual (stretch) | at most 25 mV | 0.81 mV | ss_hot | burst |
-| rise and fall within 20% (stretch) | at most 20 % | 30.1 %, missed | ss_cold | burst |
-| delay mismatch, 16 samples (reported) | none | sigma 0.033 ns | tt | mismatch |
+| wake-up to the first good edge | at most 500 ns | 315 ns | ss_cold | wake |
+| power-down current, all rails, reference off | at most 2 uA | 0.30 uA | ff_hot | sleep |
+| average power, continuous 7.5 MHz burst | at most 25 mW | 9.16 mW | tt | power |
+| RZ residual (stretch) | at most 25 mV | 1.15 mV | ss_hot | burst |
+| rise and fall within 20% (stretch) | at most 20 % | 24.1 %, missed | ss_cold | burst |
+| delay mismatch, 16 samples (reported) | none | sigma 0.043 ns | tt | mismatch |
 | model edge agreement | at most 15 % | not built | | |
 | logic bench, reset test, flow slack and violations | 0 | not built | | |
+
+The drawn core alone passes the kit's DRC in KLayout and Magic with no marker, matches its
+schematic in LVS, and meets its locked edge row at every corner (`signoff run
+signoff/np_core.toml`, SIGNOFF PASS). Every row of the specification that the crossed-corner configuration
+holds is met at its six crossings as well (doc/crossed_corners.md).
 
 The project holds the plan's own budgets and the review's cases to these rows of its own:
 
 | project row | limit | worst | at | bench |
 | --- | --- | --- | --- | --- |
-| NRZ burst and mid-burst reset: feedthrough | at most 150 mV | 19.4 mV | ff_cold | modes |
-| NRZ burst and mid-burst reset: VGS, VDS, 1.8 V pairs | 5.5 V, 10.5 V, 2.2 V | 5.32 V, 10.02 V, 2.16 V | ff_cold | modes |
-| burst fired at power-down release: VGS, VDS, 1.8 V pairs | 5.5 V, 10.5 V, 2.2 V | 5.22 V, 10.02 V, 2.08 V | ff_hot, ff_cold | wake |
-| vertical NPN collector-emitter voltage | at most 5.5 V | 5.12 V (5.20 V in modes) | tt (ff_cold) | burst, modes |
-| pair current against the opposite rail | at most 50 uA | 0.96 uA | ff_hot | burst |
-| p-well junction charge per cycle | at most 1 pC | 2.44 pC, missed | ss_hot | burst |
+| NRZ burst and mid-burst reset: feedthrough | at most 150 mV | 20.3 mV | ff_cold | modes |
+| NRZ burst and mid-burst reset: VGS, VDS, 1.8 V pairs | 5.5 V, 10.5 V, 2.2 V | 5.21 V, 9.99 V, 2.08 V | ff_hot, ff_cold | modes |
+| burst fired at power-down release: VGS, VDS, 1.8 V pairs | 5.5 V, 10.5 V, 2.2 V | 5.21 V, 9.99 V, 2.08 V | ff_hot, ff_cold | wake |
+| margin against the package: VGS and 1.8 V pairs | 5.30 V, 2.10 V | 5.21 V, 2.08 V | ff_hot, ff_cold | burst, modes, wake, parasitic |
+| vertical NPN collector-emitter voltage | at most 5.5 V | 5.13 V | tt | burst, modes |
+| pair current in either pulse slot | at most 50 uA | 15.4 uA | ff_hot | burst, wake |
+| on-resistance in receive after wake-up, no burst | at most 300 Ohm | 175 Ohm | ss_hot | ron |
+| crowbar charge between paths on OUT | at most 0.01 nC a cycle | 0.0145 nC, missed | ss_hot | burst |
+| p-well junction charge per cycle | at most 1 pC | 1.98 pC, missed | ss_hot | burst |
+| forward charge of p+ in a moving n-well | at most 1 pC a cycle | 1.49 pC, missed | ss_hot | burst |
+| tub diodes and bipolars in: swing, edge, VGS, VDS, 1.8 V pairs | as the specification | 99.15 %, 9.98 ns, 5.18 V, 9.99 V, 1.90 V | ss_hot, tt | parasitic |
+| the same: charge into the substrate through the PNP | at most 1 pC a cycle | 3.47 pC, missed | ss_hot | parasitic |
+| 8 mismatch samples: swing, edge, VGS, VDS, 1.8 V pairs | as the specification | 99.35 %, 7.13 ns, 5.18 V, 9.99 V, 1.91 V | tt | burst |
 | output pulse rate | 7.45 to 7.55 MHz | 7.50 MHz | every corner | burst, power |
 
-The burst at the typical corner, from `make plots` (schematic netlists):
+The burst at the typical corner, drawn by `python3 -m measure.plot` (as `make plots` does) from the
+burst run of the same `make check`, on the extracted core:
 
 ![OUT and RXN through the burst bench at tt](doc/burst_tt.png)
 
-The junction-charge budget is open after three recorded attempts. At beta of about 39 the
-vertical NPN would carry roughly 39 x 2.4 pC x 7.5 MHz = 0.7 mA from the deep n-well at ss_hot,
-an estimate from the bench's junction charge and the kit's nominal beta, not a simulated figure.
-The edge-spread stretch row is missed because RZN's return is the slowest edge at the slow corners.
+The drawn core (doc/np_core_layout.png, from `make layout-png`) is 553 um by 158 um. The pairs and
+RZN's driver sit in one deep n-well at VGND with three isolated p-wells, the 1.8 V switches in a
+second deep n-well at VDD, and the MIM capacitors in a row above the devices. Every net is labelled,
+so the extracted netlist keeps the schematic's net names.
 
-In receive the channel draws 664 uW at tt: 53 uA from HVDD, 46 uA into HVSS and 94 uA from VDD,
-the same after wake-up as after a burst (`ron` bench, `signoff sim signoff/notchpulser.toml ron
---corner tt`, schematic netlists). Most of it is the tail current of the two RZ shifters, which stay
+![drawn core](doc/np_core_layout.png)
+
+Four project rows are open. The p-well junction charge stays above its 1 pC budget after three
+recorded attempts. At beta of about 39 the vertical NPN would carry roughly 39 x 2 pC x 7.5 MHz =
+0.6 mA from the deep n-well at ss_hot, an estimate from the bench's junction charge and the kit's
+nominal beta, not a simulated figure. The parasitic bench, which puts the kit's NPNs in, gives only
+0.05 to 0.06 pC a cycle of collector charge. The crowbar, the drain junction of RZP's driver and
+the substrate PNP at that junction share one cause: RZP's driver leaves its gate about a threshold
+above GND, and the gate leaves that last volt slowly. signoff/pending gives each figure and its
+analysis. The edge-spread stretch row is missed at ss_cold because RZN's return is the slowest edge.
+
+In receive the channel draws 664 uW at tt (592 uW at ss_hot), the same after wake-up as after a
+burst (`ron` bench, same run). Most of it is the tail current of the two RZ shifters, which stay
 active to hold both pairs on. The bench prints it as rx_power_uw, with no bound. A shifter that
-latches its output and draws current only while switching would remove most of it.
+latches its output and draws current only while switching would remove most of it. The T/R
+on-resistance is 79 Ohm at tt after a burst, with both pairs on, and 131 Ohm after wake-up, with
+RZP alone.
 
 ## Use
 
