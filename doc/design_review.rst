@@ -232,6 +232,93 @@ that now covers it.
        ``wake_pair_leak`` and ``shoot_through``; a planted one-clock overlap of up and RZP moved
        ``shoot_nc`` from 0.0029 to 0.044 nC a cycle at tt (schematic, patched copy)
 
+Switch states in the burst at tt
+--------------------------------
+
+The burst and wake benches of the ``make check`` run that the README's results come from were read
+as waveforms at tt (extracted core, schematic shifters). The gate drive of each switch was taken
+against its electrical source in every state of the plan's switch table, in receive and in sleep
+too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - state (time in the burst bench)
+     - MP
+     - MN
+     - RZP
+     - RZN
+     - shunt
+     - series
+   * - sleep (50 ns)
+     - 0 V
+     - 0 V
+     - 0 V
+     - -5.0 V
+     - 1.80 V
+     - 0 V
+   * - receive before the first burst (500 ns)
+     - 0 V
+     - 0 V
+     - 5.00 V
+     - -0.44 V
+     - 0 V
+     - 1.80 V
+   * - positive phase, first cycle (845 ns)
+     - 4.96 V
+     - 0 V
+     - 0.71 V
+     - -2.25 V
+     - 1.80 V
+     - 0 V
+   * - RZ after positive (880 ns)
+     - 0 V
+     - 0 V
+     - 4.98 V
+     - -2.22 V
+     - 1.80 V
+     - 0 V
+   * - negative phase (915 ns)
+     - 0 V
+     - 5.00 V
+     - 0.51 V
+     - -0.03 V
+     - 1.80 V
+     - 0 V
+   * - RZ after negative (950 ns)
+     - 0 V
+     - 0 V
+     - 0 V
+     - 2.75 V
+     - 1.80 V
+     - 0 V
+   * - receive after a burst (1700 ns)
+     - 0 V
+     - 0 V
+     - 5.00 V
+     - 2.78 V
+     - 0 V
+     - 1.80 V
+   * - sleep entered from receive (wake bench, 930 to 1295 ns)
+     - 0 V
+     - 0 V
+     - 0.93 to 0.62 V
+     - -0.39 V
+     - 1.80 V
+     - 0 V
+
+Every switch is in the table's state, with one reservation. RZP's "off" after it has been on is
+its driver's floor, 0.62 to 0.93 V above its common node, which is at the g5v0d10v5 nfet's
+threshold. It holds there in the first positive phase after receive (0.71 V, where RZP carries
+12.5 uA at tt and 15.4 uA at ff_hot, project row ``pair_leak``), through every arming hold, and
+through sleep entered from receive. From the second cycle on, the clamp has shorted RZP's gate to
+its common node in the negative phase, and RZP sits at 0 V in the positive phase. The same floor
+makes RZP still conduct when MN turns on after each RZ slot, which is the open crowbar row. No row
+fails because of it today, but the floor is what the open rows ``shoot_through`` and
+``substrate_injection`` measure, and a driver that empties the gate completely would close all
+three.
+
 Changes made during design
 --------------------------
 

@@ -151,6 +151,9 @@ nominal beta, not a simulated figure. The parasitic bench, which puts the kit's 
 the substrate PNP at that junction share one cause: RZP's driver leaves its gate about a threshold
 above GND, and the gate leaves that last volt slowly. signoff/pending gives each figure and its
 analysis. The edge-spread stretch row is missed at ss_cold because RZN's return is the slowest edge.
+At the crossed corners, outside CI, one more project row is open: the HVDD shifter's UP-to-PG delay
+reaches 3.47 ns against its 3 ns budget, because MP's soft turn-on slows that edge on purpose
+(doc/crossed_corners.md).
 
 In receive the channel draws 664 uW at tt (592 uW at ss_hot), the same after wake-up as after a
 burst (`ron` bench, same run). Most of it is the tail current of the two RZ shifters, which stay
