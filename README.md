@@ -80,7 +80,9 @@ settles, remembering a fire that arrives meanwhile.
 
 Every figure below comes from one `make check` on the commit "Shifters bench on the new MN output,
 parasitic margin rows at the bench's corners, open items brought up to date" (`signoff run
-signoff/notchpulser.toml` and `signoff run signoff/np_core.toml`). The core np_core is simulated
+signoff/notchpulser.toml` and `signoff run signoff/np_core.toml`). `bash .ci/run` in a fresh clone of
+the later commit "README results from the extracted core; burst plot redrawn from the same run"
+gave the same figures to the last digit, in 20 minutes on 8 cores. The core np_core is simulated
 from its layout, extracted in the same run with capacitance, in every bench. The shifters, the bias
 and the channel's wiring are schematic netlists, as the specification allows, and the Verilog-A
 model does not exist yet. Corners are tt (27 C, 1.8 V, +-5.0 V), ss_cold and ss_hot (0 C and 85 C,
