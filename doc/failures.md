@@ -289,3 +289,17 @@ extracted core):
 
 No corner's slowest edge moved by more than 5 ps. The best figure at ss_cold is 18.2% from the
 third attempt, against 24.1% kept.
+
+## Crowbar at every fall on the extracted core
+
+The first burst on the extracted core (`signoff sim signoff/notchpulser.toml burst --corner tt
+--samples 0`) read 0.0111 nC a cycle of crowbar against the project's 0.01 nC, where the schematic
+core had given 0.0029 nC before the RZP shifter's slower fall. Reading the run at the second fall,
+RZP's gate still sat 1.2 V above its common node when MN turned on, one dead clock after RZP's
+command ended. DP had reached 0.17 V, but the driver's channel had given out about a threshold
+above it. RZP then passed about 2 mA from GND into OUT for 5 ns, until its common node fell below
+GND by a threshold and the clamp shorted its gate. The soft turn-on of MN brought the figure to
+0.0095 nC at tt and 0.0145 nC at ss_hot (`make check`, extracted core). It is not mended. A path
+that empties RZP's gate after turn-off, or an RZ command that ends a clock before its slot, would
+remove it together with the drain-junction charge of the same driver. The row stays in
+signoff/pending.
