@@ -196,8 +196,9 @@ def edges(time, out, commands, tail):
     return found
 
 
-def current(vectors, device, quantity):
-    name = f"@m.{device.name}.m{device.model}[{quantity}]"
+def current(vectors, device, quantity, kind="m"):
+    """A device quantity saved as @KIND.PATH.KINDMODEL[QUANTITY], as ngspice names it inside a subcircuit."""
+    name = f"@{kind}.{device.name}.{kind}{device.model}[{quantity}]"
     for key in (name, f"i({name})"):
         if key in vectors:
             return vectors[key]
@@ -239,14 +240,22 @@ def output_paths(devices):
     return pull_up, pull_down, pairs
 
 
+def burst_window(vectors, vdd, tail=300e-9):
+    """(start, stop, cycles): from the first up command to `tail` after the last down command."""
+    time = vectors["time"]
+    ups = command_pulses(vectors, "up", vdd)
+    downs = command_pulses(vectors, "down", vdd)
+    if not ups or not downs:
+        raise FigureError(f"the run has {len(ups)} up and {len(downs)} down commands")
+    return ups[0][0], min(downs[-1][1] + tail, time[-1]), len(ups)
+
+
 def hazards(vectors, devices, params, notes=None):
     """Pair current in the pulse slots, crowbar charge and p-well junction charge, per cycle."""
     time = vectors["time"]
+    first, last, cycles = burst_window(vectors, params["vdd"])
     ups = command_pulses(vectors, "up", params["vdd"])
     downs = command_pulses(vectors, "down", params["vdd"])
-    if not ups or not downs:
-        raise FigureError("the run has no up or no down command")
-    cycles = len(ups)
     pull_up, pull_down, pairs = output_paths(devices)
 
     def into_out(found):
@@ -264,15 +273,14 @@ def hazards(vectors, devices, params, notes=None):
 
     # crowbar between the paths on out
     flows = [into_out([device]) for device in pull_up + pull_down + pairs["gp"] + pairs["gn"]]
-    start, stop = ups[0][0], min(downs[-1][1] + 300e-9, time[-1])
-    shoot = crowbar(time, flows, start, stop)
+    shoot = crowbar(time, flows, first, last)
 
     # Forward charge of the junctions between each isolated p-well of the core and its n+ diffusions.
     junction = 0.0
     for device in isolated_nfets(devices):
         if device.nodes[3] != DEEP_NWELL_TIE:
             for quantity in ("ibd", "ibs"):
-                junction += waves.integral(time, np.maximum(current(vectors, device, quantity), 0), start, stop)
+                junction += waves.integral(time, np.maximum(current(vectors, device, quantity), 0), first, last)
     if notes is not None:
         notes.append(f"pair_leak_ua at the {where}")
     return {"pair_leak_ua": leak * UA, "shoot_nc": shoot / cycles * 1e9, "well_charge_pc": junction / cycles * 1e12}

@@ -3,36 +3,12 @@
 import numpy as np
 
 from . import waves
+from .channel import CHANNEL, FigureError, burst_window, current
 from .rawfile import voltage
 
-CHANNEL = "xdut."
 # Nodes that no n-well can move with: a well tied to one of these injects nothing by itself.
 RAILS = ("0", "hvdd", "hvss", "vdd", "vgnd")
-TAIL = 300e-9
 PC = 1e12
-
-
-class FigureError(ValueError):
-    pass
-
-
-def burst_window(vectors, vdd):
-    """(start, stop, cycles): from the first up command to 300 ns after the last down command."""
-    time = vectors["time"]
-    ups = waves.pulses(time, voltage(vectors, "up"), vdd / 2)
-    downs = waves.pulses(time, voltage(vectors, "down"), vdd / 2)
-    if not ups or not downs:
-        raise FigureError(f"the run has {len(ups)} up and {len(downs)} down commands")
-    return ups[0][0], min(downs[-1][1] + TAIL, time[-1]), len(ups)
-
-
-def device_vector(vectors, kind, device, quantity):
-    """A device quantity saved as @KIND.PATH.KINDMODEL[QUANTITY], as ngspice names it inside a subcircuit."""
-    name = f"@{kind}.{device.name}.{kind}{device.model}[{quantity}]"
-    for key in (name, f"i({name})"):
-        if key in vectors:
-            return vectors[key]
-    raise FigureError(f"the run does not save {name}")
 
 
 # Substrate injection
@@ -73,7 +49,7 @@ def injection(vectors, devices, vdd):
     for device, index, junction in found:
         anode = voltage(vectors, device.nodes[index])
         cathode = voltage(vectors, device.nodes[3])
-        total += forward_charge(time, anode, cathode, device_vector(vectors, "m", device, junction), start, stop)
+        total += forward_charge(time, anode, cathode, current(vectors, device, junction), start, stop)
     return {"injection_pc": total / cycles * PC}
 
 
@@ -100,7 +76,7 @@ def collector_charge(vectors, devices, vdd):
         raise FigureError(f"the deck has {len(npns)} NPNs and {len(pnps)} PNPs; both kinds are expected")
     start, stop, cycles = burst_window(vectors, vdd)
     time = vectors["time"]
-    npn = sum(max(waves.integral(time, device_vector(vectors, "q", device, "ic"), start, stop), 0.0) for device in npns)
+    npn = sum(max(waves.integral(time, current(vectors, device, "ic", kind="q"), start, stop), 0.0) for device in npns)
     # A PNP's collector current leaves it into the substrate, so ngspice gives it a negative sign.
-    pnp = sum(-waves.integral(time, device_vector(vectors, "q", device, "ic"), start, stop) for device in pnps)
+    pnp = sum(-waves.integral(time, current(vectors, device, "ic", kind="q"), start, stop) for device in pnps)
     return {"npn_charge_pc": npn / cycles * PC, "pnp_charge_pc": pnp / cycles * PC}
