@@ -75,7 +75,7 @@ check: test signoff
 BURST_RUN := build/signoff/notchpulser.sim.burst/spec/burst/tt
 
 demo: rtl
-	@signoff sim signoff/notchpulser.toml burst --corner tt || \
+	@signoff sim signoff/notchpulser.toml burst --corner tt --samples 0 || \
 	  echo "signoff sim: exit status $$? (a missed row also gives 1); checking the run itself"
 	$(PYTHON) -m measure.plot $(BURST_RUN) build/demo/burst_tt.png
 
