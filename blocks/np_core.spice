@@ -26,8 +26,9 @@ xcap_rzp2 gp sp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcap_rzp3 gp sp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Once sp falls below GND by a threshold this clamp shorts gp to sp, so RZP is fully off in
 * the negative phase. Without it gp stays one diode above sp and RZP leaks 0.2 mA.
-xrzp_clamp gp VGND sp sp sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
-+ ad=1.5 pd=5.5 as=1.5 ps=5.5
+* 8 um empties gp within a few ns of MN's turn-on, when RZP's driver has left it 1.2 V over sp.
+xrzp_clamp gp VGND sp sp sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2
++ ad=1.16 pd=8.58 as=2.32 ps=17.16
 * 24 um charges the 3 pF gate to DP within 2 ns
 xrzp_driver gp VGND DP DP sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4
 + ad=9 pd=27 as=13.5 ps=40.5

@@ -225,7 +225,7 @@ set dnwell_x1 $x
 set x [expr {$x + $band + 1.2}]
 set wells {}
 foreach {net devices} {
-    sp {{xrzp_clamp nfet_g5v0d10v5 2 0.5 1 VGND gp sp}
+    sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp}
         {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp}
         {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp}}
     sn {{xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn}

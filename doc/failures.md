@@ -299,7 +299,12 @@ RZP's gate still sat 1.2 V above its common node when MN turned on, one dead clo
 command ended. DP had reached 0.17 V, but the driver's channel had given out about a threshold
 above it. RZP then passed about 2 mA from GND into OUT for 5 ns, until its common node fell below
 GND by a threshold and the clamp shorted its gate. The soft turn-on of MN brought the figure to
-0.0095 nC at tt and 0.0145 nC at ss_hot (`make check`, extracted core). It is not mended. A path
-that empties RZP's gate after turn-off, or an RZ command that ends a clock before its slot, would
-remove it together with the drain-junction charge of the same driver. The row stays in
-signoff/pending.
+0.0095 nC at tt and 0.0145 nC at ss_hot (`make check`, extracted core). The clamp that shorts
+RZP's gate to its common node was 2 um wide, so once the common node fell below GND it still took
+about 4 ns to empty the 3 pF on gp. At 8 um (two fingers, layout and schematic) the crowbar fell to
+0.0064 nC at tt, 0.0073 nC at ss_cold and 0.0092 nC at ss_hot, with every other burst figure within
+a few millivolts and picoseconds, except well_charge_pc at ss_hot (1.98 to 2.05 pC)
+(`signoff sim signoff/notchpulser.toml burst --corner C --samples 0`, extracted core). The drain
+junction of RZP's driver still carries the same charge (1.49 pC at ss_hot), because the clamp acts
+only after MN has pulled the common node down. A path that empties RZP's gate right after
+turn-off would remove that too.
