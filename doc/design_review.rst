@@ -235,8 +235,9 @@ that now covers it.
 Switch states in the burst at tt
 --------------------------------
 
-The burst and wake benches of the ``make check`` run that the README's results come from were read
-as waveforms at tt (extracted core, schematic shifters). The gate drive of each switch was taken
+The burst and wake benches of a ``make check`` run on the commit "Shifters bench on the new MN
+output, parasitic margin rows at the bench's corners, open items brought up to date" were read as
+waveforms at tt (extracted core, schematic shifters), before RZP's gate clamp was widened. The gate drive of each switch was taken
 against its electrical source in every state of the plan's switch table, in receive and in sleep
 too.
 
@@ -314,10 +315,11 @@ threshold. It holds there in the first positive phase after receive (0.71 V, whe
 12.5 uA at tt and 15.4 uA at ff_hot, project row ``pair_leak``), through every arming hold, and
 through sleep entered from receive. From the second cycle on, the clamp has shorted RZP's gate to
 its common node in the negative phase, and RZP sits at 0 V in the positive phase. The same floor
-makes RZP still conduct when MN turns on after each RZ slot, which is the open crowbar row. No row
-fails because of it today, but the floor is what the open rows ``shoot_through`` and
-``substrate_injection`` measure, and a driver that empties the gate completely would close all
-three.
+left RZP conducting for a few nanoseconds after MN turned on at each fall, which broke the crowbar
+row on the extracted core. RZP's gate clamp is now 8 um instead of 2 um and empties the gate in
+that time, so ``shoot_through`` is met. The floor's charge still leaves through the drain junction
+of RZP's driver, which is the open row ``substrate_injection``, and a driver that empties the gate
+completely would close it.
 
 Changes made during design
 --------------------------
@@ -335,6 +337,16 @@ These changes depart from the reviewed plan. They have not been through an indep
      - The plan's lone pfet driver left about 1 V of VGS on RZP in the negative phase, and RZP
        carried 309 uA from GND to HVSS (D6; core block bench, ss 85 C, schematic).
      - project row ``pair_leak``; ``burst`` bench ``hv_vgs_max_v``
+   * - RZP's gate clamp widened from 2 um to 8 um
+     - On the extracted core RZP's gate still sat 1.2 V above its common node when MN turned on,
+       and the 2 um clamp took about 4 ns to empty it, so 0.0145 nC a cycle passed from GND to
+       HVSS at ss_hot (``burst`` bench, extracted core).
+     - project row ``shoot_through``
+   * - MP and MN turned on through resistor-limited gate drives, RZP's shifter with a slower fall
+       and a weaker pull-up
+     - R4 and R8 above, and the edge-spread stretch row (three recorded attempts in the design
+       failures record)
+     - project rows ``margin_*`` and ``substrate_injection``; ``burst`` bench ``edge_spread_pct``
    * - Deep n-well under the pairs and RZN's driver at GND, not HVDD
      - S3
      - project rows ``npn_vce`` and ``modes_npn_vce``

@@ -78,11 +78,10 @@ settles, remembering a fire that arrives meanwhile.
 
 ## Results
 
-Every figure below comes from one `make check` on the commit "Shifters bench on the new MN output,
-parasitic margin rows at the bench's corners, open items brought up to date" (`signoff run
-signoff/notchpulser.toml` and `signoff run signoff/np_core.toml`). `bash .ci/run` in a fresh clone of
-the later commit "README results from the extracted core; burst plot redrawn from the same run"
-gave the same figures to the last digit, in 20 minutes on 8 cores. The core np_core is simulated
+Every figure below comes from one `bash .ci/run` (the README's test command, `make check`) in a
+fresh clone of the commit "Widen RZP's gate clamp to 8 um, which brings the crowbar at every fall
+inside its bound", with an empty HOME, in 20 minutes on 8 cores (`signoff run
+signoff/notchpulser.toml` and `signoff run signoff/np_core.toml`). The core np_core is simulated
 from its layout, extracted in the same run with capacitance, in every bench. The shifters, the bias
 and the channel's wiring are schematic netlists, as the specification allows, and the Verilog-A
 model does not exist yet. Corners are tt (27 C, 1.8 V, +-5.0 V), ss_cold and ss_hot (0 C and 85 C,
@@ -102,10 +101,10 @@ model does not exist yet. Corners are tt (27 C, 1.8 V, +-5.0 V), ss_cold and ss_
 | 1.8 V devices, any terminal pair | at most 2.2 V | 2.08 V | ff_cold | burst |
 | wake-up to the first good edge | at most 500 ns | 315 ns | ss_cold | wake |
 | power-down current, all rails, reference off | at most 2 uA | 0.30 uA | ff_hot | sleep |
-| average power, continuous 7.5 MHz burst | at most 25 mW | 9.16 mW | tt | power |
-| RZ residual (stretch) | at most 25 mV | 1.15 mV | ss_hot | burst |
+| average power, continuous 7.5 MHz burst | at most 25 mW | 9.04 mW | tt | power |
+| RZ residual (stretch) | at most 25 mV | 1.13 mV | ss_hot | burst |
 | rise and fall within 20% (stretch) | at most 20 % | 24.1 %, missed | ss_cold | burst |
-| delay mismatch, 16 samples (reported) | none | sigma 0.043 ns | tt | mismatch |
+| delay mismatch, 16 samples (reported) | none | sigma 0.046 ns | tt | mismatch |
 | model edge agreement | at most 15 % | not built | | |
 | logic bench, reset test, flow slack and violations | 0 | not built | | |
 
@@ -125,16 +124,16 @@ The project holds the plan's own budgets and the review's cases to these rows of
 | vertical NPN collector-emitter voltage | at most 5.5 V | 5.13 V | tt | burst, modes |
 | pair current in either pulse slot | at most 50 uA | 15.4 uA | ff_hot | burst, wake |
 | on-resistance in receive after wake-up, no burst | at most 300 Ohm | 175 Ohm | ss_hot | ron |
-| crowbar charge between paths on OUT | at most 0.01 nC a cycle | 0.0145 nC, missed | ss_hot | burst |
-| p-well junction charge per cycle | at most 1 pC | 1.98 pC, missed | ss_hot | burst |
+| crowbar charge between paths on OUT | at most 0.01 nC a cycle | 0.0092 nC | ss_hot | burst |
+| p-well junction charge per cycle | at most 1 pC | 2.05 pC, missed | ss_hot | burst |
 | forward charge of p+ in a moving n-well | at most 1 pC a cycle | 1.49 pC, missed | ss_hot | burst |
 | tub diodes and bipolars in: swing, edge, VGS, VDS, 1.8 V pairs | as the specification | 99.15 %, 9.98 ns, 5.18 V, 9.99 V, 1.90 V | ss_hot, tt | parasitic |
-| the same: charge into the substrate through the PNP | at most 1 pC a cycle | 3.47 pC, missed | ss_hot | parasitic |
-| 8 mismatch samples: swing, edge, VGS, VDS, 1.8 V pairs | as the specification | 99.35 %, 7.13 ns, 5.18 V, 9.99 V, 1.91 V | tt | burst |
+| the same: charge into the substrate through the PNP | at most 1 pC a cycle | 3.48 pC, missed | ss_hot | parasitic |
+| 8 mismatch samples: swing, edge, VGS, VDS, 1.8 V pairs | as the specification | 99.35 %, 7.14 ns, 5.18 V, 9.99 V, 1.91 V | tt | burst |
 | output pulse rate | 7.45 to 7.55 MHz | 7.50 MHz | every corner | burst, power |
 
 The burst at the typical corner, drawn by `python3 -m measure.plot` (as `make plots` does) from the
-burst run of the same `make check`, on the extracted core:
+burst run of the same CI run, on the extracted core:
 
 ![OUT and RXN through the burst bench at tt](doc/burst_tt.png)
 
@@ -145,15 +144,16 @@ so the extracted netlist keeps the schematic's net names.
 
 ![drawn core](doc/np_core_layout.png)
 
-Four project rows are open. The p-well junction charge stays above its 1 pC budget after three
+Three project rows are open. The p-well junction charge stays above its 1 pC budget after three
 recorded attempts. At beta of about 39 the vertical NPN would carry roughly 39 x 2 pC x 7.5 MHz =
 0.6 mA from the deep n-well at ss_hot, an estimate from the bench's junction charge and the kit's
 nominal beta, not a simulated figure. The parasitic bench, which puts the kit's NPNs in, gives only
-0.05 to 0.06 pC a cycle of collector charge. The crowbar, the drain junction of RZP's driver and
-the substrate PNP at that junction share one cause: RZP's driver leaves its gate about a threshold
-above GND, and the gate leaves that last volt slowly. signoff/pending gives each figure and its
+0.06 to 0.07 pC a cycle of collector charge. The drain junction of RZP's driver and the substrate
+PNP at that junction share one cause: RZP's driver leaves its gate about a threshold above GND,
+and the gate leaves that last volt through the junction. signoff/pending gives each figure and its
 analysis. The edge-spread stretch row is missed at ss_cold because RZN's return is the slowest edge.
-At the crossed corners, outside CI, one more project row is open: the HVDD shifter's UP-to-PG delay
+At the crossed corners, outside CI (run before RZP's gate clamp was widened), one more project row
+is open: the HVDD shifter's UP-to-PG delay
 reaches 3.47 ns against its 3 ns budget, because MP's soft turn-on slows that edge on purpose
 (doc/crossed_corners.md).
 

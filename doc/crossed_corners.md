@@ -34,7 +34,10 @@ an off path and the next on path.
 ## Results
 
 Every figure below comes from one run of `make crossed` (`signoff run -j 2 corners/crossed.toml`)
-on the design with the soft MP and MN turn-on, the extracted core and schematic shifters.
+on the design with the soft MP and MN turn-on, the extracted core and schematic shifters. RZP's
+gate clamp was widened from 2 to 8 um after this run, and the crossings were not run again. The
+clamp acts only while MN pulls the output below GND, and on the locked corners it moved no figure
+held here by more than a few millivolts or picoseconds (burst bench at all five corners).
 
 | figure | limit | ss_cold_hisup | ff_hot_losup | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
