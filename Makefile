@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl layout layout-png extracted probes test test-python test-rtl signoff check demo plots pending crossed clean
+.PHONY: all rtl layout layout-png extracted probes test test-python test-rtl flow signoff check demo plots pending crossed clean
 
 all: rtl
 
@@ -16,6 +16,10 @@ build/rtl/np_timing.vvp: rtl/np_timing.sv
 	iverilog -g2012 -o $@ $<
 
 build/rtl/np_timing_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/np_timing_reset_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_reset_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
@@ -53,8 +57,13 @@ test: test-python test-rtl
 test-python: extracted
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: build/rtl/np_timing_tb.vvp
-	vvp -n $<
+test-rtl: build/rtl/np_timing_tb.vvp build/rtl/np_timing_reset_tb.vvp
+	vvp -n build/rtl/np_timing_tb.vvp
+	vvp -n build/rtl/np_timing_reset_tb.vvp +fail_on_unknown
+
+# np_timing through the stock OpenROAD flow on sky130hd, timed at each corner alone
+flow:
+	bash flow/run.sh
 
 # sign-off on every configuration
 signoff: rtl layout
