@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl layout layout-png extracted probes test test-python test-rtl signoff check demo plots pending crossed clean
+.PHONY: all rtl model layout layout-png extracted probes test test-python test-rtl signoff check demo plots pending crossed records clean
 
 all: rtl
 
@@ -18,6 +18,13 @@ build/rtl/np_timing.vvp: rtl/np_timing.sv
 build/rtl/np_timing_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# channel model for ngspice, through OpenVAF
+model: build/model/np_channel.osdi
+
+build/model/np_channel.osdi: model/np_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core, from the kit's device generators
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -57,7 +64,7 @@ test-rtl: build/rtl/np_timing_tb.vvp
 	vvp -n $<
 
 # sign-off on every configuration
-signoff: rtl layout
+signoff: rtl layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -1,0 +1,1 @@
+"""Verilog-A channel model: per-corner fit, model bench and long records."""

@@ -1,0 +1,381 @@
+"""Fit of the channel model at one corner, from the core bench and the shifters bench.
+
+python3 -m model.fit --dir DIR runs both benches in DIR under signoff's header and netlist, writes
+DIR/np_channel_model.inc with the card np_fit, and prints every fitted value as "name = number".
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import channel, waves
+from measure.rawfile import RawError, read, voltage
+
+from . import spice
+
+NS, MS = 1e9, 1e3
+LN2, LN9 = math.log(2), math.log(9)
+
+# element, as every bench loads OUT
+C_LOAD, R_LOAD = 18e-12, 17e3
+
+# Node capacitances of the model. The conductances are fitted with these in place, so an error in
+# them moves the fitted g_on and not the edge times.
+C_OUT = 2.0e-12
+C_XR = 1.0e-12
+
+# conductance shape, as the card sets it
+THRESHOLD, KNEE = 0.25, 0.02
+G_OFF = 1e-9
+
+# command and pin of each path's shifter
+SHIFTERS = {"mp": ("up", "pg"), "rzp": ("rzp", "dp"), "mn": ("down", "ng"), "rzn": ("rzn", "xn")}
+
+# the edge each path makes, and the level it drives OUT to
+EDGES = {"mp": "rise", "rzp": "return_from_high", "mn": "fall", "rzn": "return_from_low"}
+
+# time step of the fit's own integration
+STEP = 20e-12
+
+
+class FitError(ValueError):
+    pass
+
+
+# Shares and levels
+
+def pin_share(path, value, supplies):
+    """A shifter output as the share of its swing that turns its path on."""
+    hvdd, hvss = supplies["hvdd"], supplies["hvss"]
+    if path == "mp":
+        return (hvdd - value) / hvdd
+    if path == "rzp":
+        return value / hvdd
+    return (value - hvss) / -hvss
+
+
+def conduct(gate, threshold=THRESHOLD, knee=KNEE):
+    """The model's conductance shape: 0 when off, 1 with the gate fully on."""
+    def softplus(x):
+        return np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    return softplus((np.asarray(gate) - threshold) / knee) / softplus((1 - threshold) / knee)
+
+
+# Shifters
+
+def shifter_timing(vectors, path, supplies, until):
+    """Median delay (command to pin at half swing) and 10-90% time of the pin, each way."""
+    time = vectors["time"]
+    command_name, pin_name = SHIFTERS[path]
+    command = voltage(vectors, command_name)
+    share = pin_share(path, voltage(vectors, pin_name), supplies)
+    spans = [span for span in waves.pulses(time, command, supplies["vdd"] / 2) if span[1] < until]
+    if len(spans) < 2:
+        raise FitError(f"{path}: {len(spans)} command pulses in the shifters run, at least 2 expected")
+    found = {"delay_on": [], "delay_off": [], "slew_on": [], "slew_off": []}
+    for index, (start, stop) in enumerate(spans):
+        following = spans[index + 1][0] if index + 1 < len(spans) else min(stop + 30e-9, until)
+        for key, (begin, end, sense) in {"on": (start, stop, +1), "off": (stop, following, -1)}.items():
+            low, high = waves.at(time, share, begin), waves.at(time, share, end - 1e-9)
+            middle = waves.crossings(time, share, (low + high) / 2, sense)
+            middle = middle[(middle > begin) & (middle < end)]
+            if not middle.size or abs(high - low) < 0.5:
+                raise FitError(f"{path}: the pin does not switch after the command edge at {begin:g} s")
+            found[f"delay_{key}"].append(middle[0] - begin)
+            found[f"slew_{key}"].append(waves.edge_time(time, share, begin, end, low, high))
+    return {key: float(np.median(values)) for key, values in found.items()}
+
+
+def shifter_lags(timing):
+    """Delay lag and output lag of the model's shifter stage from a delay and a 10-90% time.
+
+    The output lag gives the 10-90% time alone (ln 9 of it). The delay lag reaches the threshold at
+    half its swing (ln 2) and the output lag adds ln 2 of its own.
+    """
+    lags = {}
+    for key in ("on", "off"):
+        slew = timing[f"slew_{key}"] / LN9
+        shift = (timing[f"delay_{key}"] - LN2 * slew) / LN2
+        if shift <= 0:
+            raise FitError(f"the delay {timing[f'delay_{key}'] * NS:.3g} ns is shorter than the output lag allows")
+        lags[f"shift_{key}"], lags[f"slew_{key}"] = shift, slew
+    return lags
+
+
+# Core paths
+
+def edges_of(vectors, path, supplies):
+    """Each edge of a path in the core run: pin share, OUT, the edge's levels and its figures."""
+    time, out = vectors["time"], voltage(vectors, "out")
+    share = pin_share(path, voltage(vectors, SHIFTERS[path][1]), supplies)
+    rail = {"mp": supplies["hvdd"], "mn": supplies["hvss"]}.get(path, 0.0)
+    found = []
+    for start, stop in waves.pulses(time, share, 0.5):
+        before = waves.at(time, out, start)
+        target = channel.plateau(time, out, start, stop) if path in ("mp", "mn") else 0.0
+        if abs(target - before) < 0.5 * abs(supplies["hvdd"]):
+            continue
+        edge = waves.edge_time(time, out, start, stop, before, target)
+        middle = waves.crossings(time, out, (before + target) / 2, 1 if target > before else -1)
+        middle = middle[(middle > start) & (middle < stop)]
+        found.append({"start": start, "stop": stop, "before": before, "target": target, "rail": rail,
+                      "edge": edge, "delay": middle[0] - start})
+    if not found:
+        raise FitError(f"{path}: no {EDGES[path]} edge in the core run")
+    return found
+
+
+def simulate(vectors, path, edge, g_on, lag, shunt, supplies):
+    """OUT of the model through one edge, for arrays of g_on and lag, driven by the pin of the core run."""
+    time = vectors["time"]
+    share = pin_share(path, voltage(vectors, SHIFTERS[path][1]), supplies)
+    grid = np.arange(edge["start"] - 2e-9, edge["stop"], STEP)
+    pin = np.interp(grid, time, share)
+    rail_name = {"mp": "hvdd", "mn": "hvss"}.get(path)
+    rail = np.interp(grid, time, voltage(vectors, rail_name)) if rail_name else np.zeros_like(grid)
+    g_on, lag = np.broadcast_arrays(np.asarray(g_on, float), np.asarray(lag, float))
+    gate = np.full(g_on.shape, pin[0])
+    out = np.full(g_on.shape, np.interp(grid[0], time, voltage(vectors, "out")))
+    decay = np.exp(-STEP / lag)
+    trace = np.empty(g_on.shape + grid.shape)
+    capacitance = C_LOAD + C_OUT
+    for index in range(grid.size):
+        trace[..., index] = out
+        gate = pin[index] + (gate - pin[index]) * decay
+        g = G_OFF + g_on * conduct(gate)
+        if rail_name is None:
+            g = g * shunt / (g + shunt)
+        total = g + 1 / R_LOAD
+        final = g * rail[index] / total
+        out = final + (out - final) * np.exp(-STEP * total / capacitance)
+    return grid, trace
+
+
+def first_crossing(grid, trace, level):
+    """Time at which each row of trace first reaches level (a share, rising), nan where it never does."""
+    above = trace >= level
+    index = np.argmax(above, axis=-1)
+    reached = above.any(axis=-1) & (index > 0)
+    index = np.maximum(index, 1)
+    low = np.take_along_axis(trace, index[..., None] - 1, -1)[..., 0]
+    high = np.take_along_axis(trace, index[..., None], -1)[..., 0]
+    share = np.clip((level - low) / np.where(high > low, high - low, 1), 0, 1)
+    return np.where(reached, grid[index - 1] + share * STEP, np.nan)
+
+
+def model_figures(grid, trace, edge, path):
+    """10-90% time and delay of each simulated edge, measured as edges_of measures the transistors."""
+    begin = trace[..., :1]
+    if path in ("mp", "mn"):
+        tail = trace[..., -max(2, trace.shape[-1] // 3):]
+        end = np.median(tail, axis=-1)[..., None]
+    else:
+        end = np.zeros_like(begin)
+    span = np.where(np.abs(end - begin) > 1e-6, end - begin, 1e-6)
+    share = (trace - begin) / span
+    ten, ninety, half = (first_crossing(grid, share, level) for level in (0.1, 0.9, 0.5))
+    return ninety - ten, half - edge["start"]
+
+
+def objective(vectors, path, found, g_on, lag, shunt, supplies):
+    """Squared errors of edge time and delay, summed over the path's edges; inf where an edge fails."""
+    total = np.zeros(np.broadcast(g_on, lag).shape)
+    for edge in found:
+        grid, trace = simulate(vectors, path, edge, g_on, lag, shunt, supplies)
+        edge_time, delay = model_figures(grid, trace, edge, path)
+        error = (edge_time / edge["edge"] - 1) ** 2 + 0.25 * ((delay - edge["delay"]) / edge["edge"]) ** 2
+        total += np.where(np.isfinite(error), error, np.inf)
+    return total
+
+
+def fit_path(vectors, path, supplies, shunt):
+    """g_on and lag of one path, by a grid search narrowed three times around the best point."""
+    found = edges_of(vectors, path, supplies)
+    edge_time = float(np.median([edge["edge"] for edge in found]))
+    start = LN9 * (C_LOAD + C_OUT) / edge_time
+    g_low, g_high = math.log(start * 0.5), math.log(start * 30)
+    lag_low, lag_high = math.log(5e-12), math.log(20e-9)
+    for _ in range(4):
+        g_axis = np.linspace(g_low, g_high, 21)
+        lag_axis = np.linspace(lag_low, lag_high, 21)
+        g_grid, lag_grid = np.meshgrid(np.exp(g_axis), np.exp(lag_axis), indexing="ij")
+        error = objective(vectors, path, found, g_grid, lag_grid, shunt, supplies)
+        if not np.isfinite(error).any():
+            raise FitError(f"{path}: no model edge in the search reaches the transistor's levels")
+        i, j = np.unravel_index(np.argmin(error), error.shape)
+        if i in (0, g_axis.size - 1):
+            raise FitError(f"{path}: g_on runs to the edge of its search ({math.exp(g_axis[i]):.3g} S)")
+        g_step, lag_step = g_axis[1] - g_axis[0], lag_axis[1] - lag_axis[0]
+        g_low, g_high = g_axis[i] - 2 * g_step, g_axis[i] + 2 * g_step
+        lag_low = max(math.log(5e-12), lag_axis[j] - 2 * lag_step)
+        lag_high = lag_axis[j] + 2 * lag_step
+    g_on, lag = math.exp(g_axis[i]), math.exp(lag_axis[j])
+    residual = math.sqrt(float(error[i, j]) / len(found))
+    if residual > 0.1:
+        raise FitError(f"{path}: the fit does not converge, {100 * residual:.3g} % left over")
+    model_edge = []
+    for edge in found:
+        grid, trace = simulate(vectors, path, edge, g_on, lag, shunt, supplies)
+        model_edge.append(float(model_figures(grid, trace, edge, path)[0]))
+    return {"g_on": g_on, "lag": lag, "edge": edge_time, "model_edge": float(np.median(model_edge)),
+            "delay": float(np.median([edge["delay"] for edge in found])), "residual": residual}
+
+
+# T/R switch
+
+def fit_shunt(vectors, supplies):
+    """Shunt conductance from XR against the return current of both pairs."""
+    time, out, xr = vectors["time"], voltage(vectors, "out"), voltage(vectors, "xdut.xr")
+    current = -(C_LOAD + C_OUT) * np.gradient(out, time) - out / R_LOAD
+    picked = np.zeros(time.shape, bool)
+    for path in ("rzp", "rzn"):
+        for edge in edges_of(vectors, path, supplies):
+            mask = waves.window(time, edge["start"], edge["stop"])
+            strong = np.abs(current) > 0.3 * np.max(np.abs(current[mask]))
+            picked |= mask & strong
+    if picked.sum() < 10:
+        raise FitError("too few samples of return current for the shunt")
+    g = float(np.sum(current[picked] * xr[picked]) / np.sum(xr[picked] ** 2))
+    if not 0.01 < g < 100:
+        raise FitError(f"shunt conductance {g:.3g} S is not physical")
+    return g
+
+
+def switch_widths(netlist):
+    """Total widths of the shunt and series nfets in the core's netlist, by their nets."""
+    widths = {"shunt": 0.0, "series": 0.0}
+    inside = False
+    for line in Path(netlist).read_text().lower().split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "np_core"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x") and "sky130_fd_pr__nfet_01v8" in words:
+            drain, gate, source = words[1:4]
+            values = dict(re.findall(r"(\w+)=([\d.e+-]+)", line))
+            width = float(values.get("w", 0)) * float(values.get("m", 1))
+            if gate == "shunt_gate" and {drain, source} == {"xr", "vgnd"}:
+                widths["shunt"] += width
+            elif gate == "series_gate" and {drain, source} == {"xr", "rxn"}:
+                widths["series"] += width
+    if not all(widths.values()):
+        raise FitError(f"shunt or series switch not found in {netlist}: {widths}")
+    return widths
+
+
+def switch_lags(vectors, supplies):
+    """Lag of the shunt and series gates behind TX, from the core's own decode."""
+    time, vdd = vectors["time"], supplies["vdd"]
+    tx = voltage(vectors, "tx")
+    lags = {}
+    for name, sense in (("shunt", +1), ("series", -1)):
+        gate = voltage(vectors, f"xdut.{name}_gate")
+        edge = waves.crossings(time, tx, vdd / 2, sense)
+        if not edge.size:
+            raise FitError("tx does not switch in the core run")
+        turn_on = edge[0] if sense > 0 else edge[-1]
+        later = waves.crossings(time, gate, vdd / 2, +1)
+        later = later[later > turn_on]
+        if not later.size:
+            raise FitError(f"the {name} gate does not follow tx")
+        lags[name] = (later[0] - turn_on) / LN2
+    return lags
+
+
+# Runs
+
+def run_blocks(folder, header, netlist, supplies):
+    """The core bench and the shifters bench, each as signoff runs a deck, and their raw files."""
+    benches = spice.ROOT / "benches"
+    spare = ".param " + " ".join(f"model_spare{n}=0" for n in range(100))
+    core = spice.bench_body(benches / "core.sp") + "\n" + spare
+    spice.run(folder, "core", spice.deck("core bench for the model fit", header, netlist, core, supplies), raw="core.raw")
+    # The shifters bench measures in its own control block and writes no waveforms, so the fit adds a write.
+    shifters = spice.bench_body(benches / "shifters.sp")
+    shifters, count = re.subn(r"(?m)^(tran .*)$", r"\1\nwrite shifters.raw", shifters, count=1)
+    if count != 1:
+        raise FitError("the shifters bench has no tran line")
+    spice.run(folder, "shifters", spice.deck("shifters bench for the model fit", header, netlist, shifters + "\n" + spare, supplies),
+              raw="shifters.raw")
+    return read(Path(folder) / "core.raw"), read(Path(folder) / "shifters.raw")
+
+
+def fit(core, shifters, supplies, netlist):
+    """Every card value and the figures behind them."""
+    card, figures = {}, {}
+    for path in SHIFTERS:
+        timing = shifter_timing(shifters, path, supplies, until=700e-9)
+        for key, value in shifter_lags(timing).items():
+            card[f"{path}_{key}"] = value
+        for key, value in timing.items():
+            figures[f"{path}_shifter_{key}_ns"] = value * NS
+    shunt = fit_shunt(core, supplies)
+    widths = switch_widths(netlist)
+    card["shunt_g_on"] = shunt
+    # The series switch carries no current in the core run, so it takes the shunt's conductance
+    # per width: both are nfet_01v8 of one length with VDD on the gate and the source near VGND.
+    card["series_g_on"] = shunt * widths["series"] / widths["shunt"]
+    lags = switch_lags(core, supplies)
+    card["shunt_lag"], card["series_lag"] = lags["shunt"], lags["series"]
+    for path in EDGES:
+        found = fit_path(core, path, supplies, shunt)
+        card[f"{path}_g_on"], card[f"{path}_lag"] = found["g_on"], found["lag"]
+        figures[f"{path}_core_edge_ns"] = found["edge"] * NS
+        figures[f"{path}_fit_edge_ns"] = found["model_edge"] * NS
+        figures[f"{path}_fit_residual_pct"] = found["residual"] * 100
+    card.update(c_out=C_OUT, c_xr=C_XR, g_off=G_OFF, threshold=THRESHOLD, knee=KNEE)
+    for name, value in card.items():
+        if not (math.isfinite(value) and value > 0):
+            raise FitError(f"{name} = {value:.3g} is not physical")
+    return card, figures
+
+
+def card_text(card, corner):
+    lines = [f"* np_fit: the channel model fitted at {corner} by python3 -m model.fit", ".model np_fit np_channel_model ("]
+    lines += [f"+ {name}={value:.6g}" for name, value in card.items()]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def printed(card, figures):
+    """The card in readable units, then the block figures, as 'name = number' lines."""
+    lines = []
+    for name, value in card.items():
+        if name.endswith("g_on"):
+            lines.append(f"{name}_ms = {value * MS:.6g}")
+        elif re.search(r"(lag|shift_on|shift_off|slew_on|slew_off)$", name):
+            lines.append(f"{name}_ns = {value * NS:.6g}")
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.fit")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    folder = Path(args.dir)
+    try:
+        header, netlist = spice.corner_setup()
+        supplies = spice.params()
+        folder.mkdir(parents=True, exist_ok=True)
+        core, shifters = run_blocks(folder, header, netlist, supplies)
+        card, figures = fit(core, shifters, supplies, netlist)
+    except (FitError, RawError, spice.RunError, waves.WaveError, OSError) as error:
+        print(f"model.fit: error: {error}", file=sys.stderr)
+        return 1
+    (folder / "np_channel_model.inc").write_text(card_text(card, os.environ.get("SIGNOFF_CORNER", "?")))
+    for line in printed(card, figures):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

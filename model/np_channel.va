@@ -1,0 +1,162 @@
+// np_channel_model: smooth-conductance model of one np_channel, for OpenVAF
+// Every state node below is a share of its command (0 V off, 1 V on), so the lags and thresholds
+// read the same on every path. The model uses ddt and smooth functions only, because OpenVAF
+// compiles cross, timer, transition, idtmod and absdelay but gives wrong results with them.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// first-order lag of a state node towards a target, with its own time constant each way
+`define LAG(node, target, tau_rise, tau_fall) \
+    I(node) <+ g_state * (V(node) - (target)) / \
+        ((tau_fall) + ((tau_rise) - (tau_fall)) * 0.5 * (1 + tanh(((target) - V(node)) / lag_switch))); \
+    I(node) <+ g_state * ddt(V(node));
+
+module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLEEP, OUT, RXN);
+    inout HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLEEP, OUT, RXN;
+    electrical HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLEEP, OUT, RXN;
+
+    // common node of the RZ pairs, T/R switch side
+    electrical XR;
+
+    // shifter stages: delay lag, then output lag
+    electrical mp_delay, mp_pin, mn_delay, mn_pin, rzp_delay, rzp_pin, rzn_delay, rzn_pin;
+
+    // inner gates
+    electrical mp_gate, mn_gate, rzp_gate, rzn_gate, shunt_gate, series_gate;
+
+    // output stage and pairs
+    parameter real mp_g_on = 0.1 from (0:inf);          // MP on-conductance (S)
+    parameter real mp_lag = 1.0e-9 from (0:inf);        // MP gate lag behind its shifter (s)
+    parameter real mn_g_on = 0.1 from (0:inf);          // MN on-conductance (S)
+    parameter real mn_lag = 1.0e-9 from (0:inf);        // MN gate lag (s)
+    parameter real rzp_g_on = 0.06 from (0:inf);        // RZP pair on-conductance (S)
+    parameter real rzp_lag = 1.5e-9 from (0:inf);       // RZP gate lag behind DP (s)
+    parameter real rzn_g_on = 0.06 from (0:inf);        // RZN pair on-conductance (S)
+    parameter real rzn_lag = 1.5e-9 from (0:inf);       // RZN gate lag behind XN (s)
+
+    // shifters, each way (on: the path turns on)
+    parameter real mp_shift_on = 2.0e-9 from (0:inf);   // UP to PG delay lag, turn-on (s)
+    parameter real mp_shift_off = 2.0e-9 from (0:inf);  // the same, turn-off (s)
+    parameter real mp_slew_on = 0.5e-9 from (0:inf);    // PG output lag, turn-on (s)
+    parameter real mp_slew_off = 0.3e-9 from (0:inf);   // PG output lag, turn-off (s)
+    parameter real mn_shift_on = 2.0e-9 from (0:inf);   // DOWN to NG delay lag, turn-on (s)
+    parameter real mn_shift_off = 2.0e-9 from (0:inf);  // the same, turn-off (s)
+    parameter real mn_slew_on = 0.5e-9 from (0:inf);    // NG output lag, turn-on (s)
+    parameter real mn_slew_off = 0.3e-9 from (0:inf);   // NG output lag, turn-off (s)
+    parameter real rzp_shift_on = 2.0e-9 from (0:inf);  // RZP to DP delay lag, turn-on (s)
+    parameter real rzp_shift_off = 2.0e-9 from (0:inf); // the same, turn-off (s)
+    parameter real rzp_slew_on = 1.0e-9 from (0:inf);   // DP output lag, turn-on (s)
+    parameter real rzp_slew_off = 1.0e-9 from (0:inf);  // DP output lag, turn-off (s)
+    parameter real rzn_shift_on = 2.0e-9 from (0:inf);  // RZN to XN delay lag, turn-on (s)
+    parameter real rzn_shift_off = 2.0e-9 from (0:inf); // the same, turn-off (s)
+    parameter real rzn_slew_on = 0.5e-9 from (0:inf);   // XN output lag, turn-on (s)
+    parameter real rzn_slew_off = 0.5e-9 from (0:inf);  // XN output lag, turn-off (s)
+
+    // T/R switch
+    parameter real shunt_g_on = 0.4 from (0:inf);       // shunt on-conductance, XR to VGND (S)
+    parameter real shunt_lag = 0.5e-9 from (0:inf);     // shunt gate lag behind TX and SLEEP (s)
+    parameter real series_g_on = 0.08 from (0:inf);     // series on-conductance, XR to RXN (S)
+    parameter real series_lag = 0.5e-9 from (0:inf);    // series gate lag behind TX and SLEEP (s)
+
+    // conductance shape, shared by every path
+    parameter real g_off = 1.0e-9 from (0:inf);         // off-conductance of every path (S)
+    parameter real threshold = 0.25 from (0:1);         // share of the gate swing where a path starts to conduct
+    parameter real knee = 0.02 from (0:1);              // softness of that threshold, share of the swing
+
+    // nodes and supplies
+    parameter real c_out = 2.0e-12 from [0:inf);        // OUT to VGND, drains of MP, MN and both pairs (F)
+    parameter real c_xr = 1.0e-12 from [0:inf);         // XR to VGND, pair drains, shunt and series (F)
+    parameter real c_rail = 15e-12 from [0:inf);        // on-chip decoupling of each rail to VGND (F)
+    parameter real c_pin = 10e-15 from [0:inf);         // each command pin to VGND (F)
+    parameter real i_vdd = 20e-6 from [0:inf);          // VDD draw while awake (A)
+    parameter real i_shift = 50e-6 from [0:inf);        // HV rail draw of each active shifter (A)
+    parameter real r_iref = 60e3 from (0:inf);          // IREF pin to VGND (Ohm)
+
+    // internals
+    parameter real logic_width = 0.05 from (0:inf);     // command decode width around VDD/2 (V)
+    parameter real lag_switch = 0.02 from (0:inf);      // width of the choice between rise and fall lags
+    parameter real regen = 0.03 from (0:inf);           // width of each shifter's threshold, share of the swing
+    parameter real g_state = 1.0e-3 from (0:inf);       // scale of the state nodes' currents (S)
+
+    real half, up_on, down_on, rzp_on, rzn_on, tx_on, sleep_on, awake, receive;
+    real g_mp, g_mn, g_rzp, g_rzn, g_shunt, g_series, full;
+
+    analog function real conduct;
+        input gate, threshold, knee;
+        real gate, threshold, knee, x;
+        begin
+            x = (gate - threshold) / knee;
+            if (x > 40)
+                conduct = x;
+            else
+                conduct = ln(1 + exp(x));
+        end
+    endfunction
+
+    analog begin
+        // command decode
+        half = 0.5 * V(VDD, VGND);
+        up_on = 0.5 * (1 + tanh((V(UP, VGND) - half) / logic_width));
+        down_on = 0.5 * (1 + tanh((V(DOWN, VGND) - half) / logic_width));
+        rzp_on = 0.5 * (1 + tanh((V(RZP, VGND) - half) / logic_width));
+        rzn_on = 0.5 * (1 + tanh((V(RZN, VGND) - half) / logic_width));
+        tx_on = 0.5 * (1 + tanh((V(TX, VGND) - half) / logic_width));
+        sleep_on = 0.5 * (1 + tanh((V(SLEEP, VGND) - half) / logic_width));
+        awake = 1 - sleep_on;
+        receive = (1 - tx_on) * awake;
+
+        // shifters: each command, gated by sleep, through a delay lag, a threshold and an output lag
+        `LAG(mp_delay, up_on * awake, mp_shift_on, mp_shift_off)
+        `LAG(mp_pin, 0.5 * (1 + tanh((V(mp_delay) - 0.5) / regen)), mp_slew_on, mp_slew_off)
+        `LAG(mn_delay, down_on * awake, mn_shift_on, mn_shift_off)
+        `LAG(mn_pin, 0.5 * (1 + tanh((V(mn_delay) - 0.5) / regen)), mn_slew_on, mn_slew_off)
+        `LAG(rzp_delay, rzp_on * awake, rzp_shift_on, rzp_shift_off)
+        `LAG(rzp_pin, 0.5 * (1 + tanh((V(rzp_delay) - 0.5) / regen)), rzp_slew_on, rzp_slew_off)
+        `LAG(rzn_delay, rzn_on * awake, rzn_shift_on, rzn_shift_off)
+        `LAG(rzn_pin, 0.5 * (1 + tanh((V(rzn_delay) - 0.5) / regen)), rzn_slew_on, rzn_slew_off)
+
+        // inner gates
+        `LAG(mp_gate, V(mp_pin), mp_lag, mp_lag)
+        `LAG(mn_gate, V(mn_pin), mn_lag, mn_lag)
+        `LAG(rzp_gate, V(rzp_pin), rzp_lag, rzp_lag)
+        `LAG(rzn_gate, V(rzn_pin), rzn_lag, rzn_lag)
+        `LAG(shunt_gate, 1 - receive, shunt_lag, shunt_lag)
+        `LAG(series_gate, receive, series_lag, series_lag)
+
+        // path conductances, each g_on with its gate fully on
+        full = conduct(1.0, threshold, knee);
+        g_mp = g_off + mp_g_on * conduct(V(mp_gate), threshold, knee) / full;
+        g_mn = g_off + mn_g_on * conduct(V(mn_gate), threshold, knee) / full;
+        g_rzp = g_off + rzp_g_on * conduct(V(rzp_gate), threshold, knee) / full;
+        g_rzn = g_off + rzn_g_on * conduct(V(rzn_gate), threshold, knee) / full;
+        g_shunt = g_off + shunt_g_on * conduct(V(shunt_gate), threshold, knee) / full;
+        g_series = g_off + series_g_on * conduct(V(series_gate), threshold, knee) / full;
+
+        // switch paths
+        I(HVDD, OUT) <+ g_mp * V(HVDD, OUT);
+        I(OUT, HVSS) <+ g_mn * V(OUT, HVSS);
+        I(OUT, XR) <+ (g_rzp + g_rzn) * V(OUT, XR);
+        I(XR, VGND) <+ g_shunt * V(XR, VGND);
+        I(XR, RXN) <+ g_series * V(XR, RXN);
+
+        // node capacitances
+        I(OUT, VGND) <+ c_out * ddt(V(OUT, VGND));
+        I(XR, VGND) <+ c_xr * ddt(V(XR, VGND));
+        I(HVDD, VGND) <+ c_rail * ddt(V(HVDD, VGND));
+        I(VGND, HVSS) <+ c_rail * ddt(V(VGND, HVSS));
+        I(VDD, VGND) <+ c_rail * ddt(V(VDD, VGND));
+        I(UP, VGND) <+ c_pin * ddt(V(UP, VGND));
+        I(DOWN, VGND) <+ c_pin * ddt(V(DOWN, VGND));
+        I(RZP, VGND) <+ c_pin * ddt(V(RZP, VGND));
+        I(RZN, VGND) <+ c_pin * ddt(V(RZN, VGND));
+        I(TX, VGND) <+ c_pin * ddt(V(TX, VGND));
+        I(SLEEP, VGND) <+ c_pin * ddt(V(SLEEP, VGND));
+
+        // bias and shifter draw
+        I(IREF, VGND) <+ V(IREF, VGND) / r_iref;
+        I(VDD, VGND) <+ i_vdd * awake;
+        I(HVDD, VGND) <+ i_shift * (V(mp_delay) + V(rzp_delay));
+        I(VGND, HVSS) <+ i_shift * (V(mn_delay) + V(rzn_delay));
+    end
+endmodule
