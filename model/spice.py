@@ -67,7 +67,9 @@ def write_init(folder, osdi=False):
 
 def deck(title, header, netlist, body, supplies):
     """One run deck: title, corner header, cells, body, and the corner's supplies last, since the last .param wins."""
-    text = [title, f".include {header}"]
+    text = [title]
+    if header:
+        text.append(f".include {header}")
     if netlist:
         text.append(f".include {netlist}")
     text.append(body)

@@ -1,0 +1,193 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.rawfile import RawError, read
+from model import bench, commands, fit, spice
+
+SUPPLIES = {"vdd": 1.8, "hvdd": 5.0, "hvss": -5.0}
+NS = 1e-9
+
+
+def core_run(g_on, lag, rail=5.0, start=10 * NS, stop=36 * NS, step=1e-12):
+    """MP's edge into the element: a gate step on PG, the gate behind it by one lag, OUT by a fine Euler step."""
+    time = np.arange(0, 60 * NS, step)
+    pin = ((time >= start) & (time < stop)).astype(float)
+    gate = np.zeros_like(time)
+    out = np.zeros_like(time)
+    capacitance = fit.C_LOAD + fit.C_OUT
+    for index in range(1, time.size):
+        gate[index] = gate[index - 1] + step * (pin[index - 1] - gate[index - 1]) / lag
+        g = fit.G_OFF + g_on * float(fit.conduct(gate[index - 1]))
+        current = g * (rail - out[index - 1]) - out[index - 1] / fit.R_LOAD
+        out[index] = out[index - 1] + step * current / capacitance
+    # keep every 20th point, as a raw file would
+    keep = slice(None, None, 20)
+    return {"time": time[keep], "v(pg)": rail * (1 - pin[keep]), "v(out)": out[keep], "v(hvdd)": np.full(time[keep].size, rail)}
+
+
+# Fit of a path
+
+@pytest.mark.parametrize("g_on, lag", [(10e-3, 1.0e-9), (20e-3, 1.0e-9), (10e-3, 3.0e-9)])
+def test_fit_returns_the_conductance_and_lag_of_a_known_step(g_on, lag):
+    found = fit.fit_path(core_run(g_on, lag), "mp", SUPPLIES, shunt=1.0)
+    assert found["g_on"] == pytest.approx(g_on, rel=0.03)
+    assert found["lag"] == pytest.approx(lag, rel=0.05)
+    assert found["model_edge"] == pytest.approx(found["edge"], rel=0.02)
+
+
+def test_fit_tells_a_conductance_from_twice_it():
+    single = fit.fit_path(core_run(10e-3, 1e-9), "mp", SUPPLIES, shunt=1.0)
+    double = fit.fit_path(core_run(20e-3, 1e-9), "mp", SUPPLIES, shunt=1.0)
+    assert double["g_on"] / single["g_on"] == pytest.approx(2.0, rel=0.05)
+    assert double["edge"] < 0.7 * single["edge"]
+
+
+def test_fit_refuses_a_path_that_never_switches():
+    vectors = core_run(10e-3, 1e-9)
+    vectors["v(out)"] = np.zeros_like(vectors["v(out)"])
+    with pytest.raises(fit.FitError):
+        fit.fit_path(vectors, "mp", SUPPLIES, shunt=1.0)
+
+
+def test_fit_refuses_a_missing_vector():
+    vectors = core_run(10e-3, 1e-9)
+    del vectors["v(pg)"]
+    with pytest.raises(RawError):
+        fit.fit_path(vectors, "mp", SUPPLIES, shunt=1.0)
+
+
+# Shifter stage
+
+def test_shifter_lags_from_delay_and_slew():
+    lags = fit.shifter_lags({"delay_on": math.log(2) * 3 * NS, "slew_on": math.log(9) * 1 * NS,
+                             "delay_off": math.log(2) * 2 * NS, "slew_off": math.log(9) * 0.5 * NS})
+    assert lags["slew_on"] == pytest.approx(1 * NS)
+    assert lags["shift_on"] == pytest.approx(2 * NS)
+    assert lags["slew_off"] == pytest.approx(0.5 * NS)
+    assert lags["shift_off"] == pytest.approx(1.5 * NS)
+
+
+def test_shifter_lags_refuse_a_delay_shorter_than_the_slew_allows():
+    with pytest.raises(fit.FitError):
+        fit.shifter_lags({"delay_on": 0.2 * NS, "slew_on": 2 * NS, "delay_off": 1 * NS, "slew_off": 0.1 * NS})
+
+
+def shifter_run(delay, slew):
+    """UP pulses and PG answering each after delay, with a linear fall of slew / 0.8."""
+    time = np.arange(0, 800e-9, 0.02e-9)
+    up, pg = np.zeros_like(time), np.full(time.size, 5.0)
+    for start in (300e-9, 433.3e-9, 566.7e-9):
+        up = np.maximum(up, np.interp(time, [start, start + 0.3e-9, start + 26.7e-9, start + 27e-9], [0, 1.8, 1.8, 0], left=0, right=0))
+        full = slew / 0.8
+        edge = start + 0.15e-9 + delay
+        fall = np.interp(time, [edge - full / 2, edge + full / 2, edge + 26.7e-9 - full / 2, edge + 26.7e-9 + full / 2], [0, 5, 5, 0], left=0, right=0)
+        pg = np.minimum(pg, 5.0 - fall)
+    return {"time": time, "v(up)": up, "v(pg)": pg}
+
+
+def test_shifter_timing_reads_delay_and_slew():
+    found = fit.shifter_timing(shifter_run(2 * NS, 1 * NS), "mp", SUPPLIES, until=700e-9)
+    assert found["delay_on"] == pytest.approx(2 * NS, abs=0.03 * NS)
+    assert found["slew_on"] == pytest.approx(1 * NS, rel=0.03)
+    doubled = fit.shifter_timing(shifter_run(4 * NS, 1 * NS), "mp", SUPPLIES, until=700e-9)
+    assert doubled["delay_on"] == pytest.approx(4 * NS, abs=0.03 * NS)
+
+
+# T/R switch widths from the netlist
+
+def test_switch_widths_of_the_extracted_core():
+    widths = fit.switch_widths("tests/cases/np_core_extracted.spice")
+    assert widths == {"shunt": pytest.approx(240), "series": pytest.approx(50)}
+
+
+def test_switch_widths_refuse_a_netlist_without_them(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text(".subckt np_core OUT RXN\n.ends\n")
+    with pytest.raises(fit.FitError):
+        fit.switch_widths(path)
+
+
+# Agreement, the bench's worst
+
+TRANSISTORS = {"edge_rise_ns": 8.0, "edge_return_from_high_ns": 6.0, "edge_fall_ns": 7.0, "edge_return_from_low_ns": 9.0}
+
+
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_agreement_takes_the_worst_kind_in_either_order(first, second):
+    model = dict(TRANSISTORS)
+    model[f"edge_{first}_ns"] *= 1.10
+    model[f"edge_{second}_ns"] *= 0.80
+    worst, errors = bench.agreement(TRANSISTORS, model)
+    assert worst == pytest.approx(20.0)
+    assert errors[first] == pytest.approx(10.0)
+    assert errors[second] == pytest.approx(20.0)
+
+
+def test_agreement_counts_a_slow_model_as_much_as_a_fast_one():
+    slow = {key: value * 1.5 for key, value in TRANSISTORS.items()}
+    fast = {key: value * 0.5 for key, value in TRANSISTORS.items()}
+    assert bench.agreement(TRANSISTORS, slow)[0] == pytest.approx(50.0)
+    assert bench.agreement(TRANSISTORS, fast)[0] == pytest.approx(50.0)
+
+
+def test_agreement_refuses_a_missing_transistor_edge():
+    broken = dict(TRANSISTORS, edge_fall_ns=0.0)
+    with pytest.raises(bench.BenchError):
+        bench.agreement(broken, TRANSISTORS)
+
+
+# Raw files
+
+def test_a_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "model.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 10\nVariables:\n\t0 time\nBinary:\n\x00\x01")
+    with pytest.raises(RawError):
+        read(path)
+
+
+def test_a_missing_raw_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        read(tmp_path / "model.raw")
+
+
+# Generator sequence
+
+def test_four_cycle_burst_sequence():
+    clocks = commands.burst(start=0, pw=5, rzw=5, ncyc=4, before=3, after=2)
+    up = [state[0] for state in clocks]
+    rzn = [state[3] for state in clocks]
+    tx = [state[4] for state in clocks]
+    starts = [index for index in range(1, len(up)) if up[index] and not up[index - 1]]
+    assert len(starts) == 4
+    assert np.diff(starts).tolist() == [20, 20, 20]
+    # receive, one clock of tx with the pairs on, then 12 settle clocks and the dead clock
+    assert starts[0] == 3 + 1 + 12 + 1
+    assert sum(up) == 16
+    # the return holds rzn for 12 clocks after the last RZ slot, before receive
+    assert rzn[-2 - 12:-2] == [1] * 12 and tx[-2 - 12:-2] == [1] * 12 and tx[-2:] == [0, 0]
+
+
+def test_a_value_out_of_range_fires_nothing():
+    with pytest.raises(commands.SequenceError):
+        commands.burst(start=0, pw=5, rzw=1, ncyc=4, before=1, after=1)
+    with pytest.raises(commands.SequenceError):
+        commands.burst(start=0, pw=5, rzw=5, ncyc=0, before=1, after=1)
+
+
+def test_pwl_edges_follow_the_clock():
+    clocks = [commands.RECEIVE, commands.ARM, commands.TX_ONLY]
+    tx = commands.pwl(clocks, 1.8)["tx"]
+    assert tx[1][0] == pytest.approx(commands.CLOCK + 0.3e-9)
+    assert tx[2] == pytest.approx((commands.CLOCK + 0.6e-9, 1.8))
+
+
+# Deck text
+
+def test_bench_body_drops_title_block_includes_and_end(tmp_path):
+    path = tmp_path / "bench.sp"
+    path.write_text("title\n.include ../blocks/np_core.spice\n.include probes.inc\nr1 a 0 1\n.end\n")
+    body = spice.bench_body(path)
+    assert "title" not in body and "np_core.spice" not in body and ".end" not in body
+    assert "probes.inc" in body and "r1 a 0 1" in body
