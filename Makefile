@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl layout layout-png extracted probes test test-python test-rtl flow signoff check demo plots pending crossed clean
+.PHONY: all rtl model layout layout-png extracted probes test test-python test-rtl flow signoff check demo plots pending crossed records clean
 
 all: rtl
 
@@ -22,6 +22,13 @@ build/rtl/np_timing_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_tb.sv
 build/rtl/np_timing_reset_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_reset_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# channel model for ngspice, through OpenVAF
+model: build/model/np_channel.osdi
+
+build/model/np_channel.osdi: model/np_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core, from the kit's device generators
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -66,7 +73,7 @@ flow:
 	bash flow/run.sh
 
 # sign-off on every configuration
-signoff: rtl layout
+signoff: rtl layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
