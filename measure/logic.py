@@ -36,6 +36,9 @@ WAKE_HOLD = 32
 RETURN = [RZN] * 5 + [BOTH] * 7
 
 # pulse levels as shares of the rail, and receive-node bounds
+# At pw = 2 an NRZ pulse has one clock and a dead clock to swing 10 V, and reaches only about half
+# the rail, so pulses are counted where OUT passes a quarter of the rail.
+PULSE_SHARE = 0.25
 RAIL_SHARE = 0.9
 RZ_SHARE = 0.05
 FEEDTHROUGH_V = 0.15
@@ -368,9 +371,9 @@ def check_burst(report, label, first, config, time, vectors, hvdd, hvss):
     mask = waves.window(time, first * TCLK, (first + len(body) + 4) * TCLK)
     sub, wave = time[mask], out[mask]
 
-    # pulse order, from half-rail crossings
-    highs = waves.pulses(sub, wave, hvdd / 2)
-    lows = waves.pulses(sub, -wave, -hvss / 2)
+    # pulse order
+    highs = waves.pulses(sub, wave, PULSE_SHARE * hvdd)
+    lows = waves.pulses(sub, -wave, -PULSE_SHARE * hvss)
     order = "".join(sign for _, sign in sorted([(a, "+") for a, _ in highs] + [(a, "-") for a, _ in lows]))
     want = "".join("+" if body[a] == UP else "-" for a, _ in sorted(runs(body, UP) + runs(body, DOWN)))
     report.check(f"{label}: pulse sequence on OUT", order == want,
