@@ -74,7 +74,8 @@ gate falls from there only through a body diode. Every entry into receive runs a
 tx high (RZN for 5 clocks, then both pairs for 7), so RZN enters receive with the gate charge of its
 RZ slot. After reset the generator holds every HV switch off for 256 clocks so that a charged output
 decays through the element first, and after power-down release it holds for 32 clocks while the bias
-settles, remembering a fire that arrives meanwhile.
+settles, remembering a fire that arrives meanwhile. A fire with a value out of range (ncyc = 0, pw
+below 2, rzw = 1) starts nothing, whether it arrives in receive or in a hold.
 
 ## Results
 
@@ -106,7 +107,11 @@ model does not exist yet. Corners are tt (27 C, 1.8 V, +-5.0 V), ss_cold and ss_
 | rise and fall within 20% (stretch) | at most 20 % | 24.1 %, missed | ss_cold | burst |
 | delay mismatch, 16 samples (reported) | none | sigma 0.046 ns | tt | mismatch |
 | model edge agreement | at most 15 % | not built | | |
-| logic bench, reset test, flow slack and violations | 0 | not built | | |
+| logic bench, failed checks | 0 | 0 of 159 (model) | tt | logic |
+| outputs unknown after reset | 0 | 0 (Icarus) | | logic |
+| worst setup or hold slack, slow corner, 5 % derate | at least 0 ns | 0.031 ns, setup (routed) | ss 100 C 1.60 V | flow |
+| worst setup or hold slack, fast corner, 5 % derate | at least 0 ns | 0.088 ns, hold (routed) | ff -40 C 1.95 V | flow |
+| routing DRC and antenna violations | 0 | 0 (routed) | | flow |
 
 The drawn core alone passes the kit's DRC in KLayout and Magic with no marker, matches its
 schematic in LVS, and meets its locked edge row at every corner (`signoff run
@@ -164,6 +169,52 @@ latches its output and draws current only while switching would remove most of i
 on-resistance is 79 Ohm at tt after a burst, with both pairs on, and 131 Ohm after wake-up, with
 RZP alone.
 
+## Timing generator
+
+np_timing is checked in three ways besides the Icarus testbench of `make test-rtl`.
+
+The reset test (tests/rtl/np_timing_reset_tb.sv) holds reset while every input, the clock included,
+is unknown, then toggles the clock and sweeps the inputs through known values and back to unknown.
+It releases reset twice, once with the configuration pins still unknown and once with a burst
+fired, and counts every output bit that is unknown at any sampled clock from reset onwards.
+
+The logic bench (`python3 -m measure.logic`, bench `logic`) fits the Verilog-A channel model at the
+typical corner, then runs np_timing through d_cosim against that model in two decks
+(benches/logic.inc, with the pins written per run). The decks cover RZ and NRZ bursts, start = 0
+and 4095, 1 and 63 cycles, the shortest and longest slots, every out-of-range value in receive and
+at sleep release, sleep and wake, a sleep request during a burst, and a reset while OUT sits at
+HVDD, followed by a fire during the reset hold. Every clock's commands are compared with the
+documented sequence twice, at the generator's logic nodes after the bridges and at the model's
+pins. On the model's waveforms the bench checks the order of the pulses on OUT, that each slot of
+four clocks or more takes OUT to 90 % of its rail, that each pulse lasts its slot within half a
+clock, that OUT ends each RZ slot within 5 % of the rail from zero, that no two paths to different
+rails are ever on together and a clock separates them, and that OUT has decayed by the end of every
+reset hold. RXN must stay within 150 mV during each burst. A 10 mV echo at 7.5 MHz is fed into OUT
+throughout, and RXN must carry at least half of it in receive and at most a fifth in sleep and in
+the holds. Each failed check is printed as a note with its name.
+
+The flow (`make flow`, bench `flow`) runs the kit's stock OpenROAD-flow-scripts from the RTL on
+sky130hd at 150 MHz (flow/config.mk, flow/constraint.sdc), repairing at the slow corner
+(ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) together with a 5 % derate, early and
+late. The timing repair after the clock tree runs with the clock propagated (flow/post_cts.tcl).
+The input and output delays are a fifth of the period each, because the inputs arrive from chip
+pins and the outputs drive the channel's 1.8 V buffers next to the block. Then flow/report.tcl
+reads the routed block into OpenROAD once per corner, with only that corner's Liberty, the
+committed SDC and the extracted parasitics, and reports the worst setup and hold slack, the cell
+area without fill and tap cells, and the antenna check. The routing DRC count comes from the
+detailed router's report and metrics. The power figure is the flow's own final report at the fast
+corner, with OpenSTA's default activity (every input toggling on a tenth of the clocks).
+
+The logic rows of the results table come from `signoff sim signoff/notchpulser.toml logic` and
+`signoff sim signoff/notchpulser.toml flow` at tt on the commit that added them, not from the CI run
+named above. The logic bench took 1.9 minutes and the flow 6.3 minutes. The routed block has 5947
+um2 of cells and draws 1.42 mW at the fast corner (0.98 mW at the slow one). At pw = 2 an NRZ pulse
+reaches only 2.5 to 3.5 V on the model (logic bench at tt), because it has one clock and a dead
+clock to swing 10 V, so the bench counts pulses where OUT passes a quarter of the rail and holds
+only slots of four clocks or more to 90 % of the rail. The planted fault
+tests/faults/rz_dead_clock.patch, which drops the dead clock ahead of each RZ slot, gave 28 failed
+checks in the logic bench on a patched copy.
+
 ## Use
 
 ```
@@ -172,11 +223,13 @@ make plots    # the same, then copies the plot to doc/burst_tt.png
 make probes   # regenerates benches/probes.inc from the extracted core
 make layout   # draws the core into build/layout/np_core.gds; make layout-png refreshes its picture
 make crossed  # the crossed corners, outside CI (doc/crossed_corners.md)
+make flow     # np_timing through the OpenROAD flow into build/flow/orfs, with its slack and violations
 make check    # pytest and the Icarus test, then signoff run on every configuration, then the open items
 ```
 
 `make check` is the test command that CI runs through `.ci/run`. It needs ngspice 45 with
-d_cosim and Icarus support, Icarus Verilog, Magic, Netgen, KLayout, GNU make, Python 3 with numpy,
+d_cosim and Icarus support, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy,
 pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off
 tool and judges every row of the specification. Only its last line `SIGNOFF PASS` means signed
 off; while any row or part is open it ends `SIGNOFF OPEN`, and `signoff/pending` lists what is
