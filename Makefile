@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl layout layout-png extracted probes test test-python test-rtl signoff check demo plots pending crossed clean
+.PHONY: all rtl layout layout-png extracted probes test test-python test-rtl signoff check demo plots pending crossed \
+  datasheet sheet-plots clean
 
 all: rtl
 
@@ -86,6 +87,25 @@ plots: demo
 # crossed corners, outside CI; doc/crossed_corners.md records the last run
 crossed: rtl layout
 	signoff run -j 2 corners/crossed.toml
+
+# generated tables of doc/datasheet.md, from the last sign-off run of each configuration
+# SHEET_REV names the commit that those runs were made on, and SHEET_COMMAND the command.
+SHEET_RUN ?= build/signoff/notchpulser
+SHEET_CORE_RUN ?= build/signoff/np_core
+SHEET_REV ?= HEAD
+SHEET_COMMAND ?= make check
+
+datasheet:
+	$(PYTHON) -m measure.sheet $(SHEET_RUN) $(SHEET_CORE_RUN) --command "$(SHEET_COMMAND)" \
+	  --commit "$$(git log -1 --format='%h, "%s"' $(SHEET_REV))"
+
+# plots of the datasheet: bursts and edges from the same sign-off run, on-resistance against
+# frequency from a sweep of the ron bench's probe at tt, outside CI (sweeps/ron.toml)
+sheet-plots: rtl layout
+	$(PYTHON) -m measure.sheet_plots bursts $(SHEET_RUN) doc/sheet_bursts.png
+	$(PYTHON) -m measure.sheet_plots edges $(SHEET_RUN) doc/sheet_edges.png
+	signoff sim -j 2 sweeps/ron.toml ron_sweep --out build/sweeps/ron
+	$(PYTHON) -m measure.sheet_plots ron build/sweeps/ron doc/sheet_ron.png
 
 clean:
 	rm -rf build
