@@ -94,5 +94,12 @@ plots: demo
 crossed: rtl layout
 	signoff run -j 2 corners/crossed.toml
 
+# long records on the model at every corner, outside CI; doc/model_records.md records the last run
+RECORDS_RUN := build/signoff/notchpulser-records/spec/records
+
+records: rtl layout model
+	signoff run -j 3 corners/records.toml
+	$(PYTHON) -m model.plot $(RECORDS_RUN) doc
+
 clean:
 	rm -rf build

@@ -68,15 +68,16 @@ xshrzn RZN SLEEP BL2 XN xn_zs VDD 0 HVDD HVSS np_lslv
 cpg PG 0 0.15p
 cng NG 0 0.1p
 
-* RZP driver: pfet with its n-well on DP, charging 2 pF of floating gate
-xrzp_drv gp 0 DP DP sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cgp gp 0 2p
+* RZP driver as drawn in the core: pfet with its n-well on DP, charging the 3 pF of floating gate
+xrzp_drv gp 0 DP DP sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=9 as=13.5 pd=27 ps=40.5
+cgp gp 0 3p
 
-* RZN driver: nfet with its p-well on XN, draining 1 pF of floating gate.
-* The far plate steps up 4.7 V while the gate is released, so the gate starts every
+* RZN driver as drawn in the core: nfet with its p-well on XN, on the floating gate. In the core the
+* gate's 1.5 pF MIM sits in series with about 0.5 pF from the common node to GND, so the driver
+* sees 0.5 pF. The far plate steps up 4.7 V while the gate is released, so the gate starts every
 * turn-off near +4 V as it does after an RZ return in the core.
-xrzn_drv gn 0 XN XN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cgn gn lift 1p
+xrzn_drv gn 0 XN XN sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=8 ad=15 as=18.75 pd=46 ps=56.25
+cgn gn lift 0.5p
 vlift lift_src 0 pwl(0 0
 + {t0+on4+12n} 0 {t0+on4+13n} 4.7
 + {t0+tcyc+on4+2n} 4.7 {t0+tcyc+on4+3n} 0 {t0+tcyc+on4+12n} 0 {t0+tcyc+on4+13n} 4.7

@@ -68,8 +68,12 @@ def conduct(gate, threshold=THRESHOLD, knee=KNEE):
 
 # Shifters
 
-def shifter_timing(vectors, path, supplies, until):
-    """Median delay (command to pin at half swing) and 10-90% time of the pin, each way."""
+# relative time grid of a shifter's step, from the command's half-swing crossing
+STEP_GRID = np.arange(0, 25e-9, 0.05e-9)
+
+
+def shifter_steps(vectors, path, supplies, until):
+    """The pin's mean response to the command, each way, as a share rising from 0 to 1 on STEP_GRID."""
     time = vectors["time"]
     command_name, pin_name = SHIFTERS[path]
     command = voltage(vectors, command_name)
@@ -77,34 +81,88 @@ def shifter_timing(vectors, path, supplies, until):
     spans = [span for span in waves.pulses(time, command, supplies["vdd"] / 2) if span[1] < until]
     if len(spans) < 2:
         raise FitError(f"{path}: {len(spans)} command pulses in the shifters run, at least 2 expected")
-    found = {"delay_on": [], "delay_off": [], "slew_on": [], "slew_off": []}
+    found = {"on": [], "off": []}
     for index, (start, stop) in enumerate(spans):
         following = spans[index + 1][0] if index + 1 < len(spans) else min(stop + 30e-9, until)
-        for key, (begin, end, sense) in {"on": (start, stop, +1), "off": (stop, following, -1)}.items():
+        for key, (begin, end) in {"on": (start, stop), "off": (stop, following)}.items():
+            if end - begin < STEP_GRID[-1] + 1e-9:
+                raise FitError(f"{path}: the command edge at {begin:g} s leaves too short a window")
             low, high = waves.at(time, share, begin), waves.at(time, share, end - 1e-9)
-            middle = waves.crossings(time, share, (low + high) / 2, sense)
-            middle = middle[(middle > begin) & (middle < end)]
-            if not middle.size or abs(high - low) < 0.5:
+            if abs(high - low) < 0.5:
                 raise FitError(f"{path}: the pin does not switch after the command edge at {begin:g} s")
-            found[f"delay_{key}"].append(middle[0] - begin)
-            found[f"slew_{key}"].append(waves.edge_time(time, share, begin, end, low, high))
-    return {key: float(np.median(values)) for key, values in found.items()}
+            found[key].append((np.interp(begin + STEP_GRID, time, share) - low) / (high - low))
+    return {key: np.mean(values, axis=0) for key, values in found.items()}
 
 
-def shifter_lags(timing):
-    """Delay lag and output lag of the model's shifter stage from a delay and a 10-90% time.
+def step_response(grid, delay, fast, slow, jump):
+    """A step at delay through a fast and a slow lag, shares jump and 1 - jump."""
+    after = np.maximum(grid - delay, 0)
+    return jump * (1 - np.exp(-after / fast)) + (1 - jump) * (1 - np.exp(-after / slow))
 
-    The output lag gives the 10-90% time alone (ln 9 of it). The delay lag reaches the threshold at
-    half its swing (ln 2) and the output lag adds ln 2 of its own.
+
+def fit_step(grid, share, creep=True):
+    """Delay, fast and slow lag and the fast share that fit a measured step, narrowed three times."""
+    half = waves.crossings(grid, share, 0.5, +1)
+    if not half.size:
+        raise FitError("the step never reaches half its swing")
+    delays = np.linspace(0, half[0], 41)
+    fasts = np.exp(np.linspace(np.log(10e-12), np.log(10e-9), 31))
+    slows = np.exp(np.linspace(np.log(0.1e-9), np.log(50e-9), 31)) if creep else None
+    best = None
+    for _ in range(3):
+        for delay in delays:
+            after = np.maximum(grid - delay, 0)
+            fast = 1 - np.exp(-after[None, :] / fasts[:, None])
+            if creep:
+                slow = 1 - np.exp(-after[None, :] / slows[:, None])
+                difference = fast[:, None, :] - slow[None, :, :]
+                target = share[None, None, :] - slow[None, :, :]
+                jump = np.clip(np.sum(target * difference, -1) / np.maximum(np.sum(difference ** 2, -1), 1e-30), 0, 1)
+                error = np.sum((jump[..., None] * difference - target) ** 2, -1)
+                i, j = np.unravel_index(np.argmin(error), error.shape)
+                candidate = (float(error[i, j]), delay, fasts[i], slows[j], float(jump[i, j]))
+            else:
+                error = np.sum((fast - share[None, :]) ** 2, -1)
+                i = int(np.argmin(error))
+                candidate = (float(error[i]), delay, fasts[i], fasts[i], 1.0)
+            if best is None or candidate[0] < best[0]:
+                best = candidate
+        _, delay, fast, slow, _ = best
+        step = delays[1] - delays[0]
+        delays = np.linspace(max(0, delay - 2 * step), delay + 2 * step, 21)
+        fasts = fast * np.exp(np.linspace(-0.4, 0.4, 21))
+        if creep:
+            slows = slow * np.exp(np.linspace(-0.4, 0.4, 21))
+    error, delay, fast, slow, jump = best
+    if fast > slow:
+        fast, slow, jump = slow, fast, 1 - jump
+    residual = math.sqrt(error / grid.size)
+    if residual > 0.05:
+        raise FitError(f"the step fit does not converge, {100 * residual:.3g} % of the swing left over")
+    return {"delay": delay, "fast": fast, "slow": slow, "jump": jump, "residual": residual}
+
+
+def shifter_lags(steps):
+    """The model's shifter stage from the measured steps.
+
+    The delay lag reaches the threshold at half its swing, ln 2 of its time constant after the
+    command, where the output lags start.
     """
-    lags = {}
-    for key in ("on", "off"):
-        slew = timing[f"slew_{key}"] / LN9
-        shift = (timing[f"delay_{key}"] - LN2 * slew) / LN2
-        if shift <= 0:
-            raise FitError(f"the delay {timing[f'delay_{key}'] * NS:.3g} ns is shorter than the output lag allows")
-        lags[f"shift_{key}"], lags[f"slew_{key}"] = shift, slew
-    return lags
+    on, off = fit_step(STEP_GRID, steps["on"]), fit_step(STEP_GRID, steps["off"], creep=False)
+    if on["delay"] <= 0 or off["delay"] <= 0:
+        raise FitError("a shifter answers before its command")
+    return {"shift_on": on["delay"] / LN2, "slew_on": on["fast"], "creep_on": on["slow"], "jump": on["jump"],
+            "shift_off": off["delay"] / LN2, "slew_off": off["fast"]}
+
+
+def step_figures(steps):
+    """Delay to half swing and 10-90% time of each measured step."""
+    figures = {}
+    for key, share in steps.items():
+        half = waves.crossings(STEP_GRID, share, 0.5, +1)
+        figures[f"delay_{key}"] = float(half[0])
+        figures[f"slew_{key}"] = waves.edge_time(STEP_GRID, share, 0, STEP_GRID[-1], 0.0, 1.0)
+    return figures
 
 
 # Core paths
@@ -310,10 +368,10 @@ def fit(core, shifters, supplies, netlist):
     """Every card value and the figures behind them."""
     card, figures = {}, {}
     for path in SHIFTERS:
-        timing = shifter_timing(shifters, path, supplies, until=700e-9)
-        for key, value in shifter_lags(timing).items():
+        steps = shifter_steps(shifters, path, supplies, until=700e-9)
+        for key, value in shifter_lags(steps).items():
             card[f"{path}_{key}"] = value
-        for key, value in timing.items():
+        for key, value in step_figures(steps).items():
             figures[f"{path}_shifter_{key}_ns"] = value * NS
     shunt = fit_shunt(core, supplies)
     widths = switch_widths(netlist)
@@ -349,8 +407,10 @@ def printed(card, figures):
     for name, value in card.items():
         if name.endswith("g_on"):
             lines.append(f"{name}_ms = {value * MS:.6g}")
-        elif re.search(r"(lag|shift_on|shift_off|slew_on|slew_off)$", name):
+        elif re.search(r"(lag|shift_on|shift_off|slew_on|slew_off|creep_on)$", name):
             lines.append(f"{name}_ns = {value * NS:.6g}")
+        elif name.endswith("jump"):
+            lines.append(f"{name}_pct = {value * 100:.6g}")
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
     return lines
 

@@ -1,6 +1,8 @@
 // np_channel_model: smooth-conductance model of one np_channel, for OpenVAF
 // Every state node below is a share of its command (0 V off, 1 V on), so the lags and thresholds
-// read the same on every path. The model uses ddt and smooth functions only, because OpenVAF
+// read the same on every path. A shifter output that turns its path on jumps most of the way and
+// then creeps, as it charges the driver and floating gate behind it, so its output is the sum of a
+// fast and a slow lag. The model uses ddt and smooth functions only, because OpenVAF
 // compiles cross, timer, transition, idtmod and absdelay but gives wrong results with them.
 
 `include "constants.vams"
@@ -19,8 +21,9 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
     // common node of the RZ pairs, T/R switch side
     electrical XR;
 
-    // shifter stages: delay lag, then output lag
-    electrical mp_delay, mp_pin, mn_delay, mn_pin, rzp_delay, rzp_pin, rzn_delay, rzn_pin;
+    // shifter stages: delay lag, then a fast and a slow output lag
+    electrical mp_delay, mp_fast, mp_slow, mn_delay, mn_fast, mn_slow;
+    electrical rzp_delay, rzp_fast, rzp_slow, rzn_delay, rzn_fast, rzn_slow;
 
     // inner gates
     electrical mp_gate, mn_gate, rzp_gate, rzn_gate, shunt_gate, series_gate;
@@ -38,19 +41,27 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
     // shifters, each way (on: the path turns on)
     parameter real mp_shift_on = 2.0e-9 from (0:inf);   // UP to PG delay lag, turn-on (s)
     parameter real mp_shift_off = 2.0e-9 from (0:inf);  // the same, turn-off (s)
-    parameter real mp_slew_on = 0.5e-9 from (0:inf);    // PG output lag, turn-on (s)
+    parameter real mp_slew_on = 0.5e-9 from (0:inf);    // PG fast output lag, turn-on (s)
+    parameter real mp_creep_on = 2.0e-9 from (0:inf);   // PG slow output lag, turn-on (s)
+    parameter real mp_jump = 0.8 from [0:1];            // share of the PG swing in the fast lag
     parameter real mp_slew_off = 0.3e-9 from (0:inf);   // PG output lag, turn-off (s)
     parameter real mn_shift_on = 2.0e-9 from (0:inf);   // DOWN to NG delay lag, turn-on (s)
     parameter real mn_shift_off = 2.0e-9 from (0:inf);  // the same, turn-off (s)
-    parameter real mn_slew_on = 0.5e-9 from (0:inf);    // NG output lag, turn-on (s)
+    parameter real mn_slew_on = 0.5e-9 from (0:inf);    // NG fast output lag, turn-on (s)
+    parameter real mn_creep_on = 2.0e-9 from (0:inf);   // NG slow output lag, turn-on (s)
+    parameter real mn_jump = 0.8 from [0:1];            // share of the NG swing in the fast lag
     parameter real mn_slew_off = 0.3e-9 from (0:inf);   // NG output lag, turn-off (s)
     parameter real rzp_shift_on = 2.0e-9 from (0:inf);  // RZP to DP delay lag, turn-on (s)
     parameter real rzp_shift_off = 2.0e-9 from (0:inf); // the same, turn-off (s)
-    parameter real rzp_slew_on = 1.0e-9 from (0:inf);   // DP output lag, turn-on (s)
+    parameter real rzp_slew_on = 0.2e-9 from (0:inf);   // DP fast output lag, turn-on (s)
+    parameter real rzp_creep_on = 3.0e-9 from (0:inf);  // DP slow output lag, turn-on (s)
+    parameter real rzp_jump = 0.7 from [0:1];           // share of the DP swing in the fast lag
     parameter real rzp_slew_off = 1.0e-9 from (0:inf);  // DP output lag, turn-off (s)
     parameter real rzn_shift_on = 2.0e-9 from (0:inf);  // RZN to XN delay lag, turn-on (s)
     parameter real rzn_shift_off = 2.0e-9 from (0:inf); // the same, turn-off (s)
-    parameter real rzn_slew_on = 0.5e-9 from (0:inf);   // XN output lag, turn-on (s)
+    parameter real rzn_slew_on = 0.5e-9 from (0:inf);   // XN fast output lag, turn-on (s)
+    parameter real rzn_creep_on = 1.0e-9 from (0:inf);  // XN slow output lag, turn-on (s)
+    parameter real rzn_jump = 0.9 from [0:1];           // share of the XN swing in the fast lag
     parameter real rzn_slew_off = 0.5e-9 from (0:inf);  // XN output lag, turn-off (s)
 
     // T/R switch
@@ -106,21 +117,25 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
         awake = 1 - sleep_on;
         receive = (1 - tx_on) * awake;
 
-        // shifters: each command, gated by sleep, through a delay lag, a threshold and an output lag
+        // shifters: each command, gated by sleep, through a delay lag, a threshold and the output lags
         `LAG(mp_delay, up_on * awake, mp_shift_on, mp_shift_off)
-        `LAG(mp_pin, 0.5 * (1 + tanh((V(mp_delay) - 0.5) / regen)), mp_slew_on, mp_slew_off)
+        `LAG(mp_fast, 0.5 * (1 + tanh((V(mp_delay) - 0.5) / regen)), mp_slew_on, mp_slew_off)
+        `LAG(mp_slow, 0.5 * (1 + tanh((V(mp_delay) - 0.5) / regen)), mp_creep_on, mp_slew_off)
         `LAG(mn_delay, down_on * awake, mn_shift_on, mn_shift_off)
-        `LAG(mn_pin, 0.5 * (1 + tanh((V(mn_delay) - 0.5) / regen)), mn_slew_on, mn_slew_off)
+        `LAG(mn_fast, 0.5 * (1 + tanh((V(mn_delay) - 0.5) / regen)), mn_slew_on, mn_slew_off)
+        `LAG(mn_slow, 0.5 * (1 + tanh((V(mn_delay) - 0.5) / regen)), mn_creep_on, mn_slew_off)
         `LAG(rzp_delay, rzp_on * awake, rzp_shift_on, rzp_shift_off)
-        `LAG(rzp_pin, 0.5 * (1 + tanh((V(rzp_delay) - 0.5) / regen)), rzp_slew_on, rzp_slew_off)
+        `LAG(rzp_fast, 0.5 * (1 + tanh((V(rzp_delay) - 0.5) / regen)), rzp_slew_on, rzp_slew_off)
+        `LAG(rzp_slow, 0.5 * (1 + tanh((V(rzp_delay) - 0.5) / regen)), rzp_creep_on, rzp_slew_off)
         `LAG(rzn_delay, rzn_on * awake, rzn_shift_on, rzn_shift_off)
-        `LAG(rzn_pin, 0.5 * (1 + tanh((V(rzn_delay) - 0.5) / regen)), rzn_slew_on, rzn_slew_off)
+        `LAG(rzn_fast, 0.5 * (1 + tanh((V(rzn_delay) - 0.5) / regen)), rzn_slew_on, rzn_slew_off)
+        `LAG(rzn_slow, 0.5 * (1 + tanh((V(rzn_delay) - 0.5) / regen)), rzn_creep_on, rzn_slew_off)
 
         // inner gates
-        `LAG(mp_gate, V(mp_pin), mp_lag, mp_lag)
-        `LAG(mn_gate, V(mn_pin), mn_lag, mn_lag)
-        `LAG(rzp_gate, V(rzp_pin), rzp_lag, rzp_lag)
-        `LAG(rzn_gate, V(rzn_pin), rzn_lag, rzn_lag)
+        `LAG(mp_gate, mp_jump * V(mp_fast) + (1 - mp_jump) * V(mp_slow), mp_lag, mp_lag)
+        `LAG(mn_gate, mn_jump * V(mn_fast) + (1 - mn_jump) * V(mn_slow), mn_lag, mn_lag)
+        `LAG(rzp_gate, rzp_jump * V(rzp_fast) + (1 - rzp_jump) * V(rzp_slow), rzp_lag, rzp_lag)
+        `LAG(rzn_gate, rzn_jump * V(rzn_fast) + (1 - rzn_jump) * V(rzn_slow), rzn_lag, rzn_lag)
         `LAG(shunt_gate, 1 - receive, shunt_lag, shunt_lag)
         `LAG(series_gate, receive, series_lag, series_lag)
 

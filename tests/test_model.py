@@ -60,18 +60,36 @@ def test_fit_refuses_a_missing_vector():
 
 # Shifter stage
 
-def test_shifter_lags_from_delay_and_slew():
-    lags = fit.shifter_lags({"delay_on": math.log(2) * 3 * NS, "slew_on": math.log(9) * 1 * NS,
-                             "delay_off": math.log(2) * 2 * NS, "slew_off": math.log(9) * 0.5 * NS})
-    assert lags["slew_on"] == pytest.approx(1 * NS)
-    assert lags["shift_on"] == pytest.approx(2 * NS)
-    assert lags["slew_off"] == pytest.approx(0.5 * NS)
-    assert lags["shift_off"] == pytest.approx(1.5 * NS)
+@pytest.mark.parametrize("delay, fast, slow, jump", [(1.5 * NS, 0.2 * NS, 3 * NS, 0.6), (2.5 * NS, 0.5 * NS, 8 * NS, 0.8)])
+def test_step_fit_returns_known_lags(delay, fast, slow, jump):
+    share = fit.step_response(fit.STEP_GRID, delay, fast, slow, jump)
+    found = fit.fit_step(fit.STEP_GRID, share)
+    assert found["delay"] == pytest.approx(delay, abs=0.05 * NS)
+    assert found["fast"] == pytest.approx(fast, rel=0.1)
+    assert found["slow"] == pytest.approx(slow, rel=0.05)
+    assert found["jump"] == pytest.approx(jump, abs=0.03)
 
 
-def test_shifter_lags_refuse_a_delay_shorter_than_the_slew_allows():
+def test_step_fit_of_one_lag_tells_twice_the_delay():
+    first = fit.fit_step(fit.STEP_GRID, fit.step_response(fit.STEP_GRID, 2 * NS, 0.5 * NS, 0.5 * NS, 1.0), creep=False)
+    second = fit.fit_step(fit.STEP_GRID, fit.step_response(fit.STEP_GRID, 4 * NS, 0.5 * NS, 0.5 * NS, 1.0), creep=False)
+    assert first["fast"] == pytest.approx(0.5 * NS, rel=0.03)
+    assert second["delay"] / first["delay"] == pytest.approx(2.0, rel=0.03)
+
+
+def test_step_fit_refuses_a_pin_that_never_moves():
     with pytest.raises(fit.FitError):
-        fit.shifter_lags({"delay_on": 0.2 * NS, "slew_on": 2 * NS, "delay_off": 1 * NS, "slew_off": 0.1 * NS})
+        fit.fit_step(fit.STEP_GRID, np.zeros_like(fit.STEP_GRID))
+
+
+def test_shifter_lags_put_the_threshold_at_half_the_delay_lag():
+    steps = {"on": fit.step_response(fit.STEP_GRID, 2 * NS, 0.3 * NS, 4 * NS, 0.7),
+             "off": fit.step_response(fit.STEP_GRID, 1 * NS, 0.2 * NS, 0.2 * NS, 1.0)}
+    lags = fit.shifter_lags(steps)
+    assert lags["shift_on"] == pytest.approx(2 * NS / math.log(2), rel=0.03)
+    assert lags["shift_off"] == pytest.approx(1 * NS / math.log(2), rel=0.05)
+    assert lags["creep_on"] == pytest.approx(4 * NS, rel=0.05)
+    assert lags["slew_off"] == pytest.approx(0.2 * NS, rel=0.1)
 
 
 def shifter_run(delay, slew):
@@ -87,12 +105,20 @@ def shifter_run(delay, slew):
     return {"time": time, "v(up)": up, "v(pg)": pg}
 
 
-def test_shifter_timing_reads_delay_and_slew():
-    found = fit.shifter_timing(shifter_run(2 * NS, 1 * NS), "mp", SUPPLIES, until=700e-9)
-    assert found["delay_on"] == pytest.approx(2 * NS, abs=0.03 * NS)
-    assert found["slew_on"] == pytest.approx(1 * NS, rel=0.03)
-    doubled = fit.shifter_timing(shifter_run(4 * NS, 1 * NS), "mp", SUPPLIES, until=700e-9)
+def test_shifter_steps_read_delay_and_slew_each_way():
+    figures = fit.step_figures(fit.shifter_steps(shifter_run(2 * NS, 1 * NS), "mp", SUPPLIES, until=700e-9))
+    assert figures["delay_on"] == pytest.approx(2 * NS, abs=0.03 * NS)
+    assert figures["slew_on"] == pytest.approx(1 * NS, rel=0.03)
+    assert figures["delay_off"] == pytest.approx(2 * NS, abs=0.03 * NS)
+    doubled = fit.step_figures(fit.shifter_steps(shifter_run(4 * NS, 1 * NS), "mp", SUPPLIES, until=700e-9))
     assert doubled["delay_on"] == pytest.approx(4 * NS, abs=0.03 * NS)
+
+
+def test_shifter_steps_refuse_a_missing_pin():
+    vectors = shifter_run(2 * NS, 1 * NS)
+    del vectors["v(pg)"]
+    with pytest.raises(RawError):
+        fit.shifter_steps(vectors, "mp", SUPPLIES, until=700e-9)
 
 
 # T/R switch widths from the netlist
