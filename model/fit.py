@@ -227,7 +227,7 @@ def first_crossing(grid, trace, level):
 
 
 def model_figures(grid, trace, edge, path):
-    """10-90% time and delay of each simulated edge, measured as edges_of measures the transistors."""
+    """10-90% time, delay and settled level of each simulated edge, measured as edges_of measures the transistors."""
     begin = trace[..., :1]
     if path in ("mp", "mn"):
         tail = trace[..., -max(2, trace.shape[-1] // 3):]
@@ -237,16 +237,19 @@ def model_figures(grid, trace, edge, path):
     span = np.where(np.abs(end - begin) > 1e-6, end - begin, 1e-6)
     share = (trace - begin) / span
     ten, ninety, half = (first_crossing(grid, share, level) for level in (0.1, 0.9, 0.5))
-    return ninety - ten, half - edge["start"]
+    return ninety - ten, half - edge["start"], end[..., 0]
 
 
 def objective(vectors, path, found, g_on, lag, shunt, supplies):
-    """Squared errors of edge time and delay, summed over the path's edges; inf where an edge fails."""
+    """Squared errors of edge time, delay and settled level, summed over the path's edges; inf where an edge fails."""
     total = np.zeros(np.broadcast(g_on, lag).shape)
     for edge in found:
         grid, trace = simulate(vectors, path, edge, g_on, lag, shunt, supplies)
-        edge_time, delay = model_figures(grid, trace, edge, path)
+        edge_time, delay, level = model_figures(grid, trace, edge, path)
         error = (edge_time / edge["edge"] - 1) ** 2 + 0.25 * ((delay - edge["delay"]) / edge["edge"]) ** 2
+        # A weak path settles short of the rail against the element, and its edge is timed to that level.
+        if edge["rail"]:
+            error = error + ((level - edge["target"]) / edge["rail"]) ** 2
         total += np.where(np.isfinite(error), error, np.inf)
     return total
 
@@ -256,7 +259,7 @@ def fit_path(vectors, path, supplies, shunt):
     found = edges_of(vectors, path, supplies)
     edge_time = float(np.median([edge["edge"] for edge in found]))
     start = LN9 * (C_LOAD + C_OUT) / edge_time
-    g_low, g_high = math.log(start * 0.5), math.log(start * 30)
+    g_low, g_high = math.log(start * 0.1), math.log(start * 30)
     lag_low, lag_high = math.log(5e-12), math.log(20e-9)
     for _ in range(4):
         g_axis = np.linspace(g_low, g_high, 21)
