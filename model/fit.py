@@ -33,6 +33,11 @@ C_XR = 1.0e-12
 THRESHOLD, KNEE = 0.25, 0.02
 G_OFF = 1e-9
 
+# The rest of the card, set and not fitted: decoupling, pin loads and supply draw, and the model's
+# own numerical widths.
+CONSTANTS = {"i_floor": 1e-12, "c_rail": 15e-12, "c_pin": 10e-15, "i_vdd": 20e-6, "i_shift": 50e-6, "r_iref": 60e3,
+             "logic_width": 0.05, "lag_switch": 0.02, "regen": 0.03, "g_state": 1e-3}
+
 # command and pin of each path's shifter
 SHIFTERS = {"mp": ("up", "pg"), "rzp": ("rzp", "dp"), "mn": ("down", "ng"), "rzn": ("rzn", "xn")}
 
@@ -167,8 +172,13 @@ def step_figures(steps):
 
 # Core paths
 
+# shares of each edge whose times the fit matches
+LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+MIN_LAG = 10e-12
+
+
 def edges_of(vectors, path, supplies):
-    """Each edge of a path in the core run: pin share, OUT, the edge's levels and its figures."""
+    """Each edge of a path in the core run: its window, levels, 10-90% time and crossing times."""
     time, out = vectors["time"], voltage(vectors, "out")
     share = pin_share(path, voltage(vectors, SHIFTERS[path][1]), supplies)
     rail = {"mp": supplies["hvdd"], "mn": supplies["hvss"]}.get(path, 0.0)
@@ -179,42 +189,52 @@ def edges_of(vectors, path, supplies):
         if abs(target - before) < 0.5 * abs(supplies["hvdd"]):
             continue
         edge = waves.edge_time(time, out, start, stop, before, target)
-        middle = waves.crossings(time, out, (before + target) / 2, 1 if target > before else -1)
-        middle = middle[(middle > start) & (middle < stop)]
+        mask = waves.window(time, start, stop)
+        moved = (out[mask] - before) / (target - before)
+        times = first_crossing(time[mask], moved[None, :], np.array(LEVELS)[:, None], steps=False)
+        if not np.isfinite(times).all():
+            raise FitError(f"{path}: the edge from {start:g} s does not reach 90% inside its window")
         found.append({"start": start, "stop": stop, "before": before, "target": target, "rail": rail,
-                      "edge": edge, "delay": middle[0] - start})
+                      "edge": edge, "times": times - start, "delay": float(times[LEVELS.index(0.5)] - start)})
     if not found:
         raise FitError(f"{path}: no {EDGES[path]} edge in the core run")
     return found
 
 
-def simulate(vectors, path, edge, g_on, lag, shunt, supplies):
-    """OUT of the model through one edge, for arrays of g_on and lag, driven by the pin of the core run."""
+def simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies):
+    """OUT of the model through one edge, for arrays of g_on, lag and i_sat, driven by the pin of the core run.
+
+    Each step is a linearised backward Euler step, which stays stable at the stiffest grid points.
+    """
     time = vectors["time"]
     share = pin_share(path, voltage(vectors, SHIFTERS[path][1]), supplies)
     grid = np.arange(edge["start"] - 2e-9, edge["stop"], STEP)
     pin = np.interp(grid, time, share)
     rail_name = {"mp": "hvdd", "mn": "hvss"}.get(path)
     rail = np.interp(grid, time, voltage(vectors, rail_name)) if rail_name else np.zeros_like(grid)
-    g_on, lag = np.broadcast_arrays(np.asarray(g_on, float), np.asarray(lag, float))
+    g_on, lag, i_sat = np.broadcast_arrays(*(np.asarray(value, float) for value in (g_on, lag, i_sat)))
     gate = np.full(g_on.shape, pin[0])
     out = np.full(g_on.shape, np.interp(grid[0], time, voltage(vectors, "out")))
     decay = np.exp(-STEP / lag)
     trace = np.empty(g_on.shape + grid.shape)
-    capacitance = C_LOAD + C_OUT
+    scale = STEP / (C_LOAD + C_OUT)
     for index in range(grid.size):
         trace[..., index] = out
         gate = pin[index] + (gate - pin[index]) * decay
-        g = G_OFF + g_on * conduct(gate)
+        on = conduct(gate)
+        g = g_on * on
         if rail_name is None:
             g = g * shunt / (g + shunt)
-        total = g + 1 / R_LOAD
-        final = g * rail[index] / total
-        out = final + (out - final) * np.exp(-STEP * total / capacitance)
+        limit = i_sat * on ** 2 + 1e-12
+        drop = rail[index] - out
+        root = np.sqrt(1 + (g * drop / limit) ** 2)
+        current = G_OFF * drop + g * drop / root - out / R_LOAD
+        slope = G_OFF + g / root ** 3 + 1 / R_LOAD
+        out = out + scale * current / (1 + scale * slope)
     return grid, trace
 
 
-def first_crossing(grid, trace, level):
+def first_crossing(grid, trace, level, steps=True):
     """Time at which each row of trace first reaches level (a share, rising), nan where it never does."""
     above = trace >= level
     index = np.argmax(above, axis=-1)
@@ -222,12 +242,15 @@ def first_crossing(grid, trace, level):
     index = np.maximum(index, 1)
     low = np.take_along_axis(trace, index[..., None] - 1, -1)[..., 0]
     high = np.take_along_axis(trace, index[..., None], -1)[..., 0]
-    share = np.clip((level - low) / np.where(high > low, high - low, 1), 0, 1)
-    return np.where(reached, grid[index - 1] + share * STEP, np.nan)
+    share = np.clip((level[..., 0] if np.ndim(level) else level) - low, 0, None) / np.where(high > low, high - low, 1)
+    share = np.clip(share, 0, 1)
+    if steps:
+        return np.where(reached, grid[index - 1] + share * STEP, np.nan)
+    return np.where(reached, grid[index - 1] + share * (grid[index] - grid[index - 1]), np.nan)
 
 
 def model_figures(grid, trace, edge, path):
-    """10-90% time, delay and settled level of each simulated edge, measured as edges_of measures the transistors."""
+    """Crossing times (from the pin's half swing) and settled level of each simulated edge, as edges_of measures them."""
     begin = trace[..., :1]
     if path in ("mp", "mn"):
         tail = trace[..., -max(2, trace.shape[-1] // 3):]
@@ -236,17 +259,17 @@ def model_figures(grid, trace, edge, path):
         end = np.zeros_like(begin)
     span = np.where(np.abs(end - begin) > 1e-6, end - begin, 1e-6)
     share = (trace - begin) / span
-    ten, ninety, half = (first_crossing(grid, share, level) for level in (0.1, 0.9, 0.5))
-    return ninety - ten, half - edge["start"], end[..., 0]
+    times = np.stack([first_crossing(grid, share, level) for level in LEVELS], -1)
+    return times - edge["start"], end[..., 0]
 
 
-def objective(vectors, path, found, g_on, lag, shunt, supplies):
-    """Squared errors of edge time, delay and settled level, summed over the path's edges; inf where an edge fails."""
-    total = np.zeros(np.broadcast(g_on, lag).shape)
+def objective(vectors, path, found, g_on, lag, i_sat, shunt, supplies):
+    """Squared errors of the crossing times and the settled level, summed over the path's edges; inf where an edge fails."""
+    total = np.zeros(np.broadcast(g_on, lag, i_sat).shape)
     for edge in found:
-        grid, trace = simulate(vectors, path, edge, g_on, lag, shunt, supplies)
-        edge_time, delay, level = model_figures(grid, trace, edge, path)
-        error = (edge_time / edge["edge"] - 1) ** 2 + 0.25 * ((delay - edge["delay"]) / edge["edge"]) ** 2
+        grid, trace = simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies)
+        times, level = model_figures(grid, trace, edge, path)
+        error = np.sum(((times - edge["times"]) / edge["edge"]) ** 2, -1) / len(LEVELS)
         # A weak path settles short of the rail against the element, and its edge is timed to that level.
         if edge["rail"]:
             error = error + ((level - edge["target"]) / edge["rail"]) ** 2
@@ -255,36 +278,71 @@ def objective(vectors, path, found, g_on, lag, shunt, supplies):
 
 
 def fit_path(vectors, path, supplies, shunt):
-    """g_on and lag of one path, by a grid search narrowed three times around the best point."""
+    """g_on, lag and i_sat of one path, by a grid search narrowed three times around the best point."""
     found = edges_of(vectors, path, supplies)
     edge_time = float(np.median([edge["edge"] for edge in found]))
+    swing = abs(supplies["hvdd"])
     start = LN9 * (C_LOAD + C_OUT) / edge_time
-    g_low, g_high = math.log(start * 0.1), math.log(start * 30)
-    lag_low, lag_high = math.log(5e-12), math.log(20e-9)
+    drive = (C_LOAD + C_OUT) * swing / edge_time
+    low = {"g": math.log(start * 0.1), "lag": math.log(MIN_LAG), "i": math.log(drive * 0.3)}
+    high = {"g": math.log(start * 30), "lag": math.log(20e-9), "i": math.log(drive * 100)}
+    floor, ceiling = dict(low), dict(high)
+    counts = {"g": 15, "lag": 11, "i": 11}
     for _ in range(4):
-        g_axis = np.linspace(g_low, g_high, 21)
-        lag_axis = np.linspace(lag_low, lag_high, 21)
-        g_grid, lag_grid = np.meshgrid(np.exp(g_axis), np.exp(lag_axis), indexing="ij")
-        error = objective(vectors, path, found, g_grid, lag_grid, shunt, supplies)
+        axes = {key: np.linspace(low[key], high[key], counts[key]) for key in counts}
+        g_grid, lag_grid, i_grid = np.meshgrid(*(np.exp(axes[key]) for key in ("g", "lag", "i")), indexing="ij")
+        error = objective(vectors, path, found, g_grid, lag_grid, i_grid, shunt, supplies)
         if not np.isfinite(error).any():
             raise FitError(f"{path}: no model edge in the search reaches the transistor's levels")
-        i, j = np.unravel_index(np.argmin(error), error.shape)
-        if i in (0, g_axis.size - 1):
-            raise FitError(f"{path}: g_on runs to the edge of its search ({math.exp(g_axis[i]):.3g} S)")
-        g_step, lag_step = g_axis[1] - g_axis[0], lag_axis[1] - lag_axis[0]
-        g_low, g_high = g_axis[i] - 2 * g_step, g_axis[i] + 2 * g_step
-        lag_low = max(math.log(5e-12), lag_axis[j] - 2 * lag_step)
-        lag_high = lag_axis[j] + 2 * lag_step
-    g_on, lag = math.exp(g_axis[i]), math.exp(lag_axis[j])
-    residual = math.sqrt(float(error[i, j]) / len(found))
+        best = dict(zip(("g", "lag", "i"), np.unravel_index(np.argmin(error), error.shape)))
+        for key in counts:
+            step = axes[key][1] - axes[key][0]
+            centre = axes[key][best[key]]
+            low[key], high[key] = max(floor[key], centre - 2 * step), min(ceiling[key], centre + 2 * step)
+    # The lag may sit on its floor (no lag) and i_sat on its ceiling (no current limit); g_on may not.
+    value = {key: axes[key][best[key]] for key in counts}
+    if value["g"] in (floor["g"], ceiling["g"]):
+        raise FitError(f"{path}: g_on runs to the edge of its search ({math.exp(value['g']):.3g} S)")
+    if value["i"] == floor["i"]:
+        raise FitError(f"{path}: i_sat runs to the floor of its search ({math.exp(value['i']):.3g} A)")
+    g_on, lag, i_sat = (math.exp(axes[key][best[key]]) for key in ("g", "lag", "i"))
+    residual = math.sqrt(float(error[best["g"], best["lag"], best["i"]]) / len(found))
     if residual > 0.1:
         raise FitError(f"{path}: the fit does not converge, {100 * residual:.3g} % left over")
     model_edge = []
     for edge in found:
-        grid, trace = simulate(vectors, path, edge, g_on, lag, shunt, supplies)
-        model_edge.append(float(model_figures(grid, trace, edge, path)[0]))
-    return {"g_on": g_on, "lag": lag, "edge": edge_time, "model_edge": float(np.median(model_edge)),
+        grid, trace = simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies)
+        times, _ = model_figures(grid, trace, edge, path)
+        model_edge.append(float(times[-1] - times[0]))
+    return {"g_on": g_on, "lag": lag, "i_sat": i_sat, "edge": edge_time, "model_edge": float(np.median(model_edge)),
             "delay": float(np.median([edge["delay"] for edge in found])), "residual": residual}
+
+
+def turn_off_lag(vectors, path, supplies):
+    """Lag of a pair's gate-source voltage behind its pin as the pin turns it off.
+
+    MP's and MN's gates are their pins, so their lag is the floor. A pair's gate falls through its
+    driver and, for RZP, the clamp; the lag is read where its VGS falls through the model's
+    threshold share of its on value.
+    """
+    if path in ("mp", "mn"):
+        return MIN_LAG
+    gate, source = {"rzp": ("xdut.gp", "xdut.sp"), "rzn": ("xdut.gn", "xdut.sn")}[path]
+    time = vectors["time"]
+    vgs = voltage(vectors, gate) - voltage(vectors, source)
+    share = pin_share(path, voltage(vectors, SHIFTERS[path][1]), supplies)
+    lags = []
+    for start, stop in waves.pulses(time, share, 0.5):
+        held = waves.at(time, vgs, stop - 1e-9)
+        if held < 1.0:
+            continue
+        falls = waves.crossings(time, vgs, THRESHOLD * held, -1)
+        falls = falls[falls > start]
+        if falls.size:
+            lags.append(max(MIN_LAG, (falls[0] - stop) / math.log(1 / THRESHOLD)))
+    if not lags:
+        raise FitError(f"{path}: the pair's gate never turns off in the core run")
+    return float(np.median(lags))
 
 
 # T/R switch
@@ -386,11 +444,12 @@ def fit(core, shifters, supplies, netlist):
     card["shunt_lag"], card["series_lag"] = lags["shunt"], lags["series"]
     for path in EDGES:
         found = fit_path(core, path, supplies, shunt)
-        card[f"{path}_g_on"], card[f"{path}_lag"] = found["g_on"], found["lag"]
+        card[f"{path}_g_on"], card[f"{path}_lag"], card[f"{path}_i_sat"] = found["g_on"], found["lag"], found["i_sat"]
+        card[f"{path}_lag_off"] = turn_off_lag(core, path, supplies)
         figures[f"{path}_core_edge_ns"] = found["edge"] * NS
         figures[f"{path}_fit_edge_ns"] = found["model_edge"] * NS
         figures[f"{path}_fit_residual_pct"] = found["residual"] * 100
-    card.update(c_out=C_OUT, c_xr=C_XR, g_off=G_OFF, threshold=THRESHOLD, knee=KNEE)
+    card.update(c_out=C_OUT, c_xr=C_XR, g_off=G_OFF, threshold=THRESHOLD, knee=KNEE, **CONSTANTS)
     for name, value in card.items():
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"{name} = {value:.3g} is not physical")
@@ -410,7 +469,9 @@ def printed(card, figures):
     for name, value in card.items():
         if name.endswith("g_on"):
             lines.append(f"{name}_ms = {value * MS:.6g}")
-        elif re.search(r"(lag|shift_on|shift_off|slew_on|slew_off|creep_on)$", name):
+        elif name.endswith("i_sat"):
+            lines.append(f"{name}_ma = {value * MS:.6g}")
+        elif re.search(r"(lag|lag_off|shift_on|shift_off|slew_on|slew_off|creep_on)$", name):
             lines.append(f"{name}_ns = {value * NS:.6g}")
         elif name.endswith("jump"):
             lines.append(f"{name}_pct = {value * 100:.6g}")

@@ -28,15 +28,24 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
     // inner gates
     electrical mp_gate, mn_gate, rzp_gate, rzn_gate, shunt_gate, series_gate;
 
-    // output stage and pairs
-    parameter real mp_g_on = 0.1 from (0:inf);          // MP on-conductance (S)
-    parameter real mp_lag = 1.0e-9 from (0:inf);        // MP gate lag behind its shifter (s)
-    parameter real mn_g_on = 0.1 from (0:inf);          // MN on-conductance (S)
-    parameter real mn_lag = 1.0e-9 from (0:inf);        // MN gate lag (s)
-    parameter real rzp_g_on = 0.06 from (0:inf);        // RZP pair on-conductance (S)
-    parameter real rzp_lag = 1.5e-9 from (0:inf);       // RZP gate lag behind DP (s)
-    parameter real rzn_g_on = 0.06 from (0:inf);        // RZN pair on-conductance (S)
-    parameter real rzn_lag = 1.5e-9 from (0:inf);       // RZN gate lag behind XN (s)
+    // output stage and pairs: each conducts like g_on near zero drop, and no more than i_sat
+    // (square law in the gate's overdrive) across a large one
+    parameter real mp_g_on = 0.01 from (0:inf);         // MP on-conductance (S)
+    parameter real mp_i_sat = 0.02 from (0:inf);        // MP current limit, gate fully on (A)
+    parameter real mp_lag = 10e-12 from (0:inf);        // MP gate lag behind its shifter, turn-on (s)
+    parameter real mp_lag_off = 10e-12 from (0:inf);    // the same, turn-off (s)
+    parameter real mn_g_on = 0.01 from (0:inf);         // MN on-conductance (S)
+    parameter real mn_i_sat = 0.02 from (0:inf);        // MN current limit (A)
+    parameter real mn_lag = 10e-12 from (0:inf);        // MN gate lag, turn-on (s)
+    parameter real mn_lag_off = 10e-12 from (0:inf);    // MN gate lag, turn-off (s)
+    parameter real rzp_g_on = 0.01 from (0:inf);        // RZP pair on-conductance (S)
+    parameter real rzp_i_sat = 0.02 from (0:inf);       // RZP pair current limit (A)
+    parameter real rzp_lag = 1.5e-9 from (0:inf);       // RZP gate lag behind DP, turn-on (s)
+    parameter real rzp_lag_off = 1.5e-9 from (0:inf);   // the same, turn-off (s)
+    parameter real rzn_g_on = 0.01 from (0:inf);        // RZN pair on-conductance (S)
+    parameter real rzn_i_sat = 0.02 from (0:inf);       // RZN pair current limit (A)
+    parameter real rzn_lag = 10e-12 from (0:inf);       // RZN gate lag behind XN, turn-on (s)
+    parameter real rzn_lag_off = 0.2e-9 from (0:inf);   // the same, turn-off (s)
 
     // shifters, each way (on: the path turns on)
     parameter real mp_shift_on = 2.0e-9 from (0:inf);   // UP to PG delay lag, turn-on (s)
@@ -72,6 +81,7 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
 
     // conductance shape, shared by every path
     parameter real g_off = 1.0e-9 from (0:inf);         // off-conductance of every path (S)
+    parameter real i_floor = 1.0e-12 from (0:inf);      // least current limit, keeps a path's current defined when off (A)
     parameter real threshold = 0.25 from (0:1);         // share of the gate swing where a path starts to conduct
     parameter real knee = 0.02 from (0:1);              // softness of that threshold, share of the swing
 
@@ -91,7 +101,17 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
     parameter real g_state = 1.0e-3 from (0:inf);       // scale of the state nodes' currents (S)
 
     real half, up_on, down_on, rzp_on, rzn_on, tx_on, sleep_on, awake, receive;
-    real g_mp, g_mn, g_rzp, g_rzn, g_shunt, g_series, full;
+    real g_shunt, g_series, full;
+    real on_mp, on_mn, on_rzp, on_rzn;
+
+    // current of a path with conductance g and limit limit across a drop
+    analog function real limited;
+        input g, limit, drop;
+        real g, limit, drop;
+        begin
+            limited = g * drop / sqrt(1 + (g * drop / limit) * (g * drop / limit));
+        end
+    endfunction
 
     analog function real conduct;
         input gate, threshold, knee;
@@ -132,26 +152,27 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
         `LAG(rzn_slow, 0.5 * (1 + tanh((V(rzn_delay) - 0.5) / regen)), rzn_creep_on, rzn_slew_off)
 
         // inner gates
-        `LAG(mp_gate, mp_jump * V(mp_fast) + (1 - mp_jump) * V(mp_slow), mp_lag, mp_lag)
-        `LAG(mn_gate, mn_jump * V(mn_fast) + (1 - mn_jump) * V(mn_slow), mn_lag, mn_lag)
-        `LAG(rzp_gate, rzp_jump * V(rzp_fast) + (1 - rzp_jump) * V(rzp_slow), rzp_lag, rzp_lag)
-        `LAG(rzn_gate, rzn_jump * V(rzn_fast) + (1 - rzn_jump) * V(rzn_slow), rzn_lag, rzn_lag)
+        `LAG(mp_gate, mp_jump * V(mp_fast) + (1 - mp_jump) * V(mp_slow), mp_lag, mp_lag_off)
+        `LAG(mn_gate, mn_jump * V(mn_fast) + (1 - mn_jump) * V(mn_slow), mn_lag, mn_lag_off)
+        `LAG(rzp_gate, rzp_jump * V(rzp_fast) + (1 - rzp_jump) * V(rzp_slow), rzp_lag, rzp_lag_off)
+        `LAG(rzn_gate, rzn_jump * V(rzn_fast) + (1 - rzn_jump) * V(rzn_slow), rzn_lag, rzn_lag_off)
         `LAG(shunt_gate, 1 - receive, shunt_lag, shunt_lag)
         `LAG(series_gate, receive, series_lag, series_lag)
 
         // path conductances, each g_on with its gate fully on
         full = conduct(1.0, threshold, knee);
-        g_mp = g_off + mp_g_on * conduct(V(mp_gate), threshold, knee) / full;
-        g_mn = g_off + mn_g_on * conduct(V(mn_gate), threshold, knee) / full;
-        g_rzp = g_off + rzp_g_on * conduct(V(rzp_gate), threshold, knee) / full;
-        g_rzn = g_off + rzn_g_on * conduct(V(rzn_gate), threshold, knee) / full;
+        on_mp = conduct(V(mp_gate), threshold, knee) / full;
+        on_mn = conduct(V(mn_gate), threshold, knee) / full;
+        on_rzp = conduct(V(rzp_gate), threshold, knee) / full;
+        on_rzn = conduct(V(rzn_gate), threshold, knee) / full;
         g_shunt = g_off + shunt_g_on * conduct(V(shunt_gate), threshold, knee) / full;
         g_series = g_off + series_g_on * conduct(V(series_gate), threshold, knee) / full;
 
         // switch paths
-        I(HVDD, OUT) <+ g_mp * V(HVDD, OUT);
-        I(OUT, HVSS) <+ g_mn * V(OUT, HVSS);
-        I(OUT, XR) <+ (g_rzp + g_rzn) * V(OUT, XR);
+        I(HVDD, OUT) <+ g_off * V(HVDD, OUT) + limited(mp_g_on * on_mp, mp_i_sat * on_mp * on_mp + i_floor, V(HVDD, OUT));
+        I(OUT, HVSS) <+ g_off * V(OUT, HVSS) + limited(mn_g_on * on_mn, mn_i_sat * on_mn * on_mn + i_floor, V(OUT, HVSS));
+        I(OUT, XR) <+ 2 * g_off * V(OUT, XR) + limited(rzp_g_on * on_rzp, rzp_i_sat * on_rzp * on_rzp + i_floor, V(OUT, XR))
+            + limited(rzn_g_on * on_rzn, rzn_i_sat * on_rzn * on_rzn + i_floor, V(OUT, XR));
         I(XR, VGND) <+ g_shunt * V(XR, VGND);
         I(XR, RXN) <+ g_series * V(XR, RXN);
 

@@ -10,7 +10,7 @@ SUPPLIES = {"vdd": 1.8, "hvdd": 5.0, "hvss": -5.0}
 NS = 1e-9
 
 
-def core_run(g_on, lag, rail=5.0, start=10 * NS, stop=36 * NS, step=1e-12):
+def core_run(g_on, lag, i_sat=1.0, rail=5.0, start=10 * NS, stop=36 * NS, step=1e-12):
     """MP's edge into the element: a gate step on PG, the gate behind it by one lag, OUT by a fine Euler step."""
     time = np.arange(0, 60 * NS, step)
     pin = ((time >= start) & (time < stop)).astype(float)
@@ -19,9 +19,11 @@ def core_run(g_on, lag, rail=5.0, start=10 * NS, stop=36 * NS, step=1e-12):
     capacitance = fit.C_LOAD + fit.C_OUT
     for index in range(1, time.size):
         gate[index] = gate[index - 1] + step * (pin[index - 1] - gate[index - 1]) / lag
-        g = fit.G_OFF + g_on * float(fit.conduct(gate[index - 1]))
-        current = g * (rail - out[index - 1]) - out[index - 1] / fit.R_LOAD
-        out[index] = out[index - 1] + step * current / capacitance
+        on = float(fit.conduct(gate[index - 1]))
+        drop = rail - out[index - 1]
+        g = g_on * on
+        path = fit.G_OFF * drop + g * drop / math.sqrt(1 + (g * drop / (i_sat * on ** 2 + 1e-12)) ** 2)
+        out[index] = out[index - 1] + step * (path - out[index - 1] / fit.R_LOAD) / capacitance
     # keep every 20th point, as a raw file would
     keep = slice(None, None, 20)
     return {"time": time[keep], "v(pg)": rail * (1 - pin[keep]), "v(out)": out[keep], "v(hvdd)": np.full(time[keep].size, rail)}
@@ -29,12 +31,27 @@ def core_run(g_on, lag, rail=5.0, start=10 * NS, stop=36 * NS, step=1e-12):
 
 # Fit of a path
 
-@pytest.mark.parametrize("g_on, lag", [(10e-3, 1.0e-9), (20e-3, 1.0e-9), (10e-3, 3.0e-9)])
-def test_fit_returns_the_conductance_and_lag_of_a_known_step(g_on, lag):
-    found = fit.fit_path(core_run(g_on, lag), "mp", SUPPLIES, shunt=1.0)
-    assert found["g_on"] == pytest.approx(g_on, rel=0.03)
-    assert found["lag"] == pytest.approx(lag, rel=0.05)
-    assert found["model_edge"] == pytest.approx(found["edge"], rel=0.02)
+@pytest.mark.parametrize("g_on, lag, i_sat", [(10e-3, 0.5e-9, 15e-3), (10e-3, 10e-12, 15e-3)])
+def test_fit_returns_the_conductance_lag_and_limit_of_a_known_step(g_on, lag, i_sat):
+    found = fit.fit_path(core_run(g_on, lag, i_sat), "mp", SUPPLIES, shunt=1.0)
+    assert found["g_on"] == pytest.approx(g_on, rel=0.05)
+    assert found["i_sat"] == pytest.approx(i_sat, rel=0.03)
+    assert found["lag"] == pytest.approx(lag, rel=0.1) if lag > 0.1e-9 else found["lag"] < 0.1e-9
+    assert found["model_edge"] == pytest.approx(found["edge"], rel=0.01)
+
+
+# Without a current-limited part the edge does not tell the lag from the limit, so the fit only has
+# to give the same edge back.
+@pytest.mark.parametrize("g_on, lag", [(10e-3, 1e-9), (20e-3, 1e-9), (10e-3, 3e-9)])
+def test_fit_gives_back_an_edge_without_a_current_limit(g_on, lag):
+    vectors = core_run(g_on, lag)
+    found = fit.fit_path(vectors, "mp", SUPPLIES, shunt=1.0)
+    assert found["model_edge"] == pytest.approx(found["edge"], rel=0.01)
+    assert found["residual"] < 0.01
+    grid, trace = fit.simulate(vectors, "mp", fit.edges_of(vectors, "mp", SUPPLIES)[0], found["g_on"], found["lag"],
+                               found["i_sat"], 1.0, SUPPLIES)
+    truth = np.interp(grid, vectors["time"], vectors["v(out)"])
+    assert np.max(np.abs(trace - truth)) < 0.05 * 5.0
 
 
 def test_fit_tells_a_conductance_from_twice_it():
