@@ -36,7 +36,8 @@ G_OFF = 1e-9
 # The rest of the card, set and not fitted: decoupling, pin loads and supply draw, and the model's
 # own numerical widths.
 CONSTANTS = {"i_floor": 1e-12, "c_rail": 15e-12, "c_pin": 10e-15, "i_vdd": 20e-6, "i_shift": 50e-6, "r_iref": 60e3,
-             "logic_width": 0.05, "lag_switch": 0.02, "regen": 0.03, "g_state": 1e-3}
+             "logic_width": 0.05, "lag_switch": 0.02, "regen": 0.03, "release_knee": 2e-3, "rzn_hold": 1e-3,
+             "g_state": 1e-3}
 
 # command and pin of each path's shifter
 SHIFTERS = {"mp": ("up", "pg"), "rzp": ("rzp", "dp"), "mn": ("down", "ng"), "rzn": ("rzn", "xn")}
@@ -201,10 +202,16 @@ def edges_of(vectors, path, supplies):
     return found
 
 
-def simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies):
+def rise(difference, width=2e-3):
+    """Smooth positive part, as the model's one-way release of RZN's gate."""
+    return width * np.logaddexp(0, difference / width)
+
+
+def simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies, hold=None):
     """OUT of the model through one edge, for arrays of g_on, lag and i_sat, driven by the pin of the core run.
 
     Each step is a linearised backward Euler step, which stays stable at the stiffest grid points.
+    RZN's gate follows its own release (hold: release offset, droop and turn-off lag), as in the model.
     """
     time = vectors["time"]
     share = pin_share(path, voltage(vectors, SHIFTERS[path][1]), supplies)
@@ -213,14 +220,21 @@ def simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies):
     rail_name = {"mp": "hvdd", "mn": "hvss"}.get(path)
     rail = np.interp(grid, time, voltage(vectors, rail_name)) if rail_name else np.zeros_like(grid)
     g_on, lag, i_sat = np.broadcast_arrays(*(np.asarray(value, float) for value in (g_on, lag, i_sat)))
-    gate = np.full(g_on.shape, pin[0])
     out = np.full(g_on.shape, np.interp(grid[0], time, voltage(vectors, "out")))
+    span = -supplies["hvss"]
+    gate = np.full(g_on.shape, 0.0 if path == "rzn" else pin[0])
     decay = np.exp(-STEP / lag)
     trace = np.empty(g_on.shape + grid.shape)
     scale = STEP / (C_LOAD + C_OUT)
     for index in range(grid.size):
         trace[..., index] = out
-        gate = pin[index] + (gate - pin[index]) * decay
+        if path == "rzn":
+            target = (supplies["hvss"] + pin[index] * span - hold["release"] - out) / span
+            gate = gate + rise(target - gate) * (1 - decay)
+            off = 0.5 * (1 - math.tanh((pin[index] - 0.5) / CONSTANTS["regen"]))
+            gate = gate * (1 - off * (1 - math.exp(-STEP / hold["lag_off"])))
+        else:
+            gate = pin[index] + (gate - pin[index]) * decay
         on = conduct(gate)
         g = g_on * on
         if rail_name is None:
@@ -230,8 +244,45 @@ def simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies):
         root = np.sqrt(1 + (g * drop / limit) ** 2)
         current = G_OFF * drop + g * drop / root - out / R_LOAD
         slope = G_OFF + g / root ** 3 + 1 / R_LOAD
-        out = out + scale * current / (1 + scale * slope)
+        moved = scale * current / (1 + scale * slope)
+        out = out + moved
+        if path == "rzn":
+            gate = gate - hold["droop"] * moved / span
     return grid, trace
+
+
+def rzn_hold(vectors, supplies):
+    """RZN's release offset and droop, read where its VGS peaks in each RZ slot of the core run.
+
+    The driver releases gn to about a diode below XN while the common node follows OUT up, so the
+    VGS it keeps is XN less the offset less OUT at that moment. After the release the gate floats
+    on its MIM and loses the droop's share of OUT's further rise.
+    """
+    time = vectors["time"]
+    vgs = voltage(vectors, "xdut.gn") - voltage(vectors, "xdut.sn")
+    xn, out = voltage(vectors, "xn"), voltage(vectors, "out")
+    share = pin_share("rzn", xn, supplies)
+    release, droop = [], []
+    for start, stop in waves.pulses(time, share, 0.5):
+        mask = waves.window(time, start, stop)
+        if waves.at(time, out, start) > supplies["hvss"] / 2:
+            continue
+        peak = np.flatnonzero(mask)[np.argmax(vgs[mask])]
+        end = stop - 0.5e-9
+        release.append(xn[peak] - vgs[peak] - out[peak])
+        rise_after = waves.at(time, out, end) - out[peak]
+        if rise_after > 0.5:
+            droop.append(max(0.0, (vgs[peak] - waves.at(time, vgs, end)) / rise_after))
+    if not release or not droop:
+        raise FitError("rzn: no RZ slot in the core run releases the gate from the negative rail")
+    found = {"release": float(np.median(release)), "droop": float(np.median(droop))}
+    if not 0 < found["release"] < span_of(supplies) or not found["droop"] < 1:
+        raise FitError(f"rzn: release {found['release']:.3g} V, droop {found['droop']:.3g} are not physical")
+    return found
+
+
+def span_of(supplies):
+    return -supplies["hvss"]
 
 
 def first_crossing(grid, trace, level, steps=True):
@@ -263,11 +314,11 @@ def model_figures(grid, trace, edge, path):
     return times - edge["start"], end[..., 0]
 
 
-def objective(vectors, path, found, g_on, lag, i_sat, shunt, supplies):
+def objective(vectors, path, found, g_on, lag, i_sat, shunt, supplies, hold=None):
     """Squared errors of the crossing times and the settled level, summed over the path's edges; inf where an edge fails."""
     total = np.zeros(np.broadcast(g_on, lag, i_sat).shape)
     for edge in found:
-        grid, trace = simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies)
+        grid, trace = simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies, hold)
         times, level = model_figures(grid, trace, edge, path)
         error = np.sum(((times - edge["times"]) / edge["edge"]) ** 2, -1) / len(LEVELS)
         # A weak path settles short of the rail against the element, and its edge is timed to that level.
@@ -277,7 +328,7 @@ def objective(vectors, path, found, g_on, lag, i_sat, shunt, supplies):
     return total
 
 
-def fit_path(vectors, path, supplies, shunt):
+def fit_path(vectors, path, supplies, shunt, hold=None):
     """g_on, lag and i_sat of one path, by a grid search narrowed three times around the best point."""
     found = edges_of(vectors, path, supplies)
     edge_time = float(np.median([edge["edge"] for edge in found]))
@@ -291,7 +342,7 @@ def fit_path(vectors, path, supplies, shunt):
     for _ in range(4):
         axes = {key: np.linspace(low[key], high[key], counts[key]) for key in counts}
         g_grid, lag_grid, i_grid = np.meshgrid(*(np.exp(axes[key]) for key in ("g", "lag", "i")), indexing="ij")
-        error = objective(vectors, path, found, g_grid, lag_grid, i_grid, shunt, supplies)
+        error = objective(vectors, path, found, g_grid, lag_grid, i_grid, shunt, supplies, hold)
         if not np.isfinite(error).any():
             raise FitError(f"{path}: no model edge in the search reaches the transistor's levels")
         best = dict(zip(("g", "lag", "i"), np.unravel_index(np.argmin(error), error.shape)))
@@ -311,7 +362,7 @@ def fit_path(vectors, path, supplies, shunt):
         raise FitError(f"{path}: the fit does not converge, {100 * residual:.3g} % left over")
     model_edge = []
     for edge in found:
-        grid, trace = simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies)
+        grid, trace = simulate(vectors, path, edge, g_on, lag, i_sat, shunt, supplies, hold)
         times, _ = model_figures(grid, trace, edge, path)
         model_edge.append(float(times[-1] - times[0]))
     return {"g_on": g_on, "lag": lag, "i_sat": i_sat, "edge": edge_time, "model_edge": float(np.median(model_edge)),
@@ -336,10 +387,13 @@ def turn_off_lag(vectors, path, supplies):
         held = waves.at(time, vgs, stop - 1e-9)
         if held < 1.0:
             continue
-        falls = waves.crossings(time, vgs, THRESHOLD * held, -1)
+        # RZN's gate in the model is a share of the rail's span, RZP's a share of its on value.
+        start_share = held / -supplies["hvss"] if path == "rzn" else 1.0
+        level = THRESHOLD * (-supplies["hvss"] if path == "rzn" else held)
+        falls = waves.crossings(time, vgs, level, -1)
         falls = falls[falls > start]
-        if falls.size:
-            lags.append(max(MIN_LAG, (falls[0] - stop) / math.log(1 / THRESHOLD)))
+        if falls.size and start_share > THRESHOLD:
+            lags.append(max(MIN_LAG, (falls[0] - stop) / math.log(start_share / THRESHOLD)))
     if not lags:
         raise FitError(f"{path}: the pair's gate never turns off in the core run")
     return float(np.median(lags))
@@ -442,10 +496,13 @@ def fit(core, shifters, supplies, netlist):
     card["series_g_on"] = shunt * widths["series"] / widths["shunt"]
     lags = switch_lags(core, supplies)
     card["shunt_lag"], card["series_lag"] = lags["shunt"], lags["series"]
+    hold = rzn_hold(core, supplies)
+    card["rzn_release"], card["rzn_droop"] = hold["release"], hold["droop"]
     for path in EDGES:
-        found = fit_path(core, path, supplies, shunt)
-        card[f"{path}_g_on"], card[f"{path}_lag"], card[f"{path}_i_sat"] = found["g_on"], found["lag"], found["i_sat"]
         card[f"{path}_lag_off"] = turn_off_lag(core, path, supplies)
+        hold["lag_off"] = card["rzn_lag_off"] if path == "rzn" else None
+        found = fit_path(core, path, supplies, shunt, hold if path == "rzn" else None)
+        card[f"{path}_g_on"], card[f"{path}_lag"], card[f"{path}_i_sat"] = found["g_on"], found["lag"], found["i_sat"]
         figures[f"{path}_core_edge_ns"] = found["edge"] * NS
         figures[f"{path}_fit_edge_ns"] = found["model_edge"] * NS
         figures[f"{path}_fit_residual_pct"] = found["residual"] * 100
@@ -473,6 +530,10 @@ def printed(card, figures):
             lines.append(f"{name}_ma = {value * MS:.6g}")
         elif re.search(r"(lag|lag_off|shift_on|shift_off|slew_on|slew_off|creep_on)$", name):
             lines.append(f"{name}_ns = {value * NS:.6g}")
+        elif name == "rzn_release":
+            lines.append(f"{name}_v = {value:.6g}")
+        elif name == "rzn_droop":
+            lines.append(f"{name}_pct = {value * 100:.6g}")
         elif name.endswith("jump"):
             lines.append(f"{name}_pct = {value * 100:.6g}")
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]

@@ -44,8 +44,11 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
     parameter real rzp_lag_off = 1.5e-9 from (0:inf);   // the same, turn-off (s)
     parameter real rzn_g_on = 0.01 from (0:inf);        // RZN pair on-conductance (S)
     parameter real rzn_i_sat = 0.02 from (0:inf);       // RZN pair current limit (A)
-    parameter real rzn_lag = 10e-12 from (0:inf);       // RZN gate lag behind XN, turn-on (s)
-    parameter real rzn_lag_off = 0.2e-9 from (0:inf);   // the same, turn-off (s)
+    parameter real rzn_lag = 10e-12 from (0:inf);       // RZN gate release lag behind XN (s)
+    parameter real rzn_lag_off = 0.2e-9 from (0:inf);   // RZN gate lag, turn-off (s)
+    parameter real rzn_release = 0.9 from (0:inf);      // XN less RZN's VGS and OUT when the release ends (V)
+    parameter real rzn_droop = 0.03 from [0:1);         // share of OUT's rise that the floating gate loses
+    parameter real rzn_hold = 1e-3 from (0:inf);        // decay of the floating gate's charge (s)
 
     // shifters, each way (on: the path turns on)
     parameter real mp_shift_on = 2.0e-9 from (0:inf);   // UP to PG delay lag, turn-on (s)
@@ -98,11 +101,13 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
     parameter real logic_width = 0.05 from (0:inf);     // command decode width around VDD/2 (V)
     parameter real lag_switch = 0.02 from (0:inf);      // width of the choice between rise and fall lags
     parameter real regen = 0.03 from (0:inf);           // width of each shifter's threshold, share of the swing
+    parameter real release_knee = 2e-3 from (0:inf);    // width of RZN's one-way release, share of the span
     parameter real g_state = 1.0e-3 from (0:inf);       // scale of the state nodes' currents (S)
 
     real half, up_on, down_on, rzp_on, rzn_on, tx_on, sleep_on, awake, receive;
     real g_shunt, g_series, full;
     real on_mp, on_mn, on_rzp, on_rzn;
+    real span, xn_share, rzn_target;
 
     // current of a path with conductance g and limit limit across a drop
     analog function real limited;
@@ -113,15 +118,24 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
         end
     endfunction
 
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 40)
+                softplus = x;
+            else if (x < -40)
+                softplus = exp(x);
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
     analog function real conduct;
         input gate, threshold, knee;
-        real gate, threshold, knee, x;
+        real gate, threshold, knee;
         begin
-            x = (gate - threshold) / knee;
-            if (x > 40)
-                conduct = x;
-            else
-                conduct = ln(1 + exp(x));
+            conduct = softplus((gate - threshold) / knee);
         end
     endfunction
 
@@ -155,7 +169,19 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
         `LAG(mp_gate, mp_jump * V(mp_fast) + (1 - mp_jump) * V(mp_slow), mp_lag, mp_lag_off)
         `LAG(mn_gate, mn_jump * V(mn_fast) + (1 - mn_jump) * V(mn_slow), mn_lag, mn_lag_off)
         `LAG(rzp_gate, rzp_jump * V(rzp_fast) + (1 - rzp_jump) * V(rzp_slow), rzp_lag, rzp_lag_off)
-        `LAG(rzn_gate, rzn_jump * V(rzn_fast) + (1 - rzn_jump) * V(rzn_slow), rzn_lag, rzn_lag_off)
+
+        // RZN's gate is its VGS as a share of the HVSS span. XN releases it upwards only, towards XN
+        // less the release offset less OUT, so a release that ends while OUT is already rising keeps
+        // a lower VGS. It then floats on its MIM (losing the droop's share of OUT's rise) until XN
+        // falls past half its swing and pulls it off. With no burst since wake-up it stays off in receive, as the pair does.
+        // kept above zero, for the first Newton steps from an all-zero guess
+        span = sqrt(V(VGND, HVSS) * V(VGND, HVSS) + 1e-4);
+        xn_share = rzn_jump * V(rzn_fast) + (1 - rzn_jump) * V(rzn_slow);
+        rzn_target = (V(HVSS, VGND) + xn_share * span - rzn_release - V(OUT, VGND)) / span;
+        I(rzn_gate) <+ ddt(g_state * (V(rzn_gate) + rzn_droop * V(OUT, VGND) / span));
+        I(rzn_gate) <+ -g_state * release_knee * softplus((rzn_target - V(rzn_gate)) / release_knee) / rzn_lag;
+        I(rzn_gate) <+ g_state * 0.5 * (1 - tanh((xn_share - 0.5) / regen)) * V(rzn_gate) / rzn_lag_off;
+        I(rzn_gate) <+ g_state * V(rzn_gate) / rzn_hold;
         `LAG(shunt_gate, 1 - receive, shunt_lag, shunt_lag)
         `LAG(series_gate, receive, series_lag, series_lag)
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.rawfile import RawError, read
-from model import bench, commands, fit, spice
+from model import bench, commands, fit, records, spice
 
 SUPPLIES = {"vdd": 1.8, "hvdd": 5.0, "hvss": -5.0}
 NS = 1e-9
@@ -234,3 +234,38 @@ def test_bench_body_drops_title_block_includes_and_end(tmp_path):
     body = spice.bench_body(path)
     assert "title" not in body and "np_core.spice" not in body and ".end" not in body
     assert "probes.inc" in body and "r1 a 0 1" in body
+
+
+# RZN's one-way release
+
+def test_release_is_one_way():
+    assert fit.rise(np.array(-0.1)) < 1e-12
+    assert fit.rise(np.array(0.2)) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_rzn_hold_refuses_a_run_without_its_gate():
+    vectors = core_run(10e-3, 1e-9)
+    with pytest.raises(RawError):
+        fit.rzn_hold(vectors, SUPPLIES)
+
+
+# Spectrum of the long burst
+
+def tone(second, phase=0.3, cycles=70):
+    time = np.arange(0, cycles * records.PERIOD, 0.05e-9)
+    omega = 2 * np.pi * records.FUNDAMENTAL
+    return time, 4.0 * np.sin(omega * time) + 4.0 * second * np.sin(2 * omega * time + phase)
+
+
+@pytest.mark.parametrize("second, expected", [(0.01, -40.0), (0.02, -33.98)])
+def test_hd2_of_a_known_tone(second, expected):
+    time, out = tone(second)
+    frequency, amplitude = records.spectrum(time, out, 2 * records.PERIOD)
+    assert records.harmonic_dbc(frequency, amplitude, 2) == pytest.approx(expected, abs=0.05)
+    assert amplitude[int(round(records.FUNDAMENTAL / frequency[1]))] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_spectrum_refuses_a_run_shorter_than_its_window():
+    time, out = tone(0.01, cycles=30)
+    with pytest.raises(records.RecordError):
+        records.spectrum(time, out, 2 * records.PERIOD)
