@@ -57,7 +57,7 @@ probes: extracted
 # own tests
 test: test-python test-rtl
 
-test-python: extracted
+test-python: extracted model
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: build/rtl/np_timing_tb.vvp
@@ -98,7 +98,7 @@ crossed: rtl layout
 RECORDS_RUN := build/signoff/notchpulser-records/spec/records
 
 records: rtl layout model
-	signoff run -j 3 corners/records.toml
+	signoff run -j 2 corners/records.toml
 	$(PYTHON) -m model.plot $(RECORDS_RUN) doc
 
 clean:

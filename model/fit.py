@@ -276,13 +276,9 @@ def rzn_hold(vectors, supplies):
     if not release or not droop:
         raise FitError("rzn: no RZ slot in the core run releases the gate from the negative rail")
     found = {"release": float(np.median(release)), "droop": float(np.median(droop))}
-    if not 0 < found["release"] < span_of(supplies) or not found["droop"] < 1:
+    if not 0 < found["release"] < -supplies["hvss"] or not found["droop"] < 1:
         raise FitError(f"rzn: release {found['release']:.3g} V, droop {found['droop']:.3g} are not physical")
     return found
-
-
-def span_of(supplies):
-    return -supplies["hvss"]
 
 
 def first_crossing(grid, trace, level, steps=True):
@@ -508,7 +504,9 @@ def fit(core, shifters, supplies, netlist):
         figures[f"{path}_fit_residual_pct"] = found["residual"] * 100
     card.update(c_out=C_OUT, c_xr=C_XR, g_off=G_OFF, threshold=THRESHOLD, knee=KNEE, **CONSTANTS)
     for name, value in card.items():
-        if not (math.isfinite(value) and value > 0):
+        # a shifter output may be all fast or all slow
+        low = 0 if name.endswith("jump") else 1e-300
+        if not (math.isfinite(value) and value >= low) or (name.endswith("jump") and value > 1):
             raise FitError(f"{name} = {value:.3g} is not physical")
     return card, figures
 

@@ -1,9 +1,6 @@
 // np_channel_model: smooth-conductance model of one np_channel, for OpenVAF
-// Every state node below is a share of its command (0 V off, 1 V on), so the lags and thresholds
-// read the same on every path. A shifter output that turns its path on jumps most of the way and
-// then creeps, as it charges the driver and floating gate behind it, so its output is the sum of a
-// fast and a slow lag. The model uses ddt and smooth functions only, because OpenVAF
-// compiles cross, timer, transition, idtmod and absdelay but gives wrong results with them.
+// ddt and smooth functions only: OpenVAF compiles cross, timer, transition, idtmod and absdelay
+// but gives wrong results with them.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -20,6 +17,11 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
 
     // common node of the RZ pairs, T/R switch side
     electrical XR;
+
+    // Every state node is a share of its swing (0 V off, 1 V on), so lags and thresholds read the
+    // same on every path. A shifter output that turns its path on jumps most of the way and then
+    // creeps while it charges the driver and floating gate behind it, so it is the sum of a fast
+    // and a slow lag.
 
     // shifter stages: delay lag, then a fast and a slow output lag
     electrical mp_delay, mp_fast, mp_slow, mn_delay, mn_fast, mn_slow;
@@ -109,7 +111,7 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
     real on_mp, on_mn, on_rzp, on_rzn;
     real span, xn_share, rzn_target;
 
-    // current of a path with conductance g and limit limit across a drop
+    // path current: g times a small drop, no more than limit across a large one
     analog function real limited;
         input g, limit, drop;
         real g, limit, drop;
@@ -172,9 +174,9 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
 
         // RZN's gate is its VGS as a share of the HVSS span. XN releases it upwards only, towards XN
         // less the release offset less OUT, so a release that ends while OUT is already rising keeps
-        // a lower VGS. It then floats on its MIM (losing the droop's share of OUT's rise) until XN
-        // falls past half its swing and pulls it off. With no burst since wake-up it stays off in receive, as the pair does.
-        // kept above zero, for the first Newton steps from an all-zero guess
+        // a lower VGS. It then floats on its MIM, losing the droop's share of OUT's rise, until XN
+        // falls past half its swing and pulls it off. With no burst since wake-up it stays off in
+        // receive, as the pair does. The span is kept above zero for Newton's first steps.
         span = sqrt(V(VGND, HVSS) * V(VGND, HVSS) + 1e-4);
         xn_share = rzn_jump * V(rzn_fast) + (1 - rzn_jump) * V(rzn_slow);
         rzn_target = (V(HVSS, VGND) + xn_share * span - rzn_release - V(OUT, VGND)) / span;
@@ -182,6 +184,7 @@ module np_channel_model(HVDD, HVSS, VDD, VGND, IREF, UP, DOWN, RZP, RZN, TX, SLE
         I(rzn_gate) <+ -g_state * release_knee * softplus((rzn_target - V(rzn_gate)) / release_knee) / rzn_lag;
         I(rzn_gate) <+ g_state * 0.5 * (1 - tanh((xn_share - 0.5) / regen)) * V(rzn_gate) / rzn_lag_off;
         I(rzn_gate) <+ g_state * V(rzn_gate) / rzn_hold;
+
         `LAG(shunt_gate, 1 - receive, shunt_lag, shunt_lag)
         `LAG(series_gate, receive, series_lag, series_lag)
 

@@ -1,4 +1,6 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +9,7 @@ from measure.rawfile import RawError, read
 from model import bench, commands, fit, records, spice
 
 SUPPLIES = {"vdd": 1.8, "hvdd": 5.0, "hvss": -5.0}
+CASES = Path(__file__).parent / "cases"
 NS = 1e-9
 
 
@@ -269,3 +272,29 @@ def test_spectrum_refuses_a_run_shorter_than_its_window():
     time, out = tone(0.01, cycles=30)
     with pytest.raises(records.RecordError):
         records.spectrum(time, out, 2 * records.PERIOD)
+
+
+# The compiled model in ngspice
+
+@pytest.fixture(scope="module")
+def model_burst(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    shutil.copy(CASES / "np_fit_tt.inc", folder / "np_channel_model.inc")
+    clocks = commands.burst(start=0, pw=5, rzw=5, ncyc=2, before=bench.BEFORE, after=4)
+    spice.run(folder, "model", bench.model_deck(clocks, SUPPLIES, "np_channel_model.inc", "model.raw"),
+              raw="model.raw", osdi=True)
+    return read(folder / "model.raw")
+
+
+def test_model_drives_both_rails_and_returns(model_burst):
+    out = model_burst["v(out)"]
+    assert out.max() > 0.95 * SUPPLIES["hvdd"] and out.min() < 0.95 * SUPPLIES["hvss"]
+    assert abs(out[-1]) < 0.05
+    figures = bench.edge_figures(model_burst, SUPPLIES, ncyc=2)
+    assert 3 < figures["edge_max_ns"] < 15
+
+
+def test_model_holds_the_element_at_zero_in_receive_before_the_first_burst(model_burst):
+    time, out = model_burst["time"], model_burst["v(out)"]
+    before = time < bench.BEFORE * commands.CLOCK
+    assert np.max(np.abs(out[before])) < 1e-3

@@ -172,11 +172,13 @@ make plots    # the same, then copies the plot to doc/burst_tt.png
 make probes   # regenerates benches/probes.inc from the extracted core
 make layout   # draws the core into build/layout/np_core.gds; make layout-png refreshes its picture
 make crossed  # the crossed corners, outside CI (doc/crossed_corners.md)
+make model    # compiles the Verilog-A channel model to build/model/np_channel.osdi
+make records  # 63-cycle burst, its spectrum and start = 4095 on the model, outside CI (doc/model_records.md)
 make check    # pytest and the Icarus test, then signoff run on every configuration, then the open items
 ```
 
 `make check` is the test command that CI runs through `.ci/run`. It needs ngspice 45 with
-d_cosim and Icarus support, Icarus Verilog, Magic, Netgen, KLayout, GNU make, Python 3 with numpy,
+d_cosim and Icarus support, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, GNU make, Python 3 with numpy,
 pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off
 tool and judges every row of the specification. Only its last line `SIGNOFF PASS` means signed
 off; while any row or part is open it ends `SIGNOFF OPEN`, and `signoff/pending` lists what is

@@ -37,7 +37,10 @@ Every figure below comes from one run of `make crossed` (`signoff run -j 2 corne
 on the design with the soft MP and MN turn-on, the extracted core and schematic shifters. RZP's
 gate clamp was widened from 2 to 8 um after this run, and the crossings were not run again. The
 clamp acts only while MN pulls the output below GND, and on the locked corners it moved no figure
-held here by more than a few millivolts or picoseconds (burst bench at all five corners).
+held here by more than a few millivolts or picoseconds (burst bench at all five corners). The
+shifters bench has since got the drawn core's driver sizes and gate loads on DP and XN. At the five
+locked corners its two delay figures moved by at most 4 ps (shifters runs of the model bench before
+and after), so the crossings were not run again for it either.
 
 | figure | limit | ss_cold_hisup | ff_hot_losup | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -308,3 +308,36 @@ a few millivolts and picoseconds, except well_charge_pc at ss_hot (1.98 to 2.05 
 junction of RZP's driver still carries the same charge (1.49 pC at ss_hot), because the clamp acts
 only after MN has pulled the common node down. A path that empties RZP's gate right after
 turn-off would remove that too.
+
+## Channel model edge agreement
+
+The model bench fits the Verilog-A model at the corner from the core and shifters benches and
+runs one 4-cycle burst on transistors (extracted core, schematic shifters) and on the model
+(`signoff sim signoff/notchpulser.toml model --corner C`). The row model_agreement was met at every
+corner from the first cut, but with little margin at the slow corners, so the model was reworked
+twice.
+
+1. First cut: one conductance per path behind a first-order gate lag, and each shifter as a delay
+   lag, a threshold and one output lag. 12.8% at tt, 14.0% at ss_cold, 14.5% at ss_hot, 11.5% at
+   ff_cold and 11.7% at ff_hot, worst on RZP's return everywhere, where the model was fast. The
+   shifters bench loaded RZP's shifter with a 5 um driver on 2 pF, while the drawn core has 24 um
+   on 3 pF. On the real load DP jumps to about 3 V and creeps to HVDD over 8 ns (channel burst at
+   ss_hot), and on the bench's load it rose in 0.13 ns. The shifters bench now carries the core's
+   driver sizes and gate loads (RZN's gate sees its MIM in series with about 0.5 pF on its common
+   node), and the model's shifter output is the sum of a fast and a slow lag fitted to the pin's
+   step: 8.5% at tt, 10.1% at ss_cold, 11.6% at ss_hot, 6.6% at ff_cold and 7.6% at ff_hot, worst
+   on RZN's return and MN's fall, both fast in the model.
+2. A current limit on each output device and pair, square in the gate's overdrive, fitted with the
+   conductance and the lag to nine crossing times of each core-bench edge. MN's fall came to 6.2%
+   at ss_hot (from 10.0%), but RZN's return got worse: 10.1% at tt, 11.6% at ss_cold and 12.9% at
+   ss_hot. In the channel burst at ss_hot, XN reaches GND about 1 ns later than under the core
+   bench's stiff drive, so the driver releases gn 0.3 V lower while OUT is already rising, and the
+   pair keeps about 0.15 V less VGS through the whole return.
+3. RZN's gate in the model is released one way, towards XN less an offset less OUT, and then floats
+   on its MIM with a small droop. Both numbers are read from gn and sn in the core run (0.87 V and
+   3.1% at ss_hot). This also keeps RZN off in receive until the first burst, as in the channel.
+   5.2% at tt, 4.8% at ss_cold, 8.5% at ss_hot (MN's fall), 6.7% at ff_cold and 6.4% at ff_hot.
+
+The model still runs fast on MN's fall when NG rises slowly. With the HVSS shifter's soft pull-up
+resistor ten times too long, a hand-made test copy gave 11.6 ns on transistors against 9.6 ns on
+the model of the first rework (17% apart, ss_hot).
