@@ -62,7 +62,7 @@ probes: extracted
 # own tests
 test: test-python test-rtl
 
-test-python: extracted
+test-python: extracted model
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: build/rtl/np_timing_tb.vvp build/rtl/np_timing_reset_tb.vvp
@@ -122,6 +122,13 @@ sheet-plots: rtl layout
 	$(PYTHON) -m measure.sheet_plots edges $(SHEET_RUN) doc/sheet_edges.png
 	signoff sim -j 2 sweeps/ron.toml ron_sweep --out build/sweeps/ron
 	$(PYTHON) -m measure.sheet_plots ron build/sweeps/ron doc/sheet_ron.png
+
+# long records on the model at every corner, outside CI; doc/model_records.md records the last run
+RECORDS_RUN := build/signoff/notchpulser-records/spec/records
+
+records: rtl layout model
+	signoff run -j 2 corners/records.toml
+	$(PYTHON) -m model.plot $(RECORDS_RUN) doc
 
 clean:
 	rm -rf build
