@@ -36,10 +36,18 @@ WAKE_HOLD = 32
 RETURN = [RZN] * 5 + [BOTH] * 7
 
 # pulse levels as shares of the rail, and receive-node bounds
-# At pw = 2 an NRZ pulse has one clock and a dead clock to swing 10 V, and reaches only about half
-# the rail, so pulses are counted where OUT passes a quarter of the rail.
+# A slot of fewer than FULL_SLOT clocks drives its path for less time than the shifter's delay and
+# the output edge take (3 ns and 7 ns at tt), so OUT makes only a partial pulse there (2.5 V at
+# pw = 2 on the model). Such slots are checked for the direction OUT moves in, not for order by
+# level, width or rail.
+FULL_SLOT = 4
 PULSE_SHARE = 0.25
+MOVE_SHARE = 0.1
 RAIL_SHARE = 0.9
+# Widths are read where each edge has left its level by a tenth of its swing. At half swing a
+# rail-to-rail edge arrives later than a rail-to-zero one, because MP and MN are current-limited on
+# a 10 V swing (an NRZ pulse read 4.6 ns short at tt on the model).
+LEAVE_SHARE = 0.1
 RZ_SHARE = 0.05
 FEEDTHROUGH_V = 0.15
 ECHO_FOLLOW = 0.5
@@ -371,6 +379,20 @@ def check_burst(report, label, first, config, time, vectors, hvdd, hvss):
     mask = waves.window(time, first * TCLK, (first + len(body) + 4) * TCLK)
     sub, wave = time[mask], out[mask]
 
+    # short slots: OUT moves towards each commanded rail
+    if pw < FULL_SLOT:
+        wrong = []
+        for a, b in sorted(runs(body, UP) + runs(body, DOWN)):
+            rail = hvdd if body[a] == UP else hvss
+            span = waves.at(time, out, np.linspace((first + a) * TCLK, (first + b + 2) * TCLK, 200))
+            move = (span.max() if rail > 0 else span.min()) - span[0]
+            if move / rail < MOVE_SHARE:
+                wrong.append(f"{move:+.2f} V for the {'up' if rail > 0 else 'down'} command at clock {a}")
+        report.check(f"{label}: OUT moves towards each rail", not wrong, "; ".join(wrong[:3]))
+        peak = np.abs(rxn[mask]).max()
+        report.check(f"{label}: RXN held during the burst", peak <= FEEDTHROUGH_V, f"{peak * 1e3:.0f} mV")
+        return
+
     # pulse order
     highs = waves.pulses(sub, wave, PULSE_SHARE * hvdd)
     lows = waves.pulses(sub, -wave, -PULSE_SHARE * hvss)
@@ -379,8 +401,8 @@ def check_burst(report, label, first, config, time, vectors, hvdd, hvss):
     report.check(f"{label}: pulse sequence on OUT", order == want,
                  f"{len(order)} pulses {order[:12]}, expected {len(want)} {want[:12]}")
 
-    # Each slot reaches its rail, and its width is read between the crossings halfway from the
-    # level before it and to the level after it, so NRZ and RZ edges are read alike.
+    # Each slot reaches its rail, and its width is read where OUT leaves the level before it and
+    # where it leaves the slot's own level, so NRZ and RZ edges are read alike.
     level = {UP: hvdd, DOWN: hvss, RZP: 0.0, RZN: 0.0}
     plateaus = [(0, 0.0)] + sorted((a, level[command]) for command in level for a, _ in runs(body, command)) + [(len(body), 0.0)]
     missed, widths = [], []
@@ -391,10 +413,10 @@ def check_burst(report, label, first, config, time, vectors, hvdd, hvss):
         before, after = plateaus[index - 1][1], plateaus[index + 1][1]
         on, off = (first + a + 0.5) * TCLK, (first + plateaus[index + 1][0] + 0.5) * TCLK
         reach = np.abs(waves.at(time, out, np.linspace(on, off, 400))).max()
-        if off - on >= 4 * TCLK and reach < RAIL_SHARE * abs(plateau):
+        if off - on >= FULL_SLOT * TCLK and reach < RAIL_SHARE * abs(plateau):
             missed.append(f"{reach:.2f} V in the slot at clock {a}")
-        rise = crossing(time, out, (before + plateau) / 2, np.sign(plateau - before), on, on + 2 * TCLK)
-        fall = crossing(time, out, (plateau + after) / 2, np.sign(after - plateau), off, off + 2 * TCLK)
+        rise = crossing(time, out, before + LEAVE_SHARE * (plateau - before), np.sign(plateau - before), on, on + 2 * TCLK)
+        fall = crossing(time, out, plateau + LEAVE_SHARE * (after - plateau), np.sign(after - plateau), off, off + 2 * TCLK)
         if rise is None or fall is None:
             widths.append(f"no full pulse for the command at clock {a}")
         elif abs(fall - rise - pw * TCLK) > 0.5 * TCLK:

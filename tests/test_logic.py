@@ -128,6 +128,28 @@ def test_a_pulse_one_clock_short_fails_its_width():
     assert any("pulse widths on OUT" in line for line in report.failed)
 
 
+def test_short_slots_need_out_to_move_towards_each_rail():
+    script = logic.Script("short slots")
+    script.reset("reset release")
+    script.fire("pw = rzw = 2", start=0, pw=2, rzw=2, ncyc=2)
+    script.end(40)
+    good = synthetic(script.expected)
+    assert logic.judge(script, good, VDD, HVDD, HVSS).failed == []
+    stuck = synthetic([logic.OFF if code == logic.UP else code for code in script.expected])
+    good["v(out)"] = stuck["v(out)"]
+    report = logic.judge(script, good, VDD, HVDD, HVSS)
+    assert any("OUT moves towards each rail" in line for line in report.failed)
+
+
+def test_nrz_widths_are_read_where_each_edge_leaves_its_level():
+    script = logic.Script("nrz")
+    script.reset("reset release")
+    script.fire("nrz burst", start=0, pw=5, rzw=0, ncyc=2)
+    script.end(40)
+    # slow edges (4 ns time constant) still read their slot
+    assert logic.judge(script, synthetic(script.expected, tau=4e-9), VDD, HVDD, HVSS).failed == []
+
+
 def test_the_dead_clock_check_reads_either_order():
     time = np.arange(0, 60e-9, 0.1e-9)
     for first, second in (("up", "rzp"), ("rzp", "up")):

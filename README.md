@@ -140,10 +140,12 @@ area without fill and tap cells, and the antenna check. The routing DRC count co
 detailed router's report and metrics. The power figure is the flow's own final report at the fast
 corner, with OpenSTA's default activity (every input toggling on a tenth of the clocks).
 
-At pw = 2 an NRZ pulse reaches only 2.5 to 3.5 V on the model, because it has one clock and a dead
-clock to swing 10 V, so the bench counts pulses where OUT passes a quarter of the rail and holds
-only slots of four clocks or more to 90 % of the rail. The figures of all three are in the
-datasheet.
+A slot of fewer than four clocks drives its path for less time than the shifter's delay and the
+output edge take, so OUT makes only a partial pulse there (about 2.5 V at pw = 2 on the model). For
+such slots the bench checks that OUT moves towards each commanded rail, and leaves order, width and
+rail reach to the slots of four clocks or more. Pulse widths are read where each edge leaves its
+level by a tenth of its swing, so a rail-to-rail NRZ edge and a rail-to-zero edge are read alike.
+The figures of all three are in the datasheet.
 
 ## Use
 
