@@ -4,7 +4,7 @@ Design review findings
 The channel plan was reviewed twice before design work. The reviewers worked concrete cases by hand
 from the kit's model cards and the plan, so every failing case below is an estimate from that
 reading. Each row gives the case, its severity, the fix that went into the design, and the bench or
-test that covers it. The bench figures themselves are in the README's results table.
+test that covers it. The bench figures themselves are in the datasheet.
 
 Severity is *high* where the case breaks a row of the specification or the function, and *medium*
 where it costs margin or power.
@@ -320,6 +320,63 @@ row on the extracted core. RZP's gate clamp is now 8 um instead of 2 um and empt
 that time, so ``shoot_through`` is met. The floor's charge still leaves through the drain junction
 of RZP's driver, which is the open row ``substrate_injection``, and a driver that empties the gate
 completely would close it.
+
+Review of the model, the logic bench and the flow
+-------------------------------------------------
+
+The channel model, its fit, the logic bench and the flow were read against the channel's own runs
+when they were added. Each finding names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The shifters bench loaded RZP's shifter with a 5 um driver on 2 pF, while the drawn core has
+       24 um on 3 pF, so DP rose in 0.13 ns on the bench and in about 8 ns in the channel. The
+       model fitted to it was 14.5 % fast on RZP's return at ss_hot (``model`` bench, first cut).
+     - medium
+     - The shifters bench carries the core's driver sizes and gate loads, and the model's shifter
+       output is a fast and a slow lag.
+     - row ``model_agreement``
+   * - M2
+     - The positive pulse is about 1.3 ns wider than the negative one at half swing (33.9 and
+       32.6 ns at tt, transistors, ``model`` bench), because MP's soft turn-on delays the rise
+       more than MN's delays the fall. HD2 of the 63-cycle burst is -27 dBc at every corner on the
+       model (``make records``).
+     - medium
+     - None yet. The specification sets no bound on HD2. Matching the two turn-on delays would
+       lower it, and the long records show the effect of any such change.
+     - ``make records`` (doc/model_records.md)
+   * - M3
+     - MN drawn at half its width gives a 14.66 ns edge at ss_hot on transistors, inside the 15 ns
+       edge row, so the row alone does not catch that slip (hand run on a patched copy, ``model``
+       bench).
+     - medium
+     - None needed in the design. The planted circuit fault is a slip in the HVSS shifter's release
+       pull-up, which the model's own edge row catches.
+     - row ``model_edge_time`` and its fault
+   * - L1
+     - A slot of two or three clocks drives its path for less time than the shifter's delay and the
+       output edge take, so OUT reaches only 0.8 to 3 V at pw = 2 (``logic`` bench at tt, model).
+       Full pulses need pw of four clocks or more.
+     - medium
+     - np_timing keeps pw = 2 as its least legal value. The logic bench checks such slots for the
+       direction OUT moves in, and the datasheet gives the least pw for a full pulse.
+     - ``logic`` bench
+   * - L2
+     - The routed generator keeps 0.031 ns of setup slack at the slow corner with the 5 % derate
+       (``flow`` bench). The hold buffers that the flow adds on the input paths take most of the
+       period left after the input delay.
+     - medium
+     - None yet. A larger least input delay or fewer logic levels ahead of the command registers
+       would add margin.
+     - row ``flow_slack_slow``
 
 Changes made during design
 --------------------------
