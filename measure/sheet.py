@@ -190,11 +190,13 @@ def pending_reason(pending, config, row):
 
 
 def printed(folder):
-    """{name: [values]} that one bench run printed: its post script's output, else the deck's log."""
+    """{name: [values]} that one bench run printed: its post script's or command's output, else the deck's log."""
     folder = Path(folder)
     post, log = folder / "post.log", folder / "run.log"
+    if not post.is_file():
+        post = folder / "command.log"
     if not post.is_file() and not log.is_file():
-        raise SheetError(f"{folder} holds neither post.log nor run.log")
+        raise SheetError(f"{folder} holds neither post.log, command.log nor run.log")
     found = {}
     if log.is_file():
         for line in read_text(log).splitlines():
@@ -480,10 +482,15 @@ class Sheet:
         names = sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
         if not names:
             raise SheetError(f"{run.folder} holds no run of bench {bench}")
-        lines = ["| run | figure | value |", "| --- | --- | --- |"]
-        for name in names:
-            for figure, values in sorted(printed(folder / name).items()):
-                lines.append(f"| {name} | {bench}.{figure} | {', '.join(number_text(value) for value in values)} |")
+        # one column a run, in the configuration's corner order
+        order = {corner: index for index, corner in enumerate(run.corners)}
+        names.sort(key=lambda name: (order.get(name, len(order)), name))
+        found = {name: printed(folder / name) for name in names}
+        figures = sorted(set().union(*found.values()))
+        lines = ["| figure | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
+        for figure in figures:
+            cells = [", ".join(number_text(value) for value in found[name].get(figure, [])) for name in names]
+            lines.append(f"| {bench}.{figure} | " + " | ".join(cells) + " |")
         return "\n".join(lines) + "\n"
 
     def rows_table(self, benches):

@@ -121,6 +121,14 @@ def test_a_garbled_post_log_fails(case):
     refused(case, "unparsed line")
 
 
+def test_a_command_bench_is_read_from_its_command_log(tmp_path):
+    (tmp_path / "command.log").write_text("note: fit at tt\nslack_slow_ns = 0.0314\nviolations = 0\n")
+    assert sheet.printed(tmp_path) == {"slack_slow_ns": [0.0314], "violations": [0.0]}
+    (tmp_path / "command.log").write_text("slack_slow_ns 0.0314\n")
+    with pytest.raises(sheet.SheetError, match="unparsed line"):
+        sheet.printed(tmp_path)
+
+
 def test_a_row_not_measured_without_a_reason_fails(case):
     (case / "pending").write_text("tiny:spec:other  a reason for another row\n")
     refused(case, "gives no reason")

@@ -130,7 +130,8 @@ bench's 4-cycle burst give -27.8 dBc on transistors and -26.9 dBc on the model a
 ## What the model does not show
 
 The model follows the edges and their timing. It has no stress, junction charge, pair leakage,
-crowbar, tub or noise figures, and its rail currents hold no gate charge, so the channel's power,
-stress and parasitic rows stay with the transistor benches. The node capacitances of OUT and XR are
+crowbar, tub or noise figures, its switches inject no charge into RXN, and its rail currents hold
+no gate charge, so the channel's power, stress, feedthrough and parasitic rows stay with the
+transistor benches. The node capacitances of OUT and XR are
 estimates, which the fitted g_on absorbs. The series switch is scaled from the shunt and not fitted
 to a receive run.
