@@ -103,7 +103,8 @@ at start = 4095. The spectrum is taken over 60 whole cycles (8.0 us) from the se
 with a rectangular window, which is exact for a burst that repeats at 7.5 MHz, on a 0.1 ns grid.
 HD2 and HD3 are the 15 MHz and 22.5 MHz bins against the 7.5 MHz bin. The figures below come from
 one `make records` on the commit that added RZN's release to the model, and every row of that
-configuration passed.
+configuration passed. A second `make records` on the commit "Review findings of the model, the
+logic bench and the flow" gave the same figures and plots.
 
 | corner | fundamental (V) | HD2 (dBc) | HD3 (dBc) | longest edge, 63 cycles (ns) | pulse rate (MHz) | start = 4095: fire to first rise (us) | start = 4095: longest edge (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
