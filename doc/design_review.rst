@@ -371,11 +371,12 @@ when they were added. Each finding names the run that showed it.
      - ``logic`` bench
    * - L2
      - The routed generator keeps 0.031 ns of setup slack at the slow corner with the 5 % derate
-       (``flow`` bench). The hold buffers that the flow adds on the input paths take most of the
-       period left after the input delay.
+       (``flow`` bench). The worst path runs from the ncyc pins through a 1.17 ns hold buffer,
+       which the flow adds because the input's least delay is 0, and eight logic levels into the
+       down register.
      - medium
-     - None yet. A larger least input delay or fewer logic levels ahead of the command registers
-       would add margin.
+     - None yet. Registering the configuration pins at fire, or a least input delay that the pins'
+       own drivers guarantee, would add margin.
      - row ``flow_slack_slow``
 
 Changes made during design
