@@ -69,7 +69,10 @@ One project row misses. The HVDD shifter's slowest delay is 2.95 to 3.47 ns agai
 budget, worst at ff_highrc_hot. It is UP to PG, the turn-on of MP, which now runs through about
 10 kOhm of high-resistance poly to soften the NRZ edge, so it grows with the poly's resistance.
 A slow turn-on widens the gap after the off path instead of narrowing it, so the dead clock is not
-at risk, but the row holds every delay and stays listed in signoff/pending as it is. The same
+at risk, but the row holds every delay. Three changes to the shifter were tried afterwards (design
+failures record, HVDD shifter delay at the crossed corners). The best, a 7 kOhm resistor, brings UP
+to PG to 2.97 ns at ff_highrc_hot, but RZP's turn-off (DP falling) then sets 3.08 ns at
+ss_lowrc_hot, so the row stays open in signoff/pending with the design unchanged. The same
 crossings on the schematic core, before the soft turn-on, gave 1.57 to 2.44 ns.
 
 The edge-spread stretch row misses only at ss_lowrc_cold (24.9%), where RZN's return is again the

@@ -358,3 +358,27 @@ tt`). Two causes, neither in np_timing, whose command checks all passed.
   tolerance stays.
 
 The bench then gave 0 failures of 154 checks.
+
+## HVDD shifter delay at the crossed corners
+
+The crossed corners hold each shifter's slowest command-to-output delay to the plan's 3 ns budget,
+and the HVDD shifter misses it at every crossing, 2.95 to 3.47 ns (`make crossed`). A hand run of
+the shifters deck at ff_highrc_hot with the stage nodes saved shows where the 3.46 ns of UP to PG
+go: node c of the buffer chain is up 1.6 ns after UP, and PG then needs 2 ns more to reach half
+its swing, because MP's gate falls through the 10 kOhm of high-resistance poly that softens the NRZ
+edge. Three changes were tried, each judged by `signoff sim corners/crossed.toml shifters --corner
+ff_highrc_hot,ss_lowrc_hot,ff_highrc_cold` in a copy of the project (schematic shifters):
+
+1. The soft turn-on resistor cut from 10 to 7 kOhm: UP to PG fell to 2.97 ns at ff_highrc_hot and
+   2.77 ns at ff_highrc_cold. At ss_lowrc_hot the slowest delay is then RZP to DP falling, 3.08 ns,
+   which this change does not touch. That edge is the slow DP fall that keeps gp within a diode
+   of DP at every RZP turn-off, so speeding it up returns the substrate injection that the open
+   row substrate_injection already misses.
+2. The mirror's output device widened from 6 to 9 um (ratio 3): slower, 3.40 ns at ff_highrc_hot
+   and ss_lowrc_hot, because its larger gate loads the mirror node that the 50 uA tail slews.
+3. Both halfway (8.3 kOhm and ratio 3): 3.15 ns at ff_highrc_hot and 3.40 ns at ss_lowrc_hot.
+
+None of them meets the budget at every crossing, so the design keeps 10 kOhm and ratio 2, and the
+stress margins of the NRZ edge were not rerun for the first change. The budget guards the dead clock
+against a path that turns off late. UP to PG is MP's turn-on, which widens the gap after the
+previous path, and the turn-off delays (UP to PG rising, RZP to DP falling) are 1.0 to 3.1 ns.
