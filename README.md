@@ -40,6 +40,7 @@ GND..HVDD and HVSS..GND domains.
 | np_bias | blocks/np_bias.spice | mirrors IREF to the four shifters, cut in sleep |
 | np_channel | blocks/np_channel.spice | wires the blocks, included by the benches |
 | np_timing | rtl/np_timing.sv | counter, start compare, phase sequencer |
+| np_channel_model | model/np_channel.va, model/fit.py | Verilog-A model of np_channel, one smooth conductance per switch path, fitted at each corner from the core and shifters benches |
 
 ## Ports
 
@@ -103,6 +104,17 @@ second deep n-well at VDD, and the MIM capacitors in a row above the devices. Ev
 so the extracted netlist keeps the schematic's net names.
 
 ![drawn core](doc/np_core_layout.png)
+
+## Channel model
+
+model/np_channel.va (module np_channel_model, compiled by OpenVAF) has np_channel's ports and one
+smooth conductance per switch path (MP, MN, both pairs, shunt and series), each behind an inner
+gate node that follows its 1.8 V command through lags. It uses ddt and smooth functions only.
+The model bench (`python3 -m model.bench`, bench `model`) fits it at each corner from the core and
+shifters benches of that run, then runs one 4-cycle burst on the transistors and on the model and
+compares every edge kind. `make records` runs the 63-cycle bursts with their spectra and a burst at
+start = 4095 on the model, outside CI. doc/model_records.md describes the model, the fit and those
+records.
 
 ## Timing generator
 
