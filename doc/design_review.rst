@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The channel plan was reviewed twice before design work. The reviewers worked concrete cases by hand
+The channel plan was reviewed twice before design work. The reviewers worked concrete cases
 from the kit's model cards and the plan, so every failing case below is an estimate from that
 reading. Each row gives the case, its severity, the fix that went into the design, and the bench or
 test that covers it. The bench figures themselves are in the datasheet.
