@@ -237,9 +237,13 @@ Switch states in the burst at tt
 
 The burst and wake benches of a ``make check`` run on the commit "Shifters bench on the new MN
 output, parasitic margin rows at the bench's corners, open items brought up to date" were read as
-waveforms at tt (extracted core, schematic shifters), before RZP's gate clamp was widened. The gate drive of each switch was taken
-against its electrical source in every state of the plan's switch table, in receive and in sleep
-too.
+waveforms at tt (extracted core, schematic shifters), before RZP's gate clamp was widened. The gate
+drive of each switch was taken against its electrical source in every state of the plan's switch
+table, in receive and in sleep too. The burst of the CI run on the commit "README names the channel
+model" was read again at tt for OUT, XR, RXN, PG, the VGS of both pairs, the shunt and series gates
+and the six commands, and each of those switches holds the state below. The model's burst in the
+model bench of that run follows the transistors' OUT at tt, and its RXN carries none of the
+transistors' charge injection (up to 17 mV at the TX edges), which the model does not represent.
 
 .. list-table::
    :header-rows: 1

@@ -33,31 +33,29 @@ an off path and the next on path.
 
 ## Results
 
-Every figure below comes from one run of `make crossed` (`signoff run -j 2 corners/crossed.toml`)
-on the design with the soft MP and MN turn-on, the extracted core and schematic shifters. RZP's
-gate clamp was widened from 2 to 8 um after this run, and the crossings were not run again. The
-clamp acts only while MN pulls the output below GND, and on the locked corners it moved no figure
-held here by more than a few millivolts or picoseconds (burst bench at all five corners). The
-shifters bench has since got the drawn core's driver sizes and gate loads on DP and XN. At the five
-locked corners its two delay figures moved by at most 4 ps (shifters runs of the model bench before
-and after), so the crossings were not run again for it either.
+Every figure below comes from one run of the crossed configuration (`signoff run -j 6
+corners/crossed.toml`, the command of `make crossed` on six cores) on the commit "Datasheet tables
+from the CI run of c10007b", with the extracted core and schematic shifters. The run before it,
+made before RZP's gate clamp was widened and before the shifters bench got the core's driver loads,
+differed by at most 0.2 ns in the edges, 0.03 uA in the pair current and 3 points in the edge
+spread.
 
 | figure | limit | ss_cold_hisup | ff_hot_losup | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| burst.swing_pct (%) | at least 95 | 99.37 | 99.21 | 99.33 | 99.14 | 99.42 | 99.27 |
-| burst.edge_max_ns (ns) | at most 15 | 7.28 | 8.13 | 7.80 | 9.12 | 6.55 | 7.89 |
+| burst.swing_pct (%) | at least 95 | 99.37 | 99.21 | 99.33 | 99.12 | 99.42 | 99.27 |
+| burst.edge_max_ns (ns) | at most 15 | 7.28 | 8.13 | 7.80 | 9.12 | 6.52 | 7.69 |
 | burst.feedthrough_mv (mV) | at most 150 | 19.6 | 15.2 | 14.7 | 14.9 | 20.3 | 19.5 |
 | burst.hv_vgs_max_v (V) | at most 5.5 | 5.17 | 4.71 | 4.67 | 4.69 | 5.18 | 5.21 |
 | burst.hv_vds_max_v (V) | at most 10.5 | 9.99 | 8.98 | 8.99 | 8.98 | 9.99 | 9.98 |
 | burst.lv_vmax_v (V) | at most 2.2 | 2.09 | 1.71 | 1.73 | 1.72 | 2.08 | 2.08 |
-| burst.npn_vce_max_v (V) | at most 5.5 | 5.14 | 4.60 | 4.61 | 4.60 | 5.14 | 5.12 |
-| burst.pair_leak_ua (uA) | at most 50 | 12.82 | 14.14 | 8.52 | 9.13 | 13.85 | 18.96 |
-| burst.rz_residual_mv (mV) | at most 25 (stretch) | 0.28 | 0.36 | 0.24 | 0.86 | 0.24 | 0.43 |
-| burst.edge_spread_pct (%) | at most 20 (stretch) | 17.4 | 15.2 | 24.9 | 18.9 | 14.1 | 12.4 |
-| core.edge_max_ns (ns) | at most 15 | 6.71 | 7.50 | 7.24 | 8.32 | 6.12 | 7.06 |
+| burst.npn_vce_max_v (V) | at most 5.5 | 5.14 | 4.60 | 4.61 | 4.60 | 5.14 | 5.13 |
+| burst.pair_leak_ua (uA) | at most 50 | 12.84 | 14.16 | 8.53 | 9.14 | 13.87 | 18.98 |
+| burst.rz_residual_mv (mV) | at most 25 (stretch) | 0.28 | 0.36 | 0.24 | 0.85 | 0.24 | 0.43 |
+| burst.edge_spread_pct (%) | at most 20 (stretch) | 17.4 | 15.2 | 24.9 | 18.9 | 13.5 | 9.5 |
+| core.edge_max_ns (ns) | at most 15 | 6.72 | 7.50 | 7.24 | 8.32 | 6.12 | 7.06 |
 | shifters.lshv_delay_ns (ns) | at most 3 | 3.15 | 3.16 | 2.95 | 3.18 | 3.24 | 3.47 |
-| shifters.lslv_delay_ns (ns) | at most 3 | 2.36 | 2.42 | 2.44 | 2.58 | 2.31 | 2.47 |
-| shifters.lshv_swing_pct (%) | at least 95 | 99.98 | 99.94 | 99.97 | 99.88 | 99.99 | 99.96 |
+| shifters.lslv_delay_ns (ns) | at most 3 | 2.36 | 2.42 | 2.44 | 2.59 | 2.31 | 2.47 |
+| shifters.lshv_swing_pct (%) | at least 95 | 100.00 | 100.00 | 100.00 | 100.00 | 99.99 | 99.99 |
 | shifters.lslv_swing_pct (%) | at least 95 | 100.00 | 100.00 | 100.00 | 100.00 | 100.00 | 100.00 |
 | sleep.pd_ua (uA) | at most 2 | 0.007 | 0.144 | 0.001 | 0.006 | 0.016 | 0.299 |
 
