@@ -325,7 +325,9 @@ above is the guide to the other corners.
 <!-- end of generated power -->
 
 The burst figure is the average of all rails over 8 whole cycles, after the first 4, of a continuous
-63-cycle burst at tt and +-5.0 V. The logic's own power at 150 MHz comes from the flow's power report and is added to it.
+63-cycle burst at tt and +-5.0 V. The logic's own power at 150 MHz comes from the flow's final
+power report at its fast corner (ff, -40 C, 1.95 V) with OpenSTA's default activity, every input
+toggling on a tenth of the clocks, and is added to it as an upper estimate.
 
 ## Power-down and wake-up
 
