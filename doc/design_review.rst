@@ -343,14 +343,15 @@ when they were added. Each finding names the run that showed it.
    * - M1
      - The shifters bench loaded RZP's shifter with a 5 um driver on 2 pF, while the drawn core has
        24 um on 3 pF, so DP rose in 0.13 ns on the bench and in about 8 ns in the channel. The
-       model fitted to it was 14.5 % fast on RZP's return at ss_hot (``model`` bench, first cut).
+       model fitted to it was 14.5 % fast on RZP's return at ss_hot (``model`` bench, first cut,
+       against the extracted core).
      - medium
      - The shifters bench carries the core's driver sizes and gate loads, and the model's shifter
        output is a fast and a slow lag.
      - row ``model_agreement``
    * - M2
      - The positive pulse is about 1.3 ns wider than the negative one at half swing (33.9 and
-       32.6 ns at tt, transistors, ``model`` bench), because MP's soft turn-on delays the rise
+       32.6 ns at tt, transistors with the extracted core, ``model`` bench), because MP's soft turn-on delays the rise
        more than MN's delays the fall. HD2 of the 63-cycle burst is -27 dBc at every corner on the
        model (``make records``).
      - medium
@@ -358,7 +359,7 @@ when they were added. Each finding names the run that showed it.
        lower it, and the long records show the effect of any such change.
      - ``make records`` (doc/model_records.md)
    * - M3
-     - MN drawn at half its width gives a 14.66 ns edge at ss_hot on transistors, inside the 15 ns
+     - MN drawn at half its width gives a 14.66 ns edge at ss_hot on transistors (extracted core), inside the 15 ns
        edge row, so the row alone does not catch that slip (hand run on a patched copy, ``model``
        bench).
      - medium
@@ -375,7 +376,7 @@ when they were added. Each finding names the run that showed it.
      - ``logic`` bench
    * - L2
      - The routed generator keeps 0.031 ns of setup slack at the slow corner with the 5 % derate
-       (``flow`` bench). The worst path runs from the ncyc pins through a 1.17 ns hold buffer,
+       (``flow`` bench, routed layout). The worst path runs from the ncyc pins through a 1.17 ns hold buffer,
        which the flow adds because the input's least delay is 0, and eight logic levels into the
        down register.
      - medium

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import commands as sequence
+
 from . import rawfile, waves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,10 +32,8 @@ BOTH = 0b001110
 LISTEN = 0b001100
 ASLEEP = 0b000011
 
-SETTLE = 12
 RESET_HOLD = 256
 WAKE_HOLD = 32
-RETURN = [RZN] * 5 + [BOTH] * 7
 
 # pulse levels as shares of the rail, and receive-node bounds
 # A slot of fewer than FULL_SLOT clocks drives its path for less time than the shifter's delay and
@@ -63,16 +63,18 @@ def valid(pw, rzw, ncyc):
     return ncyc != 0 and pw >= 2 and rzw != 1
 
 
+def code(levels):
+    """One clock of the generator's sequence, (up, down, rzp, rzn, tx, sleep), as a command code."""
+    return sum(level << (len(levels) - 1 - index) for index, level in enumerate(levels))
+
+
+RETURN = [code(sequence.RETURN_RZN)] * sequence.RETURN_RZN_CLOCKS + [code(sequence.RETURN_BOTH)] * sequence.RETURN_BOTH_CLOCKS
+
+
 def burst_commands(start, pw, rzw, ncyc):
     """Commands from the first clock with the pairs off to the end of the return."""
-    trace = [OFF] * (SETTLE + start)
-    slots = [(pw, UP), (rzw, RZP), (pw, DOWN), (rzw, RZN)] if rzw else [(pw, UP), (pw, DOWN)]
-    for _ in range(ncyc):
-        for width, command in slots:
-            trace += [OFF] + [command] * (width - 1)
-    if not rzw:
-        trace.append(OFF)
-    return trace + RETURN
+    clocks = sequence.burst(start, pw, rzw, ncyc, before=0, after=0)
+    return [code(levels) for levels in clocks[1:]]
 
 
 @dataclass
@@ -131,12 +133,16 @@ class Script:
         self.expect(f"{name}: fire in the hold, burst at its end", [OFF] * RESET_HOLD + body,
                     [(start, dict(self.config))])
 
-    def fire(self, name, **config):
-        """A one-clock fire from receive, with the configuration set a few clocks before."""
+    def fire_from_receive(self, name, config):
+        """The configuration set and a one-clock fire after three clocks of receive."""
         self.configure(**config)
         self.listen(f"{name}: receive before the fire", 3)
         self.set(fire=1)
         self.set(at=self.clock + 1, fire=0)
+
+    def fire(self, name, **config):
+        """A one-clock fire from receive, with the configuration set a few clocks before."""
+        self.fire_from_receive(name, config)
         if valid(self.config["pw"], self.config["rzw"], self.config["ncyc"]):
             self.expect(name, [BOTH] + burst_commands(**self.config), [(self.clock + 1, dict(self.config))])
         else:
@@ -165,10 +171,7 @@ class Script:
             self.expect(f"{name}: fires nothing after the wake hold", [OFF] * WAKE_HOLD + RETURN)
 
     def sleep_in_burst(self, name, after, **config):
-        self.configure(**config)
-        self.listen(f"{name}: receive before the fire", 3)
-        self.set(fire=1)
-        self.set(at=self.clock + 1, fire=0)
+        self.fire_from_receive(name, config)
         self.set(at=self.clock + after, sleep_req=1)
         body = [BOTH] + burst_commands(**self.config)
         self.expect(f"{name}: burst and return, then sleep", body + [OFF] + [ASLEEP] * 20,
@@ -178,10 +181,7 @@ class Script:
 
     def reset_in_burst(self, name, after, **config):
         """Reset a quarter clock into clock after of the burst, then a fire in the hold."""
-        self.configure(**config)
-        self.listen(f"{name}: receive before the fire", 3)
-        self.set(fire=1)
-        self.set(at=self.clock + 1, fire=0)
+        self.fire_from_receive(name, config)
         body = [BOTH] + burst_commands(**self.config)
         self.expect(f"{name}: burst until the reset", body[:after])
         self.reset(name, clocks=4, fire_at=60, offset=0.25)

@@ -131,11 +131,9 @@ def main():
         print("model.bench: error: SIGNOFF_DIR not set: run through signoff", file=sys.stderr)
         return 1
     try:
+        card, fitted = fit.fit_corner(folder)
         header, netlist = spice.corner_setup()
         supplies = spice.params()
-        core, shifters = fit.run_blocks(folder, header, netlist, supplies)
-        card, fitted = fit.fit(core, shifters, supplies, netlist)
-        (folder / "np_channel_model.inc").write_text(fit.card_text(card, os.environ.get("SIGNOFF_CORNER", "?")))
 
         clocks = commands.burst(start=0, pw=5, rzw=5, ncyc=4, before=BEFORE, after=AFTER)
         spice.run(folder, "transistors", transistor_deck(clocks, supplies, header, netlist, "transistors.raw"),

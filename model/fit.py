@@ -538,23 +538,28 @@ def printed(card, figures):
     return lines
 
 
+def fit_corner(folder):
+    """Block runs at signoff's corner in folder, the fit, and the card written to np_channel_model.inc there."""
+    header, netlist = spice.corner_setup()
+    supplies = spice.params()
+    folder.mkdir(parents=True, exist_ok=True)
+    core, shifters = run_blocks(folder, header, netlist, supplies)
+    card, figures = fit(core, shifters, supplies, netlist)
+    (folder / "np_channel_model.inc").write_text(card_text(card, os.environ.get("SIGNOFF_CORNER", "?")))
+    return card, figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.fit")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("give --dir or set SIGNOFF_DIR")
-    folder = Path(args.dir)
     try:
-        header, netlist = spice.corner_setup()
-        supplies = spice.params()
-        folder.mkdir(parents=True, exist_ok=True)
-        core, shifters = run_blocks(folder, header, netlist, supplies)
-        card, figures = fit(core, shifters, supplies, netlist)
+        card, figures = fit_corner(Path(args.dir))
     except (FitError, RawError, spice.RunError, waves.WaveError, OSError) as error:
         print(f"model.fit: error: {error}", file=sys.stderr)
         return 1
-    (folder / "np_channel_model.inc").write_text(card_text(card, os.environ.get("SIGNOFF_CORNER", "?")))
     for line in printed(card, figures):
         print(line)
     return 0

@@ -108,11 +108,8 @@ def main():
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        header, netlist = spice.corner_setup()
+        card, fitted = fit.fit_corner(folder)
         supplies = spice.params()
-        core, shifters = fit.run_blocks(folder, header, netlist, supplies)
-        card, fitted = fit.fit(core, shifters, supplies, netlist)
-        (folder / "np_channel_model.inc").write_text(fit.card_text(card, os.environ.get("SIGNOFF_CORNER", "?")))
         found = burst63(folder, supplies)
         found.update(start4095(folder, supplies))
     except (RecordError, bench.BenchError, fit.FitError, commands.SequenceError, RawError, spice.RunError,

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import logic
+from model import commands as sequence
 
 TCLK = logic.TCLK
 VDD, HVDD, HVSS = 1.8, 5.0, -5.0
@@ -30,6 +31,13 @@ def test_nrz_burst_ends_with_a_dead_clock_before_the_return():
 ])
 def test_out_of_range_values_fire_nothing(pw, rzw, ncyc, fires):
     assert logic.valid(pw, rzw, ncyc) == fires
+
+
+def test_command_codes_follow_the_generator_sequence():
+    assert logic.code(sequence.TX_ONLY) == logic.OFF
+    assert [logic.code(levels) for levels in sequence.SLOTS] == [logic.UP, logic.RZP, logic.DOWN, logic.RZN]
+    assert logic.code(sequence.ARM) == logic.BOTH and logic.code(sequence.RECEIVE) == logic.LISTEN
+    assert logic.RETURN == [logic.RZN] * 5 + [logic.BOTH] * 7
 
 
 def test_runs_known_answer():
@@ -128,11 +136,16 @@ def test_a_pulse_one_clock_short_fails_its_width():
     assert any("pulse widths on OUT" in line for line in report.failed)
 
 
-def test_short_slots_need_out_to_move_towards_each_rail():
-    script = logic.Script("short slots")
+def one_burst(name, **config):
+    script = logic.Script(name)
     script.reset("reset release")
-    script.fire("pw = rzw = 2", start=0, pw=2, rzw=2, ncyc=2)
+    script.fire(name, start=0, ncyc=2, **config)
     script.end(40)
+    return script
+
+
+def test_short_slots_need_out_to_move_towards_each_rail():
+    script = one_burst("pw = rzw = 2", pw=2, rzw=2)
     good = synthetic(script.expected)
     assert logic.judge(script, good, VDD, HVDD, HVSS).failed == []
     stuck = synthetic([logic.OFF if code == logic.UP else code for code in script.expected])
@@ -142,10 +155,7 @@ def test_short_slots_need_out_to_move_towards_each_rail():
 
 
 def test_nrz_widths_are_read_where_each_edge_leaves_its_level():
-    script = logic.Script("nrz")
-    script.reset("reset release")
-    script.fire("nrz burst", start=0, pw=5, rzw=0, ncyc=2)
-    script.end(40)
+    script = one_burst("nrz burst", pw=5, rzw=0)
     # slow edges (4 ns time constant) still read their slot
     assert logic.judge(script, synthetic(script.expected, tau=4e-9), VDD, HVDD, HVSS).failed == []
 

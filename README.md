@@ -153,7 +153,8 @@ detailed router's report and metrics. The power figure is the flow's own final r
 corner, with OpenSTA's default activity (every input toggling on a tenth of the clocks).
 
 A slot of fewer than four clocks drives its path for less time than the shifter's delay and the
-output edge take, so OUT makes only a partial pulse there (about 2.5 V at pw = 2 on the model). For
+output edge take, so OUT makes only a partial pulse there (about 2.5 V at pw = 2 on the model
+fitted at tt, `logic` bench). For
 such slots the bench checks that OUT moves towards each commanded rail, and leaves order, width and
 rail reach to the slots of four clocks or more. Pulse widths are read where each edge leaves its
 level by a tenth of its swing, so a rail-to-rail NRZ edge and a rail-to-zero edge are read alike.
