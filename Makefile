@@ -4,10 +4,14 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all rtl model layout layout-png extracted probes test test-python test-rtl flow signoff check demo plots pending crossed records \
+.PHONY: all deps rtl model layout layout-png extracted probes test test-python test-rtl flow signoff check demo plots pending crossed records \
   datasheet sheet-plots clean
 
 all: rtl
+
+# Python packages that the measurement code, its tests and the plots import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 # logic for d_cosim
 rtl: build/rtl/np_timing.vvp
@@ -62,7 +66,7 @@ probes: extracted
 # own tests
 test: test-python test-rtl
 
-test-python: extracted model
+test-python: deps extracted model
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: build/rtl/np_timing_tb.vvp build/rtl/np_timing_reset_tb.vvp
@@ -91,7 +95,7 @@ check: test signoff
 # its own log and raw file, which measure.plot checks before it draws.
 BURST_RUN := build/signoff/notchpulser.sim.burst/spec/burst/tt
 
-demo: rtl
+demo: deps rtl layout
 	@signoff sim signoff/notchpulser.toml burst --corner tt --samples 0 || \
 	  echo "signoff sim: exit status $$? (a missed row also gives 1); checking the run itself"
 	$(PYTHON) -m measure.plot $(BURST_RUN) build/demo/burst_tt.png

@@ -52,6 +52,12 @@ def figures(bench, vectors, devices, params):
             notes.append(f"{name} at {where}")
         found["npn_vce_max_v"], where = channel.npn_vce(vectors, devices)
         notes.append(f"npn_vce_max_v at {where}")
+        # the same stress within the bursts alone, apart from the start of the run
+        window = channel.stress(vectors, devices, channel.burst_mask(vectors, params["vdd"]))
+        for name in ("hv_vgs_max", "lv_vmax"):
+            value, where = window[f"{name}_v"]
+            found[f"{name}_burst_v"] = value
+            notes.append(f"{name}_burst_v at {where}")
     supplies = {"vhvdd": params["hvdd"], "vhvss": params["hvss"], "vvdd": params["vdd"]}
     if plain in ("burst", "modes"):
         found["feedthrough_mv"] = channel.feedthrough_mv(vectors, params["vdd"])

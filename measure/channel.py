@@ -19,11 +19,19 @@ class FigureError(ValueError):
 
 # Stress
 
-def stress(vectors, devices):
-    """Worst |VGS| and |VDS| of the g5v0d10v5 devices and worst terminal-pair voltage of the 1.8 V ones."""
+def stress(vectors, devices, mask=None):
+    """Worst |VGS| and |VDS| of the g5v0d10v5 devices and worst terminal-pair voltage of the 1.8 V ones.
+
+    mask, a boolean array over the time points, limits the search to those points.
+    """
     worst = {"hv_vgs_max_v": (0.0, ""), "hv_vds_max_v": (0.0, ""), "lv_vmax_v": (0.0, "")}
+    if mask is None:
+        mask = np.ones(len(vectors["time"]), dtype=bool)
+    if not mask.any():
+        raise FigureError("the stress window holds no time point")
 
     def keep(key, value, name):
+        value = float(np.max(value[mask]))
         if value > worst[key][0]:
             worst[key] = (value, name)
 
@@ -36,13 +44,13 @@ def stress(vectors, devices):
         drain, gate, source, _ = (voltage(vectors, node) for node in device.nodes)
         # The electrical source is the lower diffusion of an nfet and the higher one of a pfet.
         electrical = np.minimum(drain, source) if device.is_nmos else np.maximum(drain, source)
-        keep("hv_vgs_max_v", float(np.max(np.abs(gate - electrical))), device.name)
-        keep("hv_vds_max_v", float(np.max(np.abs(drain - source))), device.name)
+        keep("hv_vgs_max_v", np.abs(gate - electrical), device.name)
+        keep("hv_vds_max_v", np.abs(drain - source), device.name)
     for device in lv:
         terminals = [voltage(vectors, node) for node in device.nodes]
         for first in range(4):
             for second in range(first + 1, 4):
-                keep("lv_vmax_v", float(np.max(np.abs(terminals[first] - terminals[second]))), device.name)
+                keep("lv_vmax_v", np.abs(terminals[first] - terminals[second]), device.name)
     return worst
 
 
@@ -95,6 +103,33 @@ def tx_windows(vectors, vdd, after):
         later = [fall for fall in falls if fall > start]
         windows.append((start, min(later[0] + after, time[-1]) if later else time[-1]))
     return windows
+
+
+def burst_spans(vectors, vdd, after=500e-9):
+    """The tx windows that hold an up command: each burst from its arming to `after` past its return.
+
+    A window that opens with the run (tx high from the start) begins at the first up command
+    instead, so that the start of the run, when the command pins take their first values, is left
+    to the whole-run figures.
+    """
+    time = vectors["time"]
+    ups = command_pulses(vectors, "up", vdd)
+    spans = []
+    for start, stop in tx_windows(vectors, vdd, after):
+        inside = [up for up, _ in ups if start <= up <= stop]
+        if inside:
+            spans.append((inside[0] if start <= time[0] else start, stop))
+    if not spans:
+        raise FigureError("no tx window holds an up command")
+    return spans
+
+
+def burst_mask(vectors, vdd):
+    time = vectors["time"]
+    mask = np.zeros(len(time), dtype=bool)
+    for start, stop in burst_spans(vectors, vdd):
+        mask |= (time >= start) & (time <= stop)
+    return mask
 
 
 def feedthrough_mv(vectors, vdd):

@@ -54,6 +54,47 @@ def test_stress_needs_both_kinds():
                        [Device("xbuf.mn", NFET, ["d1", "g1", "s1", "s1"]), Device("xbuf.lv", LVN, ["a", "b", "c", "e"])])
 
 
+def step(times, levels):
+    """A signal that takes each level from its time on."""
+    return np.array(levels)[np.searchsorted(times, TIME, side="right") - 1]
+
+
+def test_stress_within_a_window_leaves_out_the_peak_outside():
+    # 1.8 V device: 2.3 V across b-a before 20 ns, 1.9 V afterwards
+    across = step([0, 20e-9], [2.3, 1.9])
+    vectors = vectors_of(d1=0, g1=0, s1=0, d2=0, g2=0, s2=0, a=0, b=across, c=0, e=0)
+    assert channel.stress(vectors, stress_case((0, 1)))["lv_vmax_v"][0] == pytest.approx(2.3)
+    later = TIME > 30e-9
+    assert channel.stress(vectors, stress_case((0, 1)), later)["lv_vmax_v"][0] == pytest.approx(1.9)
+    with pytest.raises(channel.FigureError):
+        channel.stress(vectors, stress_case((0, 1)), np.zeros_like(later))
+
+
+def test_burst_spans_from_arming_to_after_the_return():
+    # tx high from the start until 10 ns (no burst), then from 30 to 70 ns around an up at 40 to 50 ns
+    vdd = 1.8
+    vectors = vectors_of(tx=step([0, 10e-9, 30e-9, 70e-9], [vdd, 0, vdd, 0]), up=step([0, 40e-9, 50e-9], [0, vdd, 0]))
+    spans = channel.burst_spans(vectors, vdd, after=5e-9)
+    assert len(spans) == 1
+    assert spans[0] == (pytest.approx(30e-9, abs=0.2e-9), pytest.approx(75e-9, abs=0.2e-9))
+    mask = channel.burst_mask(vectors, vdd)
+    assert not mask[TIME < 29e-9].any() and mask[(TIME > 31e-9) & (TIME < 74e-9)].all()
+
+
+def test_burst_span_opening_with_the_run_starts_at_the_first_up():
+    vdd = 1.8
+    vectors = vectors_of(tx=step([0, 70e-9], [vdd, 0]), up=step([0, 40e-9, 50e-9], [0, vdd, 0]))
+    start, _ = channel.burst_spans(vectors, vdd, after=5e-9)[0]
+    assert start == pytest.approx(40e-9, abs=0.2e-9)
+
+
+def test_burst_spans_need_an_up_command():
+    vdd = 1.8
+    vectors = vectors_of(tx=step([0, 30e-9, 70e-9], [0, vdd, 0]), up=flat(0))
+    with pytest.raises(channel.FigureError):
+        channel.burst_spans(vectors, vdd)
+
+
 def test_npn_vce_against_the_deep_nwell_tie():
     devices = [Device("xdut.xcore.pair", NFET, ["out", "g", "xr", "s"]), Device("xdut.xcore.mn", NFET, ["out", "g", "hvss", "hvss"]),
                Device("xdut.xshdn.other", NFET, ["a", "g", "hvss", "s"])]
