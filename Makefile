@@ -108,7 +108,7 @@ plots: demo
 crossed: rtl layout
 	signoff run -j 2 corners/crossed.toml
 
-# generated tables of doc/datasheet.md, from the last sign-off run of each configuration
+# generated tables of doc/datasheet.md and the README, from the last sign-off run of each configuration
 # SHEET_REV names the commit that those runs were made on, and SHEET_COMMAND the command.
 SHEET_RUN ?= build/signoff/notchpulser
 SHEET_CORE_RUN ?= build/signoff/np_core
@@ -116,7 +116,7 @@ SHEET_REV ?= HEAD
 SHEET_COMMAND ?= make check
 
 datasheet:
-	$(PYTHON) -m measure.sheet $(SHEET_RUN) $(SHEET_CORE_RUN) --command "$(SHEET_COMMAND)" \
+	$(PYTHON) -m measure.sheet $(SHEET_RUN) $(SHEET_CORE_RUN) --readme README.md --command "$(SHEET_COMMAND)" \
 	  --commit "$$(git log -1 --format='%h, "%s"' $(SHEET_REV))"
 
 # plots of the datasheet: bursts and edges from the same sign-off run, on-resistance against

@@ -69,7 +69,7 @@ def load_config(path, root):
     includes = data.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
         for key, items in load_config(Path(root) / name, root).items():
-            merged[key] += items
+            merged[key] += [dict(item, included=True) if key == "spec" else item for item in items]
     for key in merged:
         merged[key] += data.get(key, [])
     return merged
@@ -85,6 +85,7 @@ class Row:
         self.unit = entry.get("unit", "")
         self.about = entry.get("about", self.name)
         self.stretch = entry.get("stretch", False)
+        self.specified = entry.get("included", False)
         self.values = []
         self.status = None
         self.source = None
@@ -369,6 +370,26 @@ class Sheet:
             lines.append("Every row is met.")
         return "\n".join(lines) + "\n"
 
+    def section_summary(self):
+        """The specification's rows alone, for the README."""
+        lines = [f"From the sign-off runs of `{self.command}` on the commit {self.commit}. The datasheet "
+                 "gives every row of the project with its corners.", "",
+                 "| row | limit | worst | at | status | source |", "| --- | --- | --- | --- | --- | --- |"]
+        for run in self.runs:
+            for row in run.rows.values():
+                if not row.specified:
+                    continue
+                status = row.status + (" (stretch)" if row.stretch else "")
+                if row.values:
+                    where, value = worst([(where, value) for where, value, _ in row.values], row.low, row.high)
+                    shown = f"{number_text(value)} {row.unit}".strip()
+                else:
+                    where, shown = "", "not measured"
+                lines.append(f"| {row.name} | {row.limit()} | {shown} | {where} | {status} | {row.source} |")
+        if len(lines) == 4:
+            raise SheetError("the runs hold no row of the specification")
+        return "\n".join(lines) + "\n"
+
     def section_edges(self):
         return self.corner_table("burst", [
             ("rise (ns)", lambda f: f("edge_rise_ns")),
@@ -551,15 +572,12 @@ def rewrite(text, sections):
                        f"<!-- end of generated {match[1]} -->", text)
 
 
-def generate(folders, sheet_path, pending_path, commit, command, config_dir="signoff", root="."):
-    runs = [Run(folder, config_dir, root) for folder in folders]
-    names = [run.name for run in runs]
-    if len(set(names)) != len(names):
-        raise SheetError(f"two runs of one configuration: {names}")
-    sheet = Sheet(runs, read_pending(pending_path), commit, command)
-    sections = {name: build() for name, build in sheet.sections().items()}
-    text = rewrite(read_text(sheet_path), sections)
-    target = Path(sheet_path)
+# sections of the README; every other one goes into the datasheet
+README_SECTIONS = ("summary",)
+
+
+def replace_file(path, text):
+    target = Path(path)
     handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
     try:
         with os.fdopen(handle, "w") as stream:
@@ -570,22 +588,41 @@ def generate(folders, sheet_path, pending_path, commit, command, config_dir="sig
         raise
 
 
+def generate(folders, sheet_path, pending_path, commit, command, config_dir="signoff", root=".", readme_path=None):
+    runs = [Run(folder, config_dir, root) for folder in folders]
+    names = [run.name for run in runs]
+    if len(set(names)) != len(names):
+        raise SheetError(f"two runs of one configuration: {names}")
+    sheet = Sheet(runs, read_pending(pending_path), commit, command)
+    built = {name: build() for name, build in sheet.sections().items()}
+    sections = {name: text for name, text in built.items() if name not in README_SECTIONS}
+    text = rewrite(read_text(sheet_path), sections)
+    readme = None
+    if readme_path is not None:
+        readme = rewrite(read_text(readme_path), {name: built[name] for name in README_SECTIONS})
+    replace_file(sheet_path, text)
+    if readme is not None:
+        replace_file(readme_path, readme)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.sheet")
     parser.add_argument("runs", nargs="+", metavar="RUN_FOLDER")
     parser.add_argument("--commit", required=True, help="the commit that the runs were made on, as it should read")
     parser.add_argument("--command", required=True, help="the command that made the runs")
     parser.add_argument("--sheet", default="doc/datasheet.md")
+    parser.add_argument("--readme", help="README whose table of the specification's rows is rewritten too")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--configs", default="signoff", help="folder of NAME.toml for each run's NAME")
     parser.add_argument("--root", default=".", help="folder that configuration paths start from")
     args = parser.parse_args(argv)
     try:
-        generate(args.runs, args.sheet, args.pending, args.commit, args.command, args.configs, args.root)
+        generate(args.runs, args.sheet, args.pending, args.commit, args.command, args.configs, args.root, args.readme)
     except SheetError as error:
         print(f"measure.sheet: error: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.sheet} from {', '.join(args.runs)}")
+    written = args.sheet + (f" and {args.readme}" if args.readme else "")
+    print(f"wrote {written} from {', '.join(args.runs)}")
     return 0
 
 

@@ -58,6 +58,30 @@ def test_per_corner_figures_and_the_collector_estimate(case):
     assert "The parasitic bench is not part of these runs" in text
 
 
+def test_the_readme_gets_the_specification_rows_alone(case):
+    sheet.generate([case / "run"], case / "datasheet.md", case / "pending", "abc1234, \"Tiny\"", "make check",
+                   config_dir=case / "signoff", root=case, readme_path=case / "README.md")
+    text = (case / "README.md").read_text()
+    assert text.startswith("# tiny\n\nWhat the IP is.\n") and text.endswith("More by hand.\n")
+    assert "old summary" not in text
+    assert "`make check` on the commit abc1234" in text
+    assert line_of(text, "| edge_time |") == "| edge_time | at most 15 ns | 9.500 ns | ss_hot | met | extracted core |"
+    assert line_of(text, "| model_agreement |").split(" | ")[2] == "not measured"
+    # rows of the project's own stay in the datasheet
+    assert "| burst_rate |" not in text and "| well_charge |" not in text
+    assert "| burst_rate |" in (case / "datasheet.md").read_text()
+
+
+def test_a_readme_without_its_section_is_refused_and_nothing_is_written(case):
+    (case / "README.md").write_text("# tiny\n")
+    before = (case / "datasheet.md").read_text()
+    with pytest.raises(sheet.SheetError, match="summary 0 times"):
+        sheet.generate([case / "run"], case / "datasheet.md", case / "pending", "abc1234", "make check",
+                       config_dir=case / "signoff", root=case, readme_path=case / "README.md")
+    assert (case / "datasheet.md").read_text() == before
+    assert (case / "README.md").read_text() == "# tiny\n"
+
+
 # Worst value
 
 @pytest.mark.parametrize("values", [[("a", 1.0), ("b", 3.0)], [("b", 3.0), ("a", 1.0)]])
