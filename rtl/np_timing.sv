@@ -3,10 +3,12 @@
 
 // Pulse timing generator of one transmit channel, clocked at 150 MHz.
 // A fire in receive raises tx, turns the RZ pairs off, waits a fixed 12 clocks for RZP's floating
-// gate to fall, then start clocks, and then plays ncyc cycles of four slots (positive, RZ,
-// negative, RZ), each command starting one dead clock into its slot. Every entry into receive runs
-// a fixed return with tx high (rzn for 5 clocks, then both pairs for 7), and reset, power-down and
-// wake-up pass through holds where tx is high and every HV switch is off.
+// gate to fall and then start clocks, and plays ncyc cycles of four slots (positive, RZ, negative,
+// RZ), each command starting one dead clock into its slot. Every entry into receive runs a fixed
+// return with tx high (rzn for 5 clocks, then both pairs for 7), and reset, power-down and wake-up
+// pass through holds where tx is high and every HV switch is off. The release of rst_n and
+// sleep_req reach the state registers through two-flop synchronizers, while fire and the
+// configuration pins are taken straight on the clock so that the delay from fire to the burst is exact.
 module np_timing (
     input  wire        clk,
     input  wire        rst_n,
@@ -58,9 +60,33 @@ module np_timing (
     localparam slot_t STEP_RZN  = RZ_LOW;
     localparam slot_t STEP_BOTH = NEGATIVE;
 
+    // reset synchronizer
+    // rst_n clears both flops at once, and its release reaches the state registers only through
+    // them, so every state register leaves reset on the same clock edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // sleep_req synchronizer
+    // These flops have no reset, so they hold real samples of the pin by the time the state
+    // registers leave reset, and a steady sleep_req always gives the same state after release.
+    logic [1:0] sleep_sync;
+    logic       sleep_request;
+
+    always_ff @(posedge clk) sleep_sync <= {sleep_sync[0], sleep_req};
+
+    assign sleep_request = sleep_sync[1];
+
     state_t      state, state_next;
     slot_t       phase, phase_next;
     logic [12:0] count, count_next;
+    logic [4:0]  slot, slot_next;
     logic [5:0]  cycles, cycles_next;
     logic        cold, cold_next;
     logic        pending, pending_next;
@@ -73,16 +99,19 @@ module np_timing (
     logic        valid;
     logic        launch;
     logic [4:0]  width;
+    logic        slot_end;
     logic [5:0]  commands;
 
     assign valid = (ncyc != 6'd0) && (pw >= 5'd2) && (rzw != 5'd1);
     assign width = phase[0] ? rzw_q : pw_q;
+    assign slot_end = (slot == width);
 
     // next state
     always_comb begin
         state_next   = state;
         phase_next   = phase;
         count_next   = count;
+        slot_next    = slot;
         cycles_next  = cycles;
         cold_next    = cold;
         pending_next = pending;
@@ -95,7 +124,7 @@ module np_timing (
         case (state)
             SLEEPING: begin
                 cold_next = 1'b0;
-                if (!sleep_req) begin
+                if (!sleep_request) begin
                     state_next   = HOLD;
                     count_next   = cold ? RESET_HOLD : WAKE_HOLD;
                     pending_next = fire && valid;
@@ -120,7 +149,7 @@ module np_timing (
                 end
                 if (count != 13'd0) begin
                     count_next = count - 13'd1;
-                end else if (sleep_req) begin
+                end else if (sleep_request) begin
                     state_next   = SLEEPING;
                     pending_next = 1'b0;
                 end else if (pending) begin
@@ -134,7 +163,7 @@ module np_timing (
             end
 
             RECEIVE: begin
-                if (sleep_req) begin
+                if (sleep_request) begin
                     state_next = PARK_TX;
                 end else if (fire && valid) begin
                     state_next = ARM;
@@ -153,17 +182,17 @@ module np_timing (
                 end else begin
                     state_next  = BURST;
                     phase_next  = POSITIVE;
-                    count_next  = 13'd0;
+                    slot_next   = 5'd1;
                     cycles_next = ncyc_q;
                 end
             end
 
-            // count runs up from the dead clock of each slot
+            // slot runs from 1 at the dead clock of each slot up to the slot's width
             BURST: begin
-                if (count != {8'd0, width - 5'd1}) begin
-                    count_next = count + 13'd1;
+                if (!slot_end) begin
+                    slot_next = slot + 5'd1;
                 end else begin
-                    count_next = 13'd0;
+                    slot_next = 5'd1;
                     case (phase)
                         POSITIVE: begin
                             if (rzw_q == 5'd0) phase_next = NEGATIVE;
@@ -184,6 +213,7 @@ module np_timing (
                                 count_next = RETURN_RZN;
                             end else begin
                                 phase_next = STEP_DEAD;
+                                count_next = 13'd0;
                             end
                         end else begin
                             cycles_next = cycles - 6'd1;
@@ -206,7 +236,7 @@ module np_timing (
                             count_next = RETURN_BOTH;
                         end
                         STEP_BOTH: begin
-                            if (sleep_req) state_next = PARK_PAIRS;
+                            if (sleep_request) state_next = PARK_PAIRS;
                             else           state_next = RECEIVE;
                         end
                     endcase
@@ -226,6 +256,9 @@ module np_timing (
     end
 
     // commands of the next state, as {up, down, rzp, rzn, tx, sleep}
+    // A slot drives its path on every clock but its first, which is exactly while the burst stays
+    // inside the slot. Taking that from slot_end rather than from count_next keeps the counter's
+    // adder off the path into the command registers.
     always_comb begin
         commands = 6'b000010;
         case (state_next)
@@ -233,7 +266,7 @@ module np_timing (
             RECEIVE:      commands = 6'b001100;
             ARM, PARK_TX: commands = 6'b001110;
             BURST: begin
-                if (count_next != 13'd0) begin
+                if (state == BURST && !slot_end) begin
                     case (phase_next)
                         POSITIVE: commands = 6'b100010;
                         RZ_HIGH:  commands = 6'b001010;
@@ -254,11 +287,12 @@ module np_timing (
         endcase
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state   <= SLEEPING;
             phase   <= POSITIVE;
             count   <= 13'd0;
+            slot    <= 5'd0;
             cycles  <= 6'd0;
             cold    <= 1'b1;
             pending <= 1'b0;
@@ -271,6 +305,7 @@ module np_timing (
             state   <= state_next;
             phase   <= phase_next;
             count   <= count_next;
+            slot    <= slot_next;
             cycles  <= cycles_next;
             cold    <= cold_next;
             pending <= pending_next;

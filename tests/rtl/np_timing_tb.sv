@@ -15,6 +15,10 @@ module np_timing_tb;
     // clocks added to every start count while RZP's gate falls
     localparam int SETTLE = 12;
 
+    // clocks of the reset and sleep_req synchronizers, after the edge that first samples the pin
+    localparam int SYNC = 2;
+    localparam real PERIOD = 6.666;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        fire = 1'b0;
@@ -167,6 +171,111 @@ module np_timing_tb;
         return found == pulses;
     endfunction
 
+    // points of the clock period at which the asynchronous pins move
+    real shares [6] = '{0.0, 0.1, 0.3, 0.5, 0.7, 0.9};
+
+    // times of the rising clock edges and of the command changes that end a synchronizer's wait
+    realtime edge_times [$];
+    realtime sleep_fell = 0.0;
+    realtime tx_rose = 0.0;
+
+    always @(posedge clk) edge_times.push_back($realtime);
+    always @(negedge sleep) sleep_fell = $realtime;
+    always @(posedge tx) tx_rose = $realtime;
+
+    function automatic int edges_between(input realtime first, input realtime last);
+        int found = 0;
+        foreach (edge_times[i])
+            if (edge_times[i] >= first && edge_times[i] <= last) found++;
+        return found;
+    endfunction
+
+    // A pin changed on a clock edge may be taken by that edge or the next one.
+    function automatic bit synchronized(input realtime changed, input realtime acted, input bit on_edge);
+        int edges = edges_between(changed, acted);
+        if (edges == SYNC + 1 || (on_edge && edges == SYNC + 2)) return 1'b1;
+        $display("  %0d clock edges from the pin at %0.3f ns to the change at %0.3f ns", edges, changed, acted);
+        return 1'b0;
+    endfunction
+
+    // pin changes at a share of the clock period after a rising edge, or on the edge
+    task automatic after_edge(input real share);
+        @(posedge clk);
+        if (share > 0.0) #(share * PERIOD);
+    endtask
+
+    // From the first clock that is not asleep: the hold, the return, then receive to the end.
+    function automatic bit wakes_through(input int samples, input int hold);
+        int first = -1;
+        for (int k = 0; k < samples && first < 0; k++)
+            if (trace[k] !== ASLEEP) first = k;
+        if (first < SYNC || first > SYNC + 1) begin
+            $display("  %0d clocks asleep after the pin", first);
+            return 1'b0;
+        end
+        return all_equal(first, hold, OFF) && all_equal(first + hold, 5, RZN) && all_equal(first + hold + 5, 7, BOTH)
+               && all_equal(first + hold + 12, samples - first - hold - 12, LISTEN);
+    endfunction
+
+    // Reset from receive, released at a point of the clock period with sleep_req as given; with
+    // sleep_req high, it falls later at the same point of the period.
+    task automatic reset_case(input real share, input bit asleep);
+        string name;
+        realtime changed;
+        if (share > 0.0) name = $sformatf("reset released %0.1f of the period after the edge", share);
+        else             name = "reset released on the clock edge";
+        if (asleep) name = {name, ", sleep_req high"};
+        else        name = {name, ", sleep_req low"};
+        @(negedge clk);
+        rst_n = 1'b0;
+        sleep_req = asleep;
+        repeat (3) @(negedge clk);
+        after_edge(share);
+        rst_n = 1'b1;
+        changed = $realtime;
+        if (!asleep) begin
+            capture(300);
+            check(wakes_through(300, 256) && synchronized(changed, sleep_fell, share == 0.0),
+                  {name, ": 256-clock hold, return, receive"});
+            return;
+        end
+        capture(40);
+        check(all_equal(0, 40, ASLEEP), {name, ": asleep"});
+        after_edge(share);
+        sleep_req = 1'b0;
+        changed = $realtime;
+        capture(70);
+        check(wakes_through(70, 32) && synchronized(changed, sleep_fell, share == 0.0),
+              {name, ": at sleep_req's fall, 32-clock hold, return, receive"});
+    endtask
+
+    // sleep_req raised in receive and lowered again at a point of the clock period
+    task automatic sleep_case(input real share);
+        string name;
+        realtime changed;
+        if (share > 0.0) name = $sformatf("sleep_req moved %0.1f of the period after the edge", share);
+        else             name = "sleep_req moved on the clock edge";
+        capture(4);
+        after_edge(share);
+        sleep_req = 1'b1;
+        changed = $realtime;
+        capture(20);
+        check((all_equal(0, SYNC, LISTEN) || all_equal(0, SYNC + 1, LISTEN)) && synchronized(changed, tx_rose, share == 0.0),
+              {name, ": receive until the synchronizer passes it"});
+        for (int k = 0; k < 20; k++)
+            if (trace[k] !== LISTEN) begin
+                check(trace[k] === BOTH && trace[k + 1] === OFF && all_equal(k + 2, 18 - k, ASLEEP),
+                      {name, ": tx, pairs off, then sleep"});
+                break;
+            end
+        after_edge(share);
+        sleep_req = 1'b0;
+        changed = $realtime;
+        capture(70);
+        check(wakes_through(70, 32) && synchronized(changed, sleep_fell, share == 0.0),
+              {name, ": 32-clock hold, return, receive"});
+    endtask
+
     // fire from receive with the pins as set, then trace the burst and its return
     task automatic fire_from_receive(input int samples);
         @(negedge clk);
@@ -203,9 +312,10 @@ module np_timing_tb;
         armed = 1'b1;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
-        capture(280);
-        check(all_equal(0, 256, OFF), "reset release: 256 clocks with tx high and HV off");
-        check(all_equal(256, 5, RZN) && all_equal(261, 7, BOTH) && all_equal(268, 12, LISTEN),
+        capture(282);
+        check(all_equal(0, SYNC, ASLEEP) && all_equal(SYNC, 256, OFF),
+              "reset release: 2 clocks asleep, then 256 clocks with tx high and HV off");
+        check(all_equal(258, 5, RZN) && all_equal(263, 7, BOTH) && all_equal(270, 12, LISTEN),
               "reset release: return, then receive");
 
         // the channel benches' burst
@@ -267,37 +377,49 @@ module np_timing_tb;
         ncyc = 1;
         rst_n = 1'b1;
         length = burst_length(4 + SETTLE, 5, 5, 1);
-        capture(256 + length + 8, 99);
-        check(all_equal(0, 256, OFF), "reset mid-burst: 256 clocks with tx high and HV off");
-        check(mismatch(256, length + 7, 256, 4 + SETTLE, 5, 5, 1) == 0,
+        capture(SYNC + 256 + length + 8, 99);
+        check(all_equal(0, SYNC, ASLEEP) && all_equal(SYNC, 256, OFF),
+              "reset mid-burst: 256 clocks with tx high and HV off");
+        check(mismatch(SYNC + 256, length + 7, SYNC + 256, 4 + SETTLE, 5, 5, 1) == 0,
               "reset mid-burst: fire in the hold starts the burst at its end");
 
         // sleep entry, fire while asleep, wake without fire
         @(negedge clk);
         sleep_req = 1'b1;
         capture(40, 10);
-        check(trace[0] === BOTH && trace[1] === OFF && all_equal(2, 38, ASLEEP),
+        check(all_equal(0, SYNC, LISTEN) && trace[2] === BOTH && trace[3] === OFF && all_equal(4, 36, ASLEEP),
               "sleep entry: tx, pairs off, then sleep; fire ignored");
         @(negedge clk);
         sleep_req = 1'b0;
-        capture(56);
-        check(all_equal(0, 32, OFF) && all_equal(32, 5, RZN) && all_equal(37, 7, BOTH)
-              && all_equal(44, 12, LISTEN),
+        capture(58);
+        check(all_equal(0, SYNC, ASLEEP) && all_equal(2, 32, OFF) && all_equal(34, 5, RZN)
+              && all_equal(39, 7, BOTH) && all_equal(46, 12, LISTEN),
               "wake: 32 clocks with HV off, return, receive");
 
-        // fire at sleep release
+        // A fire with the release of sleep_req is still met by the sleep state, and one on the
+        // clock that leaves sleep is kept for the end of the hold.
         @(negedge clk);
         sleep_req = 1'b1;
         capture(10);
         start = 20;
         ncyc = 4;
-        length = burst_length(20 + SETTLE, 5, 5, 4);
         @(negedge clk);
         sleep_req = 1'b0;
         fire = 1'b1;
-        capture(32 + length + 8);
-        check(all_equal(0, 32, OFF) && mismatch(32, length + 7, 32, 20 + SETTLE, 5, 5, 4) == 0,
-              "fire at sleep release: burst after the 32-clock hold");
+        capture(SYNC + 32 + 12 + 20);
+        check(all_equal(0, SYNC, ASLEEP) && all_equal(SYNC, 32, OFF) && all_equal(SYNC + 32, 5, RZN)
+              && all_equal(SYNC + 37, 7, BOTH) && all_equal(SYNC + 44, 20, LISTEN),
+              "fire with the sleep release: ignored, hold, return, receive");
+        @(negedge clk);
+        sleep_req = 1'b1;
+        capture(10);
+        length = burst_length(20 + SETTLE, 5, 5, 4);
+        @(negedge clk);
+        sleep_req = 1'b0;
+        capture(SYNC + 32 + length + 8, SYNC - 1);
+        check(all_equal(0, SYNC, ASLEEP) && all_equal(SYNC, 32, OFF)
+              && mismatch(SYNC + 32, length + 7, SYNC + 32, 20 + SETTLE, 5, 5, 4) == 0,
+              "fire on the clock that leaves sleep: burst after the 32-clock hold");
 
         // sleep request during a burst waits for the return
         start = 2;
@@ -337,6 +459,11 @@ module np_timing_tb;
         fire_from_receive(60);
         check(all_equal(0, 60, LISTEN), "rzw = 1 fires nothing");
 
+        // reset release and sleep_req at points of the clock period
+        foreach (shares[i]) reset_case(shares[i], 1'b0);
+        foreach (shares[i]) reset_case(shares[i], 1'b1);
+        foreach (shares[i]) sleep_case(shares[i]);
+
         check(unknowns == 0, "no unknown output after reset");
         check(overlaps == 0, "never two rails at once");
         check(dead_misses == 0, "dead clock between paths to different rails");
@@ -351,7 +478,7 @@ module np_timing_tb;
 
     // watchdog
     initial begin
-        #200000;
+        #400000;
         $display("FAIL watchdog");
         $display("%0d passed, %0d failed", passed, failed + 1);
         $fatal(1, "np_timing_tb timed out");
