@@ -32,8 +32,9 @@ BOTH = 0b001110
 LISTEN = 0b001100
 ASLEEP = 0b000011
 
-RESET_HOLD = 256
-WAKE_HOLD = 32
+RESET_HOLD = sequence.RESET_HOLD
+WAKE_HOLD = sequence.WAKE_HOLD
+SYNC = sequence.SYNC_CLOCKS
 
 # pulse levels as shares of the rail, and receive-node bounds
 # A slot of fewer than FULL_SLOT clocks drives its path for less time than the shifter's delay and
@@ -83,13 +84,15 @@ class Segment:
     first: int
     expected: list
     bursts: list = field(default_factory=list)
+    settled: int = None
 
 
 class Script:
     """Pin events and expected commands, one entry per clock.
 
     Pins change at the falling clock edge that starts clock k, and the commands of clock k are
-    read just before the next falling edge.
+    read just before the next falling edge. rst_n's release and sleep_req reach the state
+    registers SYNC clocks after the rising edge that samples them, half a clock after the change.
     """
 
     def __init__(self, name):
@@ -105,10 +108,10 @@ class Script:
         when = self.clock if at is None else at
         self.events += [(when, name, value) for name, value in pins.items()]
 
-    def expect(self, name, commands, bursts=()):
+    def expect(self, name, commands, bursts=(), settled=None):
         first = len(self.expected)
         self.expected += commands
-        self.segments.append(Segment(name, first, list(commands), list(bursts)))
+        self.segments.append(Segment(name, first, list(commands), list(bursts), settled))
         self.clock = len(self.expected)
 
     def configure(self, **config):
@@ -118,20 +121,23 @@ class Script:
     def listen(self, name, clocks):
         self.expect(name, [LISTEN] * clocks)
 
-    def reset(self, name, clocks=4, fire_at=None, offset=0.0):
-        """Reset for a few clocks, release, and the hold and return that follow."""
+    def reset(self, name, clocks=4, fire_at=None, offset=0.0, release=0.0):
+        """Reset for a few clocks, release a share of a clock after a falling edge, and the hold and return that follow."""
+        if release == 0.5 or not 0 <= release < 1:
+            raise ValueError(f"a release {release} of a clock after the falling edge is not on one side of the rising edge")
         self.set(at=self.clock + offset, rst_n=0, fire=0)
         self.expect(f"{name}: held in reset", [ASLEEP] * clocks)
-        self.set(rst_n=1)
+        self.set(at=self.clock + release, rst_n=1)
+        waiting = [ASLEEP] * (SYNC + (release > 0.5))
+        settled = self.clock + len(waiting) + RESET_HOLD
         if fire_at is None:
-            self.expect(f"{name}: hold and return", [OFF] * RESET_HOLD + RETURN)
+            self.expect(f"{name}: hold and return", waiting + [OFF] * RESET_HOLD + RETURN, settled=settled)
             return
         self.set(at=self.clock + fire_at, fire=1)
         self.set(at=self.clock + fire_at + 1, fire=0)
         body = burst_commands(**self.config)
-        start = self.clock + RESET_HOLD
-        self.expect(f"{name}: fire in the hold, burst at its end", [OFF] * RESET_HOLD + body,
-                    [(start, dict(self.config))])
+        self.expect(f"{name}: fire in the hold, burst at its end", waiting + [OFF] * RESET_HOLD + body,
+                    [(settled, dict(self.config))], settled=settled)
 
     def fire_from_receive(self, name, config):
         """The configuration set and a one-clock fire after three clocks of receive."""
@@ -148,27 +154,31 @@ class Script:
         else:
             self.expect(f"{name}: fires nothing", [LISTEN] * 40)
 
-    def sleep_and_wake(self, name, asleep=40, fire_asleep=True):
+    def sleep_and_wake(self, name, asleep=40, fire_asleep=True, release=0.0):
         self.set(sleep_req=1)
-        self.expect(f"{name}: pairs off, then sleep", [BOTH, OFF] + [ASLEEP] * asleep)
+        self.expect(f"{name}: pairs off, then sleep", [LISTEN] * SYNC + [BOTH, OFF] + [ASLEEP] * asleep)
         if fire_asleep:
             self.set(at=self.clock - asleep // 2, fire=1)
             self.set(at=self.clock - asleep // 2 + 1, fire=0)
-        self.set(sleep_req=0)
-        self.expect(f"{name}: wake hold and return", [OFF] * WAKE_HOLD + RETURN)
+        self.set(at=self.clock + release, sleep_req=0)
+        waiting = [ASLEEP] * (SYNC + (release > 0.5))
+        self.expect(f"{name}: wake hold and return", waiting + [OFF] * WAKE_HOLD + RETURN)
 
     def wake_with_fire(self, name, **config):
+        """A one-clock fire on the clock that leaves sleep, which the wake hold keeps for its end."""
         self.configure(**config)
         self.set(sleep_req=1)
-        self.expect(f"{name}: pairs off, then sleep", [BOTH, OFF] + [ASLEEP] * 20)
-        self.set(sleep_req=0, fire=1)
-        self.set(at=self.clock + 1, fire=0)
+        self.expect(f"{name}: pairs off, then sleep", [LISTEN] * SYNC + [BOTH, OFF] + [ASLEEP] * 20)
+        self.set(sleep_req=0)
+        self.set(at=self.clock + SYNC, fire=1)
+        self.set(at=self.clock + SYNC + 1, fire=0)
+        waiting = [ASLEEP] * SYNC
         if valid(self.config["pw"], self.config["rzw"], self.config["ncyc"]):
-            start = self.clock + WAKE_HOLD
-            self.expect(f"{name}: burst after the wake hold", [OFF] * WAKE_HOLD + burst_commands(**self.config),
+            start = self.clock + SYNC + WAKE_HOLD
+            self.expect(f"{name}: burst after the wake hold", waiting + [OFF] * WAKE_HOLD + burst_commands(**self.config),
                         [(start, dict(self.config))])
         else:
-            self.expect(f"{name}: fires nothing after the wake hold", [OFF] * WAKE_HOLD + RETURN)
+            self.expect(f"{name}: fires nothing after the wake hold", waiting + [OFF] * WAKE_HOLD + RETURN)
 
     def sleep_in_burst(self, name, after, **config):
         self.fire_from_receive(name, config)
@@ -177,7 +187,7 @@ class Script:
         self.expect(f"{name}: burst and return, then sleep", body + [OFF] + [ASLEEP] * 20,
                     [(self.clock + 1, dict(self.config))])
         self.set(sleep_req=0)
-        self.expect(f"{name}: wake hold and return", [OFF] * WAKE_HOLD + RETURN)
+        self.expect(f"{name}: wake hold and return", [ASLEEP] * SYNC + [OFF] * WAKE_HOLD + RETURN)
 
     def reset_in_burst(self, name, after, **config):
         """Reset a quarter clock into clock after of the burst, then a fire in the hold."""
@@ -213,6 +223,9 @@ def scripts():
     main.listen("receive after the sleep", 30)
     main.reset_in_burst("reset in mid-burst", after=40, start=4, pw=5, rzw=5, ncyc=3)
     main.listen("receive after the mid-burst reset", 30)
+    main.sleep_and_wake("sleep released 0.4 of the period after a rising edge", asleep=20, fire_asleep=False, release=0.9)
+    main.listen("receive after that wake", 20)
+    main.reset("reset released 0.4 of the period after a rising edge", release=0.9)
     main.end()
 
     long = Script("long")
@@ -442,9 +455,9 @@ def check_burst(report, label, first, config, time, vectors, hvdd, hvss):
 def check_settled(report, script, time, vectors, hvdd):
     """OUT has decayed to zero by the end of every reset hold, mid-burst reset included."""
     for segment in script.segments:
-        if not segment.name.endswith(("hold and return", "burst at its end")) or "reset" not in segment.name:
+        if segment.settled is None:
             continue
-        level = waves.at(time, vectors["v(out)"], (segment.first + RESET_HOLD) * TCLK)
+        level = waves.at(time, vectors["v(out)"], segment.settled * TCLK)
         report.check(f"{script.name}: {segment.name}: OUT at zero after the hold", abs(level) <= RZ_SHARE * hvdd,
                      f"{level:.2f} V")
 

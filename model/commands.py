@@ -19,6 +19,14 @@ GATE_SETTLE = 12
 RETURN_RZN_CLOCKS = 5
 RETURN_BOTH_CLOCKS = 7
 
+# holds with every HV switch off, after reset release and after power-down release
+RESET_HOLD = 256
+WAKE_HOLD = 32
+
+# Clocks that rst_n's release and sleep_req spend in their synchronizers after the rising edge
+# that first samples them. fire and the configuration pins have none.
+SYNC_CLOCKS = 2
+
 
 class SequenceError(ValueError):
     pass

@@ -6,9 +6,9 @@
 // gate to fall and then start clocks, and plays ncyc cycles of four slots (positive, RZ, negative,
 // RZ), each command starting one dead clock into its slot. Every entry into receive runs a fixed
 // return with tx high (rzn for 5 clocks, then both pairs for 7), and reset, power-down and wake-up
-// pass through holds where tx is high and every HV switch is off. The release of rst_n and
-// sleep_req reach the state registers through two-flop synchronizers, while fire and the
-// configuration pins are taken straight on the clock so that the delay from fire to the burst is exact.
+// pass through holds where tx is high and every HV switch is off. rst_n's release and sleep_req
+// reach the state registers through two-flop synchronizers, while fire and the configuration pins
+// are taken straight on the clock, so that the delay from fire to the burst is exact.
 module np_timing (
     input  wire        clk,
     input  wire        rst_n,
@@ -237,7 +237,7 @@ module np_timing (
                         end
                         STEP_BOTH: begin
                             if (sleep_request) state_next = PARK_PAIRS;
-                            else           state_next = RECEIVE;
+                            else               state_next = RECEIVE;
                         end
                     endcase
                 end
@@ -256,9 +256,8 @@ module np_timing (
     end
 
     // commands of the next state, as {up, down, rzp, rzn, tx, sleep}
-    // A slot drives its path on every clock but its first, which is exactly while the burst stays
-    // inside the slot. Taking that from slot_end rather than from count_next keeps the counter's
-    // adder off the path into the command registers.
+    // A slot drives its path on every clock but its first, which is while the burst stays inside
+    // the slot. Reading that from slot_end keeps the counters' adders off the command registers.
     always_comb begin
         commands = 6'b000010;
         case (state_next)

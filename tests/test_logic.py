@@ -178,3 +178,41 @@ def test_a_run_shorter_than_the_script_fails():
     vectors = synthetic(script.expected[:100])
     with pytest.raises(logic.BenchError):
         logic.judge(script, vectors, VDD, HVDD, HVSS)
+
+
+def test_reset_release_waits_for_the_synchronizer():
+    script = logic.Script("reset")
+    script.reset("early", clocks=4)
+    script.reset("late", clocks=4, release=0.9)
+    early, late = script.segments[1], script.segments[3]
+    assert early.expected[:3] == [logic.ASLEEP] * 2 + [logic.OFF]
+    assert early.expected[2:258] == [logic.OFF] * 256 and early.expected[258] == logic.RZN
+    assert late.expected[:4] == [logic.ASLEEP] * 3 + [logic.OFF]
+    assert early.settled == early.first + 2 + 256 and late.settled == late.first + 3 + 256
+    releases = [clock for clock, name, value in script.events if name == "rst_n" and value == 1]
+    assert releases == [early.first, late.first + 0.9]
+
+
+def test_a_release_on_the_rising_edge_is_refused():
+    with pytest.raises(ValueError):
+        logic.Script("edge").reset("on the edge", release=0.5)
+
+
+def test_sleep_waits_for_the_synchronizer_both_ways():
+    script = logic.Script("sleep")
+    script.reset("reset release")
+    script.listen("receive", 10)
+    script.sleep_and_wake("sleep", asleep=10, fire_asleep=False)
+    entry, wake = script.segments[-2], script.segments[-1]
+    assert entry.expected == [logic.LISTEN] * 2 + [logic.BOTH, logic.OFF] + [logic.ASLEEP] * 10
+    assert wake.expected[:3] == [logic.ASLEEP] * 2 + [logic.OFF] and wake.expected[2:34] == [logic.OFF] * 32
+
+
+def test_a_generator_without_synchronizers_fails():
+    script = short_script()
+    codes = list(script.expected)
+    first = script.segments[1].first
+    del codes[first:first + 2]
+    codes += [logic.LISTEN] * 2
+    report = logic.judge(script, synthetic(codes), VDD, HVDD, HVSS)
+    assert any("reset release: hold and return: commands" in line for line in report.failed)
