@@ -9,6 +9,11 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(NP_ROOT)/rtl/np_timing.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# The platform maps every adder onto the kit's half and full adder cells, which makes the 13-bit
+# counter a ripple chain of about 0.4 ns a bit at the slow corner. Left empty, the adders go to
+# ABC with the rest of the logic.
+export ADDER_MAP_FILE =
 export SDC_FILE = $(NP_FLOW_DIR)constraint.sdc
 
 # The SDC is sourced again once the tree is built, and SDC_FILE is unset by then.
@@ -23,7 +28,9 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # Hold is repaired with margin because sign-off times one corner at a time on the routed netlist.
+# Setup is repaired up to half a nanosecond, since the repair leaves alone any path that already
+# meets its margin, and the slow corner's command path otherwise keeps the cells that synthesis chose.
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(NP_FLOW_DIR)post_cts.tcl

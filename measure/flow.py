@@ -10,6 +10,11 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 POWER_CORNER = "fast"
+NUMBER = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+# pins taken straight on the clock, each of which the session must time
+SYNCHRONOUS = (["fire"] + [f"start[{bit}]" for bit in range(12)] + [f"pw[{bit}]" for bit in range(5)]
+               + [f"rzw[{bit}]" for bit in range(5)] + [f"ncyc[{bit}]" for bit in range(6)])
 
 
 class FlowError(ValueError):
@@ -25,7 +30,7 @@ def one(pattern, text, what):
 
 def timing(text):
     """Worst setup and hold slack in ns, logic cell area and antenna counts of one corner's session."""
-    number = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+    number = NUMBER
     return {
         "setup": float(one(rf"^worst slack max {number}\s*$", text, "setup slack")),
         "hold": float(one(rf"^worst slack min {number}\s*$", text, "hold slack")),
@@ -33,6 +38,52 @@ def timing(text):
         "antenna_nets": int(one(r"\bFound (\d+) net violations\.", text, "antenna nets")),
         "antenna_pins": int(one(r"\bFound (\d+) pin violations\.", text, "antenna pins")),
     }
+
+
+def pin_paths(text):
+    """The clock period and {(check, pin): (slack, input delay)} of every synchronous pin, in ns."""
+    period = float(one(rf"^clock_period {NUMBER}\s*$", text, "clock period"))
+    paths = {}
+    for check, pin, rest in re.findall(r"(?m)^pin (\S+) (\S+) (.*)$", text):
+        match = re.fullmatch(rf"slack {NUMBER} input_delay {NUMBER}\s*", rest)
+        if check not in ("setup", "hold") or not match:
+            raise FlowError(f"pin {check} {pin}: cannot read {rest.strip()!r}")
+        if (check, pin) in paths:
+            raise FlowError(f"pin {check} {pin} is timed twice")
+        paths[(check, pin)] = (float(match[1]), float(match[2]))
+    missing = [f"{check} {pin}" for pin in SYNCHRONOUS for check in ("setup", "hold") if (check, pin) not in paths]
+    if missing:
+        raise FlowError(f"no path timed for {', '.join(missing[:4])}" + (" and more" if len(missing) > 4 else ""))
+    return period, paths
+
+
+def pin_times(period, paths):
+    """Setup and hold time at the pins in ns, the worst over the pins, each as (time, pin).
+
+    A pin's data may arrive as late as its input delay plus the setup slack, so its setup time
+    before the capturing edge is the period less both. It may change as early as its input delay
+    less the hold slack, which is its hold time after the edge.
+    """
+    setups = {pin: period - delay - slack for (check, pin), (slack, delay) in paths.items() if check == "setup"}
+    holds = {pin: delay - slack for (check, pin), (slack, delay) in paths.items() if check == "hold"}
+    if not setups or not holds:
+        raise FlowError("no setup or no hold path of a synchronous pin")
+    setup = max(setups, key=setups.get)
+    hold = max(holds, key=holds.get)
+    return (setups[setup], setup), (holds[hold], hold)
+
+
+def reset_release(text):
+    """Recovery and removal slack in ns of the synchronized reset at the state registers."""
+    return {check: float(one(rf"^reset_{check} slack {NUMBER}\s*$", text, f"reset {check} slack"))
+            for check in ("recovery", "removal")}
+
+
+def worst_corner(entries):
+    """The largest of (time, pin, corner) entries, which is the worst pin time."""
+    if not entries:
+        raise FlowError("no corner to compare")
+    return max(entries, key=lambda entry: entry[0])
 
 
 def worst(slacks):
@@ -80,15 +131,25 @@ def figures(work):
     if missing:
         raise FlowError(f"missing: {', '.join(missing)}")
 
-    found, antennas, areas = {}, [], []
+    found, antennas, areas, setups, holds = {}, [], [], [], []
     for corner in CORNERS:
-        session = timing((work / f"sta_{corner}.log").read_text(errors="replace"))
+        text = (work / f"sta_{corner}.log").read_text(errors="replace")
+        session = timing(text)
         slack, check = worst({"setup": session["setup"], "hold": session["hold"]})
         found[f"slack_{corner}_ns"] = slack
         found[f"setup_{corner}_ns"] = session["setup"]
         found[f"hold_{corner}_ns"] = session["hold"]
+        for name, value in reset_release(text).items():
+            found[f"reset_{name}_{corner}_ns"] = value
+        (setup, setup_pin), (hold, hold_pin) = pin_times(*pin_paths(text))
+        setups.append((setup, setup_pin, corner))
+        holds.append((hold, hold_pin, corner))
         antennas.append(session["antenna_nets"] + session["antenna_pins"])
         areas.append(session["area"])
+    found["pin_setup_ns"], setup_pin, setup_corner = worst_corner(setups)
+    found["pin_hold_ns"], hold_pin, hold_corner = worst_corner(holds)
+    found["notes"] = [f"pin_setup_ns is set by {setup_pin} at the {setup_corner} corner",
+                      f"pin_hold_ns is set by {hold_pin} at the {hold_corner} corner"]
     if len(set(areas)) != 1:
         raise FlowError(f"the sessions read different cell areas {areas}")
     drc = route_drc((reports / "5_route_drc.rpt").read_text(errors="replace"), (logs / "5_2_route.json").read_text())
@@ -108,6 +169,8 @@ def main(argv=None):
     except (FlowError, OSError, json.JSONDecodeError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
+    for note in found.pop("notes"):
+        print(f"note: {note}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

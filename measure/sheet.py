@@ -309,6 +309,15 @@ class Sheet:
             text += " signoff/pending gives: " + "; ".join(reasons) + "."
         return text + "\n"
 
+    def flow_figure(self, name):
+        """A figure of the flow bench, which runs once and times its own corners."""
+        flow = self.run_with("flow")
+        folder = flow.folder / "spec" / "flow"
+        runs = sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if not runs:
+            raise SheetError(f"{flow.folder} holds no run of the flow bench")
+        return flow.figure("flow", runs[0], name)
+
     def corner_table(self, bench, columns):
         """One line for each corner at which bench ran; columns are (heading, function of the figures)."""
         run = self.run_with(bench)
@@ -404,20 +413,26 @@ class Sheet:
         if ron is not None:
             receive = ron.figure("ron", "tt", "rx_power_uw")
             lines.append(f"| receive state, all rails | {number_text(receive / 1e3)} mW | tt | {ron.core_view()} |")
-        flow = self.run_with("flow")
         logic_mw = None
-        if flow is None:
+        if self.run_with("flow") is None:
             lines.append("| np_timing at 150 MHz | not measured, the flow bench is not part of these runs | | |")
         else:
-            runs = sorted(path.name for path in (flow.folder / "spec" / "flow").iterdir() if path.is_dir())
-            if not runs:
-                raise SheetError(f"{flow.folder} holds no run of the flow bench")
-            logic_mw = flow.figure("flow", runs[0], "power_mw")
+            logic_mw = self.flow_figure("power_mw")
             lines.append(f"| np_timing at 150 MHz | {number_text(logic_mw)} mW | flow | {OTHER_SOURCES['flow']} |")
         if burst_mw is not None and logic_mw is not None:
             lines.append(f"| burst and logic together | {number_text(burst_mw + logic_mw)} mW | tt | sum of the two |")
         else:
             lines.append("| burst and logic together | not measured | | |")
+        return "\n".join(lines) + "\n"
+
+    def section_pins(self):
+        if self.run_with("flow") is None:
+            return self.not_run("flow")
+        setup, hold = self.flow_figure("pin_setup_ns"), self.flow_figure("pin_hold_ns")
+        lines = ["| pins | setup time before the rising edge of clk | hold time after it | source |",
+                 "| --- | --- | --- | --- |",
+                 f"| fire, start, pw, rzw, ncyc | {number_text(setup)} ns | {number_text(hold)} ns | "
+                 f"{OTHER_SOURCES['flow']}, worst of the slow and fast corners |"]
         return "\n".join(lines) + "\n"
 
     def section_margins(self):

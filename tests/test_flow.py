@@ -90,3 +90,58 @@ def test_missing_reports_fail(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.figures(tmp_path)
     assert flow.main([str(tmp_path)]) == 1
+
+
+def pin_session(setup=None, hold=None, period=6.667, late=1.3334, early=0.5):
+    """Pin lines of one session: every synchronous pin at 2 ns of setup and 0.4 ns of hold slack, with the given exceptions."""
+    setup, hold = setup or {}, hold or {}
+    lines = [f"clock_period {period:.4f}"]
+    for pin in flow.SYNCHRONOUS:
+        lines.append(f"pin setup {pin} slack {setup.get(pin, 2.0):.4f} input_delay {late:.4f}")
+        lines.append(f"pin hold {pin} slack {hold.get(pin, 0.4):.4f} input_delay {early:.4f}")
+    return "\n".join(lines) + "\nreset_recovery slack 5.1000\nreset_removal slack 0.2500\n"
+
+
+def test_pin_times_known_answer():
+    period, paths = flow.pin_paths(pin_session(setup={"ncyc[2]": 0.5}, hold={"fire": 0.3}))
+    (setup, setup_pin), (hold, hold_pin) = flow.pin_times(period, paths)
+    assert setup == pytest.approx(6.667 - 1.3334 - 0.5) and setup_pin == "ncyc[2]"
+    assert hold == pytest.approx(0.5 - 0.3) and hold_pin == "fire"
+
+
+def test_pin_times_take_the_worst_pin_in_either_order():
+    for first, second in (("start[0]", "rzw[4]"), ("rzw[4]", "start[0]")):
+        _, paths = flow.pin_paths(pin_session(setup={first: 0.2, second: 1.0}, hold={first: 0.6, second: -0.1}))
+        (setup, setup_pin), (hold, hold_pin) = flow.pin_times(6.667, paths)
+        assert setup_pin == first and setup == pytest.approx(6.667 - 1.3334 - 0.2)
+        assert hold_pin == second and hold == pytest.approx(0.5 + 0.1)
+
+
+def test_pin_hold_goes_negative_with_a_large_hold_slack():
+    _, paths = flow.pin_paths(pin_session(hold={pin: 0.9 for pin in flow.SYNCHRONOUS}))
+    (_, _), (hold, _) = flow.pin_times(6.667, paths)
+    assert hold == pytest.approx(-0.4)
+
+
+def test_worst_corner_in_either_order():
+    slow, fast = (4.1, "ncyc[0]", "slow"), (2.3, "fire", "fast")
+    assert flow.worst_corner([slow, fast]) == slow
+    assert flow.worst_corner([fast, slow]) == slow
+
+
+@pytest.mark.parametrize("broken", [
+    pin_session().replace("pin hold ncyc[5] slack 0.4000 input_delay 0.5000\n", ""),
+    pin_session().replace("pin setup fire slack 2.0000 input_delay 1.3334", "pin setup fire unconstrained"),
+    pin_session().replace("pin hold pw[1] slack 0.4000", "pin hold pw[1] slack n/a"),
+    pin_session() + "pin setup fire slack 2.0000 input_delay 1.3334\n",
+    pin_session().replace("clock_period 6.6670\n", ""),
+])
+def test_pin_paths_missing_or_garbled_fail(broken):
+    with pytest.raises(flow.FlowError):
+        flow.pin_paths(broken)
+
+
+def test_reset_release_known_answer_and_missing():
+    assert flow.reset_release(pin_session()) == {"recovery": 5.1, "removal": 0.25}
+    with pytest.raises(flow.FlowError):
+        flow.reset_release(pin_session().replace("reset_removal slack 0.2500\n", ""))
