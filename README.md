@@ -118,7 +118,29 @@ records.
 
 ## Timing generator
 
-np_timing is checked in three ways besides the Icarus testbench of `make test-rtl`.
+np_timing samples fire and the configuration pins directly on the rising edge of clk, so every
+channel on one clock fires on the same edge. Their setup and hold times at the pins come from the
+flow and are given in the datasheet. rst_n asserts asynchronously. Its release, and sleep_req, each
+pass a two-flop synchronizer, so the generator acts on them on the second rising edge after the one
+that samples the pin. What follows a reset release depends on sleep_req at that moment:
+
+| sleep_req at reset release | what follows |
+| --- | --- |
+| low | 256 clocks with tx high and every HV switch off, the fixed return, then receive |
+| high | sleep until sleep_req falls, then the 32-clock hold, the fixed return and receive |
+
+With sleep_req high the output has decayed through the element during the sleep, so the shorter
+hold follows. A reset that may find OUT charged should be released with sleep_req low, or with
+sleep_req held high for 256 clocks afterwards. A fire counts from the edge at which the generator
+leaves sleep, so one that comes with the fall of sleep_req is ignored.
+
+The Icarus testbench of `make test-rtl` checks every sequence clock by clock. It also releases reset
+(with sleep_req low and high) and moves sleep_req, on a clock edge and at 0.1, 0.3, 0.5, 0.7 and 0.9
+of the period after it. Each time it counts the clock edges from the pin to the first change of the
+commands, two after the edge that samples the pin (or three for a change on the edge itself), and
+checks that exactly the 256-clock or 32-clock hold, the return and receive follow.
+
+np_timing is checked in three more ways.
 
 The reset test (tests/rtl/np_timing_reset_tb.sv) holds reset while every input, the clock included,
 is unknown, then toggles the clock and sweeps the inputs through known values and back to unknown.
@@ -132,7 +154,9 @@ and 4095, 1 and 63 cycles, the shortest and longest slots, every out-of-range va
 at sleep release, sleep and wake, a sleep request during a burst, and a reset while OUT sits at
 HVDD, followed by a fire during the reset hold. Every clock's commands are compared with the
 documented sequence twice, at the generator's logic nodes after the bridges and at the model's
-pins. On the model's waveforms the bench checks the order of the pulses on OUT, that each slot of
+pins. The expected sequence carries the synchronizers' two clocks after every reset release and
+sleep_req change, and one sleep release and one reset release come 0.4 of the period after a rising
+edge, so the synchronizers take them a clock later. On the model's waveforms the bench checks the order of the pulses on OUT, that each slot of
 four clocks or more takes OUT to 90 % of its rail, that each pulse lasts its slot within half a
 clock, that OUT ends each RZ slot within 5 % of the rail from zero, that no two paths to different
 rails are ever on together and a clock separates them, and that OUT has decayed by the end of every
@@ -144,11 +168,19 @@ The flow (`make flow`, bench `flow`) runs the kit's stock OpenROAD-flow-scripts 
 sky130hd at 150 MHz (flow/config.mk, flow/constraint.sdc), repairing at the slow corner
 (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) together with a 5 % derate, early and
 late. The timing repair after the clock tree runs with the clock propagated (flow/post_cts.tcl).
-The input and output delays are a fifth of the period each, because the inputs arrive from chip
-pins and the outputs drive the channel's 1.8 V buffers next to the block. Then flow/report.tcl
-reads the routed block into OpenROAD once per corner, with only that corner's Liberty, the
-committed SDC and the extracted parasitics, and reports the worst setup and hold slack, the cell
-area without fill and tap cells, and the antenna check. The routing DRC count comes from the
+The adders go to ABC with the rest of the logic rather than onto the kit's adder cells, which would
+make the 13-bit counter a ripple chain. fire and the configuration pins are synchronous inputs with
+a largest input delay of a fifth of the period and a least one of 0.5 ns. rst_n and sleep_req reach
+only synchronizer flops and are false paths, while the synchronized reset's release at the state
+registers is timed as recovery and removal from its flop. The outputs drive the channel's 1.8 V
+buffers next to the block and have a fifth of the period outside. Then flow/report.tcl reads the
+routed block into OpenROAD once per corner, with only that corner's Liberty, the committed SDC and
+the extracted parasitics, and reports the worst setup and hold slack, the recovery and removal
+slack of the reset release, each synchronous pin's worst setup and hold path, the cell area
+without fill and tap cells, and the antenna check. From the pin paths measure.flow takes each
+pin's setup time (the period less the input delay less the setup slack) and hold time (the input
+delay less the hold slack), and prints the worst over the pins and both corners (pin_setup_ns and
+pin_hold_ns). The routing DRC count comes from the
 detailed router's report and metrics. The power figure is the flow's own final report at the fast
 corner, with OpenSTA's default activity (every input toggling on a tenth of the clocks).
 

@@ -382,3 +382,38 @@ None of them meets the budget at every crossing, so the design keeps 10 kOhm and
 stress margins of the NRZ edge were not rerun for the first change. The budget guards the dead clock
 against a path that turns off late. UP to PG is MP's turn-on, which widens the gap after the
 previous path, and the turn-off delays (UP to PG rising, RZP to DP falling) are 1.0 to 3.1 ns.
+
+## Generator inputs and the slow corner's setup slack
+
+np_timing took rst_n's release and sleep_req straight into the next-state logic of many flops. A
+release that reached `cold` one clock before `state` loaded the 32-clock hold instead of the
+256-clock one, and a sleep_req edge at a clock edge could split RECEIVE into ARM on its way to
+PARK_TX and start a burst with stale configuration. No bench met either case, because every bench
+moves these pins on falling clock edges. The fix is a reset synchronizer (asserted at once,
+released on the clock) and a two-flop synchronizer on sleep_req. The sleep_req flops have no reset
+on purpose. Reset to 1, they would show the state registers a stale request on their first clock
+after release, which clears `cold` and again gives the 32-clock hold.
+
+The first flow run with only the synchronizers added to the RTL of c04d987 (`bash flow/run.sh`,
+routed logic) missed the slow corner by -0.982 ns of setup slack, against 0.031 ns in the sign-off
+run of c10007b. The worst path ran from the 13-bit counter
+through its adder into `count_next != 0`, which decided whether a burst command was on, and on into
+the rzp register. The platform maps every adder onto the kit's half-adder cells, about 0.4 ns a bit
+at the slow corner, and the synchronizers changed the synthesis enough to bring this path to the
+top. We tried three changes, each judged first on the synthesized netlist alone with the slow
+Liberty and an ideal clock (ORFS `synth`, then OpenSTA), where the unchanged RTL reads -0.880 ns:
+
+1. The command registers take "the slot is driving" from the slot's end (count equal to the width
+   less one) instead of from count_next: -0.092 ns.
+2. The slot counts from 1 up to its width, which drops the subtraction: +0.092 ns.
+3. The burst gets a 5-bit slot counter of its own, and the 13-bit counter only counts down:
+   -0.877 ns, now on the 13-bit decrement, a ripple of half adders from count[0] to count[12].
+   With the adders left to ABC (ADDER_MAP_FILE empty in flow/config.mk) the same RTL reads +0.652 ns.
+
+The design keeps the third change with the adders left to ABC. The second flow run gave 0.359 ns
+of setup slack at the slow corner, because the timing repair leaves alone any path that meets its
+0.1 ns margin. With the setup margin raised to 0.5 ns the third run (on the commit 3b873b9) gives
+0.700 ns of setup slack at the slow corner. The worst slack there is now the reset release's
+removal check, 0.309 ns, and the fast corner's is 0.0925 ns (hold and removal), with no
+violation. The cell area fell from 5947 um2 in the run of c10007b to 4852 um2, and the flow's
+power estimate at the fast corner rose from 1.42 to 2.01 mW.
