@@ -148,15 +148,15 @@ def figures(work):
         areas.append(session["area"])
     found["pin_setup_ns"], setup_pin, setup_corner = worst_corner(setups)
     found["pin_hold_ns"], hold_pin, hold_corner = worst_corner(holds)
-    found["notes"] = [f"pin_setup_ns is set by {setup_pin} at the {setup_corner} corner",
-                      f"pin_hold_ns is set by {hold_pin} at the {hold_corner} corner"]
+    notes = [f"pin_setup_ns is set by {setup_pin} at the {setup_corner} corner",
+             f"pin_hold_ns is set by {hold_pin} at the {hold_corner} corner"]
     if len(set(areas)) != 1:
         raise FlowError(f"the sessions read different cell areas {areas}")
     drc = route_drc((reports / "5_route_drc.rpt").read_text(errors="replace"), (logs / "5_2_route.json").read_text())
     found["violations"] = drc + max(antennas)
     found["area_um2"] = areas[0]
     found["power_mw"] = power((reports / "6_finish.rpt").read_text(errors="replace"), POWER_CORNER)
-    return found
+    return found, notes
 
 
 def main(argv=None):
@@ -165,11 +165,11 @@ def main(argv=None):
         print("usage: python3 -m measure.flow WORK", file=sys.stderr)
         return 2
     try:
-        found = figures(argv[0])
+        found, notes = figures(argv[0])
     except (FlowError, OSError, json.JSONDecodeError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    for note in found.pop("notes"):
+    for note in notes:
         print(f"note: {note}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

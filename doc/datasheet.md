@@ -163,14 +163,16 @@ channels by 6.67 ns, so these pins have none, and they must meet the setup and h
 | fire, start, pw, rzw, ncyc | 4.557 ns | 0.1476 ns | routed logic (OpenROAD), worst of the slow and fast corners |
 <!-- end of generated pins -->
 
-Until the tables are next generated from a sign-off run, the two times above come from `bash
-flow/run.sh` on the commit 3b873b9 (routed logic), not from the run named under Results. The setup
-time is set by pw[2] at the slow corner and the hold time by start[7] at the fast corner.
 Each time is the worst over the pins and over the flow's slow and fast corners, with the 5 % derate.
 A pin's setup time is the clock period less the largest input delay that flow/constraint.sdc
 allows it (a fifth of the period) and less its setup slack. Its hold time is its least input delay
-(0.5 ns) less its hold slack, and a negative hold time means the pin may change that long before
-the clock edge.
+(0.5 ns) less its hold slack, and a negative hold time would mean that the pin may change that long
+before the clock edge.
+
+Until the tables are next generated from a sign-off run, the two times above come from `bash
+flow/run.sh` on the commit 3b873b9 (routed logic), not from the run named under Results. In that
+run the setup time is set by pw[2] at the slow corner and the hold time by start[7] at the fast
+corner.
 
 rst_n and sleep_req may change at any time. rst_n asserts asynchronously, so every command takes
 the sleep state at once, without a clock. Its release passes a two-flop synchronizer, and so does
