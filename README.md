@@ -149,40 +149,40 @@ fired, and counts every output bit that is unknown at any sampled clock from res
 
 The logic bench (`python3 -m measure.logic`, bench `logic`) fits the Verilog-A channel model at the
 typical corner, then runs np_timing through d_cosim against that model in two decks
-(benches/logic.inc, with the pins written per run). The decks cover RZ and NRZ bursts, start = 0
-and 4095, 1 and 63 cycles, the shortest and longest slots, every out-of-range value in receive and
-at sleep release, sleep and wake, a sleep request during a burst, and a reset while OUT sits at
-HVDD, followed by a fire during the reset hold. Every clock's commands are compared with the
-documented sequence twice, at the generator's logic nodes after the bridges and at the model's
-pins. The expected sequence carries the synchronizers' two clocks after every reset release and
-sleep_req change, and one sleep release and one reset release come 0.4 of the period after a rising
-edge, so the synchronizers take them a clock later. On the model's waveforms the bench checks the order of the pulses on OUT, that each slot of
-four clocks or more takes OUT to 90 % of its rail, that each pulse lasts its slot within half a
-clock, that OUT ends each RZ slot within 5 % of the rail from zero, that no two paths to different
-rails are ever on together and a clock separates them, and that OUT has decayed by the end of every
-reset hold. RXN must stay within 150 mV during each burst. A 10 mV echo at 7.5 MHz is fed into OUT
-throughout, and RXN must carry at least half of it in receive and at most a fifth in sleep and in
-the holds. Each failed check is printed as a note with its name.
+(benches/logic.inc, with the pins written per run). The decks cover RZ and NRZ bursts, start = 0 and
+4095, 1 and 63 cycles, the shortest and longest slots, every out-of-range value in receive and at
+sleep release, sleep and wake, a sleep request during a burst, and a reset while OUT sits at HVDD,
+followed by a fire during the reset hold. Every clock's commands are compared with the documented
+sequence twice, at the generator's logic nodes after the bridges and at the model's pins. The
+expected sequence carries the synchronizers' two clocks after every reset release and sleep_req
+change, and one sleep release and one reset release come 0.4 of the period after a rising edge, so
+the synchronizers take them a clock later. On the model's waveforms the bench checks the order of
+the pulses on OUT, that each slot of four clocks or more takes OUT to 90 % of its rail, that each
+pulse lasts its slot within half a clock, that OUT ends each RZ slot within 5 % of the rail from
+zero, that no two paths to different rails are ever on together and a clock separates them, and that
+OUT has decayed by the end of every reset hold. RXN must stay within 150 mV during each burst. A 10
+mV echo at 7.5 MHz is fed into OUT throughout, and RXN must carry at least half of it in receive and
+at most a fifth in sleep and in the holds. Each failed check is printed as a note with its name.
 
 The flow (`make flow`, bench `flow`) runs the kit's stock OpenROAD-flow-scripts from the RTL on
-sky130hd at 150 MHz (flow/config.mk, flow/constraint.sdc), repairing at the slow corner
-(ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) together with a 5 % derate, early and
-late. The timing repair after the clock tree runs with the clock propagated (flow/post_cts.tcl).
-The adders go to ABC with the rest of the logic rather than onto the kit's adder cells, which would
-make the 13-bit counter a ripple chain. fire and the configuration pins are synchronous inputs with
-a largest input delay of a fifth of the period and a least one of 0.5 ns. rst_n and sleep_req reach
-only synchronizer flops and are false paths, while the synchronized reset's release at the state
+sky130hd at 150 MHz (flow/config.mk, flow/constraint.sdc), repairing at the slow corner (ss, 100 C,
+1.60 V) and the fast corner (ff, -40 C, 1.95 V) together with a 5 % derate, early and late. The
+timing repair after the clock tree runs with the clock propagated (flow/post_cts.tcl). The adders go
+to ABC with the rest of the logic rather than onto the kit's adder cells, which would make the
+13-bit counter a ripple chain. fire and the configuration pins are synchronous inputs with a largest
+input delay of a fifth of the period and a least one of 0.5 ns. rst_n and sleep_req reach only
+synchronizer flops and are false paths, while the synchronized reset's release at the state
 registers is timed as recovery and removal from its flop. The outputs drive the channel's 1.8 V
 buffers next to the block and have a fifth of the period outside. Then flow/report.tcl reads the
 routed block into OpenROAD once per corner, with only that corner's Liberty, the committed SDC and
-the extracted parasitics, and reports the worst setup and hold slack, the recovery and removal
-slack of the reset release, each synchronous pin's worst setup and hold path, the cell area
-without fill and tap cells, and the antenna check. From the pin paths measure.flow takes each
-pin's setup time (the period less the input delay less the setup slack) and hold time (the input
-delay less the hold slack), and prints the worst over the pins and both corners (pin_setup_ns and
-pin_hold_ns). The routing DRC count comes from the
-detailed router's report and metrics. The power figure is the flow's own final report at the fast
-corner, with OpenSTA's default activity (every input toggling on a tenth of the clocks).
+the extracted parasitics, and reports the worst setup and hold slack, the recovery and removal slack
+of the reset release, each synchronous pin's worst setup and hold path, the cell area without fill
+and tap cells, and the antenna check. From the pin paths measure.flow takes each pin's setup time
+(the period less the input delay less the setup slack) and hold time (the input delay less the hold
+slack), and prints the worst over the pins and both corners (pin_setup_ns and pin_hold_ns). The
+routing DRC count comes from the detailed router's report and metrics. The power figure is the
+flow's own final report at the fast corner, with OpenSTA's default activity (every input toggling on
+a tenth of the clocks).
 
 A slot of fewer than four clocks drives its path for less time than the shifter's delay and the
 output edge take, so OUT makes only a partial pulse there (about 2.5 V at pw = 2 on the model
