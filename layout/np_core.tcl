@@ -12,6 +12,48 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc rounded {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+# Wiring record
+#
+# Every via array and strap of a high-current terminal or a tap ring is written to
+# build/layout/np_core.wiring, one line each, for measure.wiring. Lines of one terminal with the
+# same stage are in parallel, and its stages are in series.
+
+set record {}
+
+proc remark {args} {
+    global record
+    lappend record [join $args " "]
+}
+
+# Magic's cut rules (border, size, space), as its GDS output draws them
+set cutrule {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}}
+
+proc cuts {layer x1 y1 x2 y2} {
+    global cutrule
+    lassign [dict get $cutrule $layer] border size space
+    set count 1
+    foreach span [list [expr {[rounded $x2] - [rounded $x1]}] [expr {[rounded $y2] - [rounded $y1]}]] {
+        set count [expr {$count * int(floor((abs($span) - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+    }
+    return $count
+}
+
+# A via array, painted and recorded as one stage of a terminal
+proc viaarray {device net stage layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    set found [cuts $layer $x1 $y1 $x2 $y2]
+    if {$found < 1} { error "$device $net: no $layer cut fits in $x1 $y1 $x2 $y2" }
+    remark cut $device $net $stage $layer $found [rounded [expr {min($x1, $x2)}]] [rounded [expr {min($y1, $y2)}]] \
+        [rounded [expr {max($x1, $x2)}]] [rounded [expr {max($y1, $y2)}]]
+}
+
+# A strap or riser carrying the current over length along its width
+proc conductor {device net stage layer width length} {
+    remark metal $device $net $stage $layer [rounded $width] [rounded $length]
+}
+
 proc ring {layer x1 y1 x2 y2 width} {
     rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
     rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
@@ -40,9 +82,11 @@ proc place {name generator x y args} {
 
 set pins [dict create]
 
-proc pin {net x y side} {
+# side A rises on metal3 to the net's track, B drops on metal4 from a MIM, P rises on metal3 and
+# Q on metal4 into the xr plate; width 0 is a single stack
+proc pin {net x y side {width 0} {device ""}} {
     global pins
-    dict lappend pins $net [list $x $y $side]
+    dict lappend pins $net [list $x $y $side $width $device]
 }
 
 proc stack {x y from to} {
@@ -62,11 +106,17 @@ proc stack {x y from to} {
 
 # MOS devices
 #
-# Each device gets li straps along its gate contacts, joined on its left, a metal1 strap over
-# the odd diffusion strips above it and one over the even strips below it. Returns the
-# footprint {x1 y1 x2 y2}.
+# Each device gets li straps along its gate contacts, joined on its left. Its drain strips
+# (odd) reach up and its source strips (even) down. A plain device joins them on metal1 straps
+# with one stack each. A switch (wide) gets a via1 column on every strip, metal2 strips onto a
+# metal2 strap above and below, via2 over each strap and a metal3 plate: the drain rises from its
+# plate over the device, the source from a riser of width `side` right of the device.
+# Returns the footprint {x1 y1 x2 y2}.
 
-proc mos {name generator w l nf x y gate drain source} {
+set strap 1.6
+
+proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0}} {
+    global strap
     set finger [expr {$w / double($nf)}]
     set thin [expr {$l < 0.3}]
     set alternate [expr {$thin && $nf > 1}]
@@ -78,13 +128,14 @@ proc mos {name generator w l nf x y gate drain source} {
     }
     set offset [expr {$alternate ? 0.0 : ($pfet ? 0.18 : 0.155)}]
     set gap [expr {$pfet ? 0.235 : 0.19}]
+    set below [expr {$wide ? 0.9 + $strap : 1.5}]
 
     # origin placed so that the footprint starts at x, y
     set x0 [expr {-$nf / 2.0 * $pitch}]
     set xn [expr {$nf / 2.0 * $pitch}]
     set ox [expr {$x - ($x0 - 0.95)}]
     set bottom [expr {-$finger / 2.0 + $offset}]
-    set oy [expr {$y - ($bottom - 1.5)}]
+    set oy [expr {$y - ($bottom - $below)}]
     place $name $generator $ox $oy w $finger l $l nf $nf guard 0 topc 0 botc 1 viagate 0
 
     set x0 [expr {$ox + $x0}]
@@ -102,26 +153,83 @@ proc mos {name generator w l nf x y gate drain source} {
     rect li [expr {$x0 - 0.95}] [expr {$ydb - $gap - 0.17}] [expr {$x0 - 0.35}] $top
     set yg [expr {($ydb + $top) / 2.0}]
     rect mcon [expr {$x0 - 0.74}] [expr {$yg - 0.13}] [expr {$x0 - 0.56}] [expr {$yg + 0.13}]
-    stack [expr {$x0 - 0.65}] $yg m1 m3
-    pin $gate [expr {$x0 - 0.65}] $yg A
+    stack [expr {$x0 - 0.75}] $yg m1 m3
+    pin $gate [expr {$x0 - 0.75}] $yg A
 
-    # drain strips up, source strips down
+    if {!$wide} {
+        for {set index 0} {$index <= $nf} {incr index} {
+            set xs [expr {$x0 + $index * $pitch}]
+            if {$index % 2} {
+                rect m1 [expr {$xs - 0.115}] $ydt [expr {$xs + 0.115}] [expr {$ydt + 0.9}]
+            } else {
+                rect m1 [expr {$xs - 0.115}] [expr {$ydb - 0.9}] [expr {$xs + 0.115}] $ydb
+            }
+        }
+        rect m1 [expr {$x0 + $pitch - 0.115}] [expr {$ydt + 0.9}] [expr {$xn + 1.4}] [expr {$ydt + 1.5}]
+        rect m1 [expr {$x0 - 0.115}] [expr {$ydb - 1.5}] [expr {$xn + 2.3}] [expr {$ydb - 0.9}]
+        stack [expr {$xn + 1.0}] [expr {$ydt + 1.2}] m1 m3
+        pin $drain [expr {$xn + 1.0}] [expr {$ydt + 1.2}] A
+        stack [expr {$xn + 1.9}] [expr {$ydb - 1.2}] m1 m3
+        pin $source [expr {$xn + 1.9}] [expr {$ydb - 1.2}] A
+        return [list $x $y [expr {$xn + 2.4}] [expr {$ydt + 1.5}]]
+    }
+
+    # strips: the generator's mcon column, a via1 column and metal2 on to the strap
+    set upper [expr {$ydt + 0.45}]
+    set lower [expr {$ydb - 0.9}]
+    set contacts [expr {int(floor(($finger + 0.02) / 0.36 + 1e-6))}]
     for {set index 0} {$index <= $nf} {incr index} {
         set xs [expr {$x0 + $index * $pitch}]
+        set net [expr {$index % 2 ? $drain : $source}]
+        remark cut $name $net contact mcon $contacts [rounded [expr {$xs - 0.115}]] [rounded $ydb] [rounded [expr {$xs + 0.115}]] [rounded $ydt]
+        rect m1 [expr {$xs - 0.13}] $ydb [expr {$xs + 0.13}] $ydt
+        rect m2 [expr {$xs - 0.13}] $ydb [expr {$xs + 0.13}] $ydt
+        viaarray $name $net strip via1 [expr {$xs - 0.13}] [expr {$ydb + 0.1}] [expr {$xs + 0.13}] [expr {$ydt - 0.1}]
+        # current enters along the strip, so its mean path is half the finger, on metal1 and metal2
+        conductor $name $net finger m1 0.26 [expr {$finger / 2.0}]
+        conductor $name $net finger m2 0.26 [expr {$finger / 2.0}]
         if {$index % 2} {
-            rect m1 [expr {$xs - 0.115}] $ydt [expr {$xs + 0.115}] [expr {$ydt + 0.9}]
+            rect m2 [expr {$xs - 0.13}] [expr {$ydt - 0.05}] [expr {$xs + 0.13}] $upper
+            conductor $name $net lead m2 0.26 [expr {$upper - $ydt}]
         } else {
-            rect m1 [expr {$xs - 0.115}] [expr {$ydb - 0.9}] [expr {$xs + 0.115}] $ydb
+            rect m2 [expr {$xs - 0.13}] $lower [expr {$xs + 0.13}] [expr {$ydb + 0.05}]
+            conductor $name $net lead m2 0.26 [expr {$ydb - $lower}]
         }
     }
-    rect m1 [expr {$x0 + $pitch - 0.115}] [expr {$ydt + 0.9}] [expr {$xn + 1.4}] [expr {$ydt + 1.5}]
-    rect m1 [expr {$x0 - 0.115}] [expr {$ydb - 1.5}] [expr {$xn + 2.3}] [expr {$ydb - 0.9}]
-    stack [expr {$xn + 1.0}] [expr {$ydt + 1.2}] m1 m3
-    pin $drain [expr {$xn + 1.0}] [expr {$ydt + 1.2}] A
-    stack [expr {$xn + 1.9}] [expr {$ydb - 1.2}] m1 m3
-    pin $source [expr {$xn + 1.9}] [expr {$ydb - 1.2}] A
 
-    return [list $x $y [expr {$xn + 2.4}] [expr {$ydt + 1.5}]]
+    # drain strap and plate above, rising over the device
+    set left [expr {$x0 - 0.13}]
+    set right [expr {$xn + 0.13}]
+    rect m2 $left $upper $right [expr {$upper + $strap}]
+    rect m3 [expr {$x0 - 0.05}] $upper $right [expr {$upper + $strap}]
+    viaarray $name $drain strap via2 $x0 [expr {$upper + 0.1}] [expr {$right - 0.05}] [expr {$upper + $strap - 0.1}]
+    conductor $name $drain strap m2 [expr {$right - $left}] [expr {$strap / 2.0}]
+    set width [expr {$right - $x0 + 0.05}]
+    set kind [expr {$drain eq "xr" ? "P" : "A"}]
+    pin $drain [expr {($x0 - 0.05 + $right) / 2.0}] [expr {$upper + $strap / 2.0}] $kind $width $name
+
+    # source strap and plate below, to a riser on the right
+    set base [expr {$lower - $strap}]
+    rect m2 $left $base $right $lower
+    rect m3 [expr {$x0 - 0.05}] $base $right $lower
+    viaarray $name $source strap via2 $x0 [expr {$base + 0.1}] [expr {$right - 0.05}] [expr {$lower - 0.1}]
+    conductor $name $source strap m2 [expr {$right - $left}] [expr {$strap / 2.0}]
+
+    # xr below (the shunt): via3 onto a metal4 plate that rises over the device into the xr plate
+    if {$source eq "xr"} {
+        rect m4 [expr {$x0 - 0.05}] $base $right $lower
+        viaarray $name $source lift via3 $x0 [expr {$base + 0.1}] [expr {$right - 0.05}] [expr {$lower - 0.1}]
+        pin $source [expr {($x0 - 0.05 + $right) / 2.0}] [expr {$base + $strap / 2.0}] Q $width $name
+        return [list $x $y [expr {$right + 1.0}] [expr {$upper + $strap + 0.4}]]
+    }
+
+    set xr1 [expr {$right + 0.5}]
+    set xr2 [expr {$xr1 + $side}]
+    rect m3 $right $base $xr2 $lower
+    conductor $name $source plate m3 $strap [expr {($right - $x0) / 2.0 + 0.5 + $side / 2.0}]
+    pin $source [expr {($xr1 + $xr2) / 2.0}] [expr {$base + $strap / 2.0}] A $side $name
+
+    return [list $x $y [expr {$xr2 + 0.6}] [expr {$upper + $strap + 0.4}]]
 }
 
 # Poly resistor, terminals on its metal1 end pads
@@ -142,22 +250,45 @@ proc resistor {name w l x y top bottom} {
 
 # Tap rings
 #
-# A ring of tap diffusion under contacts, with one li tab above it that carries the pin.
+# A ring of tap diffusion 1 um wide: licon along its outer part, mcon along its inner part under
+# a metal1 strap, both at minimum pitch. A stack of 2 by 2 cuts at each top corner carries the pin.
+# The record holds the strap from a top corner to the middle of the bottom side, the farthest point,
+# on both sides of the ring in parallel.
 
-proc tapring {kind net x1 y1 x2 y2} {
+set tapwidth 1.0
+
+proc tapring {kind net x1 y1 x2 y2 name} {
+    global tapwidth
     switch $kind {
         mvp { set diff mvpsd; set contact mvpsc }
         mvn { set diff mvnsd; set contact mvnsc }
         p { set diff psd; set contact psc }
         n { set diff nsd; set contact nsc }
     }
-    ring $diff $x1 $y1 $x2 $y2 0.6
+    set device ring_$name
+    ring $diff $x1 $y1 $x2 $y2 $tapwidth
+    ring li [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}] 0.9
     ring $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}] 0.36
-    set xt [expr {$x1 + 0.8}]
-    rect li [expr {$xt - 0.4}] [expr {$y2 - 0.3}] [expr {$xt + 0.4}] [expr {$y2 + 0.8}]
-    rect mcon [expr {$xt - 0.13}] [expr {$y2 + 0.35}] [expr {$xt + 0.13}] [expr {$y2 + 0.61}]
-    stack $xt [expr {$y2 + 0.48}] m1 m3
-    pin $net $xt [expr {$y2 + 0.48}] A
+    ring m1 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}] 0.45
+
+    # mcon in four bands that do not overlap, so that each is one tile
+    set a 0.55; set b 0.9
+    viaarray $device $net contact mcon [expr {$x1 + $a}] [expr {$y2 - $b}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+    viaarray $device $net contact mcon [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $b}]
+    viaarray $device $net contact mcon [expr {$x1 + $a}] [expr {$y1 + $b}] [expr {$x1 + $b}] [expr {$y2 - $b}]
+    viaarray $device $net contact mcon [expr {$x2 - $b}] [expr {$y1 + $b}] [expr {$x2 - $a}] [expr {$y2 - $b}]
+    set far [expr {($y2 - $y1) + ($x2 - $x1) / 2.0}]
+    conductor $device $net strap m1 0.9 $far
+
+    set yt [expr {$y2 - 0.725}]
+    foreach xt [list [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]] {
+        rect m1 [expr {$xt - 0.45}] [expr {$yt - 0.45}] [expr {$xt + 0.45}] [expr {$yt + 0.45}]
+        viaarray $device $net stack via1 [expr {$xt - 0.4}] [expr {$yt - 0.4}] [expr {$xt + 0.4}] [expr {$yt + 0.4}]
+        viaarray $device $net lift via2 [expr {$xt - 0.4}] [expr {$yt - 0.4}] [expr {$xt + 0.4}] [expr {$yt + 0.4}]
+        rect m3 [expr {$xt - 0.45}] [expr {$yt - 0.45}] [expr {$xt + 0.45}] [expr {$yt + 0.45}]
+        pin $net $xt $yt A 0.8 $device
+    }
+    remark ring $device $net $kind [rounded $x1] [rounded $y1] [rounded $x2] [rounded $y2]
 }
 
 proc bounds {boxes} {
@@ -171,11 +302,25 @@ proc bounds {boxes} {
 }
 
 # A row of devices from x, each {name generator w l nf gate drain source}; returns their footprints
+# A device given wide and side is a switch, wired for its current. Switches side by side with the
+# same source join their source plates (the pairs' common node).
 proc row {x y devices} {
+    global strap
     set boxes {}
+    set previous {}
     foreach device $devices {
-        lassign $device name generator w l nf gate drain source
-        set found [mos $name $generator $w $l $nf $x $y $gate $drain $source]
+        lassign $device name generator w l nf gate drain source wide side
+        if {$wide eq ""} { set wide 0; set side 2.0 }
+        set found [mos $name $generator $w $l $nf $x $y $gate $drain $source $wide $side]
+        if {$wide && [llength $previous]} {
+            lassign $previous last net right
+            if {$net eq $source && $source ne "xr"} {
+                set base [expr {$y + 0.0}]
+                rect m3 [expr {$right - 0.7}] $base [expr {$x + 1.2}] [expr {$base + $strap}]
+                conductor $name $source bridge m3 $strap [expr {$x + 1.2 - $right + 0.7}]
+            }
+        }
+        set previous [expr {$wide ? [list $name $source [lindex $found 2]] : {}}]
         lappend boxes $found
         set x [expr {[lindex $found 2] + 1.2}]
     }
@@ -184,14 +329,15 @@ proc row {x y devices} {
 
 # A device group in its own tap ring, drawn once the wells are painted, because painting a
 # well over tap diffusion turns it into the other type; margin is the space between ring and devices
-proc ringed {kind net x y margin devices} {
-    set inner [expr {$margin + 0.6}]
+proc ringed {kind net x y margin devices name} {
+    global tapwidth
+    set inner [expr {$margin + $tapwidth}]
     set boxes [row [expr {$x + $inner}] [expr {$y + $inner}] $devices]
     lassign [bounds $boxes] x1 y1 x2 y2
     set x2 [expr {$x2 + $inner}]
     set y2 [expr {$y2 + $inner}]
     global rings
-    lappend rings [list $kind $net $x $y $x2 $y2]
+    lappend rings [list $kind $net $x $y $x2 $y2 $name]
     return [list $x $y $x2 $y2]
 }
 
@@ -201,43 +347,59 @@ load np_core
 box values 0 0 0 0
 
 # Output stage and RZP's driver
+#
+# MP's n-well at HVDD and RZP's driver's n-well at DP each get a substrate ring at HVSS outside
+# their own tap ring, and MN sits in its own substrate ring at HVSS.
 
 set base 0.0
 set x 0.0
+set gap 8.0
+set outer 2.5
 
-set group [ringed mvn HVDD $x $base 1.5 {{xmp pfet_g5v0d10v5 50 0.5 10 PG OUT HVDD}}]
-lassign $group x1 y1 x2 y2
-rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
-set x [expr {$x2 + 8.0}]
+proc nwell_group {kind net x margin devices name} {
+    global base outer tapwidth
+    set group [ringed $kind $net [expr {$x + $outer + $tapwidth}] $base $margin $devices $name]
+    lassign $group x1 y1 x2 y2
+    rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    set sx1 [expr {$x1 - $outer - $tapwidth}]
+    set sy1 [expr {$y1 - $outer - $tapwidth}]
+    set sx2 [expr {$x2 + $outer + $tapwidth}]
+    set sy2 [expr {$y2 + $outer + $tapwidth}]
+    global rings
+    lappend rings [list mvp HVSS $sx1 $sy1 $sx2 $sy2 ${name}_sub]
+    return [list $sx1 $sy1 $sx2 $sy2]
+}
 
-set group [ringed mvp HVSS $x $base 1.5 {{xmn nfet_g5v0d10v5 24 0.5 4 NG OUT HVSS}}]
-set x [expr {[lindex $group 2] + 8.0}]
+set group [nwell_group mvn HVDD $x 1.5 {{xmp pfet_g5v0d10v5 50 0.5 10 PG OUT HVDD 1 3.0}} mp]
+set x [expr {[lindex $group 2] + $gap}]
 
-set group [ringed mvn DP $x $base 1.5 {{xrzp_driver pfet_g5v0d10v5 24 0.5 4 VGND gp DP}}]
-lassign $group x1 y1 x2 y2
-rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
-set x [expr {$x2 + 8.0}]
+set group [ringed mvp HVSS $x $base 1.5 {{xmn nfet_g5v0d10v5 24 0.5 4 NG OUT HVSS 1 3.0}} mn]
+set x [expr {[lindex $group 2] + $gap}]
 
-# Pairs and RZN's driver: three isolated p-wells in one deep n-well at GND
+set group [nwell_group mvn DP $x 1.5 {{xrzp_driver pfet_g5v0d10v5 24 0.5 4 VGND gp DP 1 2.0}} dp]
+set x [expr {[lindex $group 2] + $gap}]
 
-set band 2.5
-set dnwell_x1 $x
-set x [expr {$x + $band + 1.2}]
+# Pairs and RZN's driver: three isolated p-wells in one deep n-well at GND, inside a substrate
+# ring. RZN's xr device sits next to RZP's, on the side of the shunt.
+
+set band 3.0
+set dnwell_x1 [expr {$x + $outer + $tapwidth}]
+set x [expr {$dnwell_x1 + $band + 1.2}]
 set wells {}
 foreach {net devices} {
-    sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp}
-        {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp}
-        {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp}}
-    sn {{xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn}
-        {xrzn_xr nfet_g5v0d10v5 44 0.5 8 gn xr sn}}
-    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 8 VGND gn XN}}
+    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 8 VGND gn XN 1 2.0}}
+    sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp 1 1.0}
+        {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp 1 2.0}
+        {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp 1 2.0}}
+    sn {{xrzn_xr nfet_g5v0d10v5 44 0.5 8 gn xr sn 1 2.0}
+        {xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn 1 2.0}}
 } {
-    set group [ringed mvp $net $x [expr {$base + $band + 1.2}] 1.5 $devices]
+    set group [ringed mvp $net $x [expr {$base + $band + 1.2 + $outer + $tapwidth}] 1.5 $devices [string tolower $net]]
     lappend wells $group
     set x [expr {[lindex $group 2] + 1.2 + 2.5 + 1.2}]
 }
 lassign [bounds $wells] x1 y1 x2 y2
-set dnwell [list $dnwell_x1 $base [expr {$x2 + 1.2 + $band}] [expr {$y2 + 1.2 + $band}]]
+set dnwell [list $dnwell_x1 [expr {$base + $outer + $tapwidth}] [expr {$x2 + 1.2 + $band}] [expr {$y2 + 1.2 + $band}]]
 lassign $dnwell dx1 dy1 dx2 dy2
 rect dnwell $dx1 $dy1 $dx2 $dy2
 rect nwell [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}]
@@ -246,47 +408,54 @@ foreach group $wells {
     box values [u [expr {$x1 - 1.2}]] [u [expr {$y1 - 1.2}]] [u [expr {$x2 + 1.2}]] [u [expr {$y2 + 1.2}]]
     erase nwell
 }
-tapring mvn VGND [expr {$dx1 + 0.8}] [expr {$dy1 + 0.8}] [expr {$dx2 - 0.8}] [expr {$dy2 - 0.8}]
-set x [expr {$dx2 + 8.0}]
+lappend rings [list mvn VGND [expr {$dx1 + 0.8}] [expr {$dy1 + 0.8}] [expr {$dx2 - 0.8}] [expr {$dy2 - 0.8}] hv_dnw]
+lappend rings [list mvp HVSS [expr {$dx1 - $outer - $tapwidth}] [expr {$dy1 - $outer - $tapwidth}] \
+    [expr {$dx2 + $outer + $tapwidth}] [expr {$dy2 + $outer + $tapwidth}] hv_sub]
+set x [expr {$dx2 + $outer + $tapwidth + $gap}]
 
-# Rail damping resistors on the field
-foreach {name top bottom} {xdamp_vdd VDD damp_vdd xdamp_hvdd HVDD damp_hvdd xdamp_hvss damp_hvss HVSS} {
-    set found [resistor $name 8.25 1.65 $x $base $top $bottom]
-    set x [expr {[lindex $found 2] + 3.0}]
-}
-set x [expr {$x + 5.0}]
+# 1.8 V switches and their drivers: p-well at GND in a deep n-well at VDD, inside a substrate
+# ring. The shunt comes first, next to the pairs, its xr below it and its source up to VGND.
 
-# 1.8 V switches and their drivers: p-well at GND in a deep n-well at VDD
-
-set lv_x1 $x
-set x [expr {$x + $band + 1.2}]
-set boxes [row [expr {$x}] [expr {$base + $band + 1.2}] {
+set lv_x1 [expr {$x + $outer + $tapwidth}]
+set x [expr {$lv_x1 + $band + 1.2}]
+set lv_y [expr {$base + $band + 1.2 + $outer + $tapwidth}]
+set pwell [ringed p VGND $x $lv_y 1.0 {
+    {xshunt nfet_01v8 240 0.15 48 shunt_gate VGND xr 1 0}
+    {xseries nfet_01v8 50 0.15 10 series_gate xr RXN 1 2.0}
+    {xnor_n1 nfet_01v8 1 0.15 1 TX receive VGND}
+    {xnor_n2 nfet_01v8 1 0.15 1 SLEEP receive VGND}
+    {xinv1_n nfet_01v8 1 0.15 1 receive transmit VGND}
+    {xinv2_n nfet_01v8 3 0.15 1 transmit series_gate VGND}
+    {xinv3_n nfet_01v8 8 0.15 2 series_gate shunt_gate VGND}
+    {xmoscap_vdd1 nfet_01v8 150 8 15 VDD VGND VGND}
+    {xmoscap_vdd2 nfet_01v8 150 8 15 VDD VGND VGND}
+} lv_pw]
+lassign $pwell px1 py1 px2 py2
+set x [expr {$px2 + 3.0}]
+set boxes [row $x $lv_y {
     {xnor_p1 pfet_01v8 2 0.15 1 TX nor_mid VDD}
     {xnor_p2 pfet_01v8 2 0.15 1 SLEEP receive nor_mid}
     {xinv1_p pfet_01v8 2 0.15 1 receive transmit VDD}
     {xinv2_p pfet_01v8 6 0.15 2 transmit series_gate VDD}
     {xinv3_p pfet_01v8 16 0.15 4 series_gate shunt_gate VDD}
 }]
-set x [expr {[lindex [bounds $boxes] 2] + 3.0}]
-set pwell [ringed p VGND $x [expr {$base + $band + 1.2}] 1.0 {
-    {xnor_n1 nfet_01v8 1 0.15 1 TX receive VGND}
-    {xnor_n2 nfet_01v8 1 0.15 1 SLEEP receive VGND}
-    {xinv1_n nfet_01v8 1 0.15 1 receive transmit VGND}
-    {xinv2_n nfet_01v8 3 0.15 1 transmit series_gate VGND}
-    {xinv3_n nfet_01v8 8 0.15 2 series_gate shunt_gate VGND}
-    {xseries nfet_01v8 50 0.15 10 series_gate xr RXN}
-    {xshunt nfet_01v8 240 0.15 48 shunt_gate xr VGND}
-    {xmoscap_vdd1 nfet_01v8 150 8 15 VDD VGND VGND}
-    {xmoscap_vdd2 nfet_01v8 150 8 15 VDD VGND VGND}
-}]
-lassign $pwell px1 py1 px2 py2
-set lv [list $lv_x1 $base [expr {$px2 + 1.2 + $band}] [expr {$py2 + 1.2 + $band}]]
+lassign [bounds [concat $boxes [list $pwell]]] bx1 by1 bx2 by2
+set lv [list $lv_x1 [expr {$base + $outer + $tapwidth}] [expr {$bx2 + 1.2 + $band}] [expr {$by2 + 1.2 + $band}]]
 lassign $lv dx1 dy1 dx2 dy2
 rect dnwell $dx1 $dy1 $dx2 $dy2
 rect nwell [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}]
 box values [u [expr {$px1 - 1.2}]] [u [expr {$py1 - 1.2}]] [u [expr {$px2 + 1.2}]] [u [expr {$py2 + 1.2}]]
 erase nwell
-tapring n VDD [expr {$dx1 + 0.8}] [expr {$dy1 + 0.8}] [expr {$dx2 - 0.8}] [expr {$dy2 - 0.8}]
+lappend rings [list n VDD [expr {$dx1 + 0.8}] [expr {$dy1 + 0.8}] [expr {$dx2 - 0.8}] [expr {$dy2 - 0.8}] lv_dnw]
+lappend rings [list mvp HVSS [expr {$dx1 - $outer - $tapwidth}] [expr {$dy1 - $outer - $tapwidth}] \
+    [expr {$dx2 + $outer + $tapwidth}] [expr {$dy2 + $outer + $tapwidth}] lv_sub]
+set x [expr {$dx2 + $outer + $tapwidth + $gap}]
+
+# Rail damping resistors on the field
+foreach {name top bottom} {xdamp_vdd VDD damp_vdd xdamp_hvdd HVDD damp_hvdd xdamp_hvss damp_hvss HVSS} {
+    set found [resistor $name 8.25 1.65 $x $base $top $bottom]
+    set x [expr {[lindex $found 2] + 3.0}]
+}
 
 # tap rings of the device groups
 foreach item $rings { tapring {*}$item }
@@ -311,8 +480,14 @@ proc mim {name w x y lane_top lane_bottom top bottom} {
     set right [expr {$ox + $w / 2.0 + 0.91}]
     rect m4 [expr {$lane_top - 0.25}] [expr {$oy - 0.5}] [expr {$left + 0.6}] [expr {$oy + 0.5}]
     rect m4 [expr {$right - 0.3}] [expr {$oy - 0.5}] [expr {$lane_bottom + 0.25}] [expr {$oy + 0.5}]
-    pin $top $lane_top $oy B
-    pin $bottom $lane_bottom $oy B
+    pin [track_of $top] $lane_top $oy B
+    pin [track_of $bottom] $lane_bottom $oy B
+}
+
+# The MIMs reach VGND on a track of their own at the top of the channel, joined to the device
+# track at the bottom beyond the columns, so that no MIM drop lands under a riser.
+proc track_of {net} {
+    return [expr {$net eq "VGND" ? "VGND_top" : $net}]
 }
 
 proc column {x y lower upper} {
@@ -332,18 +507,20 @@ proc column {x y lower upper} {
 }
 
 set row_top -1e9
-foreach item [concat $wells [list $dnwell $lv]] {
-    set row_top [expr {max($row_top, [lindex $item 3])}]
+foreach item $rings {
+    set row_top [expr {max($row_top, [lindex $item 5])}]
 }
-set channel [expr {$row_top + 2.0}]
+set plate_top [expr {$row_top + 1.0}]
+set channel [expr {$plate_top + 2.0}]
 
 # Track order, from the devices up: nets of the devices only, then nets that reach the MIMs.
-# OUT and xr carry the edge and return currents, up to 30 mA, so they get the widest tracks.
-# Each floating gate runs beside its own common node and away from OUT and the rails.
+# VGND and OUT carry the shunt's and the output's currents, so they sit nearest the devices on
+# the widest tracks. Each floating gate runs beside its own common node and away from OUT and
+# the rails.
 set tracks {
-    OUT 12.0 PG 0.5 NG 0.5 DP 0.5 XN 0.5 RXN 0.5 TX 0.5 SLEEP 0.5 xr 8.0
+    VGND 6.0 OUT 12.0 RXN 1.0 PG 0.5 NG 0.5 DP 1.0 XN 1.0 TX 0.5 SLEEP 0.5
     series_gate 0.5 shunt_gate 0.5 receive 0.5 transmit 0.5 nor_mid 0.5
-    HVDD 4.0 HVSS 4.0 VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND 4.0
+    HVDD 4.0 HVSS 4.0 VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND_top 4.0
     sp 0.5 gp 0.5 gn 0.5 sn 0.5
 }
 set level $channel
@@ -354,6 +531,7 @@ foreach {net width} $tracks {
 }
 set mim_base [expr {$level + 2.0}]
 
+# MIMs, easy to edit: {name side top bottom}, two to a column, each pair lower then upper
 set columns {
     {xdecap_hvdd 30 HVDD VGND} {xdecap_hvss 30 VGND HVSS}
     {xcap_rzp1 22 gp sp} {xdecap_vdd 30 VDD VGND}
@@ -375,10 +553,11 @@ proc risers {} {
     global pins track
     set found {}
     dict for {net items} $pins {
+        if {![dict exists $track $net]} continue
         set yt [lindex [dict get $track $net] 0]
         foreach item $items {
-            lassign $item xp yp side
-            if {$side eq "A"} { lappend found [list $xp $yt] }
+            lassign $item xp yp side width
+            if {$side eq "A"} { lappend found [list $xp $yt [expr {max($width, 0.4)}]] }
         }
     }
     return $found
@@ -391,11 +570,12 @@ proc clear {start} {
     set x $start
     foreach {lower upper} $columns { set x [column $x $mim_base $lower $upper] }
     set dry 0
+    set found [risers]
     foreach {xs net} $lanes {
-        set ys [lindex [dict get $track $net] 0]
-        foreach riser [risers] {
-            lassign $riser xp yt
-            if {$ys < $yt && abs($xs - $xp) < 0.9} { return 0 }
+        set ys [lindex [dict get $track [track_of $net]] 0]
+        foreach riser $found {
+            lassign $riser xp yt width
+            if {$ys < $yt && abs($xs - $xp) < $width / 2.0 + 0.7} { return 0 }
         }
     }
     return 1
@@ -405,23 +585,74 @@ set dry 0
 set start -1.0
 while {![clear $start]} {
     set start [expr {$start + 0.25}]
-    if {$start > 30.0} { error "no column offset clears the risers" }
+    if {$start > 60.0} { error "no column offset clears the risers" }
 }
 set x $start
 foreach {lower upper} $columns {
     set x [column $x $mim_base $lower $upper]
 }
 
-# Channel: one metal2 track a net, metal3 risers from the devices, metal4 drops from the MIMs
+# The two VGND tracks joined beyond every pin
+set far -1e9
+dict for {net found} $pins {
+    foreach item $found { set far [expr {max($far, [lindex $item 0])}] }
+}
+pin VGND [expr {$far + 4.0}] [lindex [dict get $track VGND_top] 0] A 4.0
+pin VGND_top [expr {$far + 4.0}] [lindex [dict get $track VGND_top] 0] A 4.0
+
+# xr plate on metal4 over the pairs and the switches: the shunt's xr lands on it from below
+# through via3, the other xr drains rise into it on metal3 and land through via3.
+set plate_x1 1e9; set plate_x2 -1e9; set plate_y1 1e9
+foreach item [dict get $pins xr] {
+    lassign $item xp yp side width device
+    set plate_x1 [expr {min($plate_x1, $xp - $width / 2.0)}]
+    set plate_x2 [expr {max($plate_x2, $xp + $width / 2.0)}]
+    set plate_y1 [expr {min($plate_y1, $yp - $strap / 2.0)}]
+}
+rect m4 $plate_x1 $plate_y1 $plate_x2 $plate_top
+set height [expr {$plate_top - $plate_y1}]
+set pairs {}
+foreach item [dict get $pins xr] {
+    lassign $item xp yp side width device
+    if {$side eq "P"} {
+        set y1 [expr {$yp + $strap / 2.0}]
+        rect m3 [expr {$xp - $width / 2.0}] [expr {$y1 - 0.1}] [expr {$xp + $width / 2.0}] [expr {$y1 + 1.6}]
+        viaarray $device xr lift via3 [expr {$xp - $width / 2.0 + 0.05}] [expr {$y1 + 0.1}] [expr {$xp + $width / 2.0 - 0.05}] [expr {$y1 + 1.5}]
+        conductor $device xr riser m3 $width 1.6
+        if {[string match xrz* $device]} { lappend pairs $xp }
+    }
+}
+# the shunt and the series switch reach the farther pair along the plate
+foreach item [dict get $pins xr] {
+    lassign $item xp yp side width device
+    if {![string match xrz* $device]} {
+        set reach 0.0
+        foreach xq $pairs { set reach [expr {max($reach, abs($xp - $xq))}] }
+        conductor $device xr plate m4 $height $reach
+    }
+}
+box values [u [expr {$plate_x1 + 1.0}]] [u [expr {$plate_top - 1.0}]] [u [expr {$plate_x1 + 1.2}]] [u [expr {$plate_top - 0.8}]]
+label xr c metal4
+
+# Channel: one metal2 track a net, metal3 risers from the devices, metal4 drops from the MIMs.
+# A wide riser lands on its track through a via2 array across the track.
 
 dict for {net found} $pins {
+    if {$net eq "xr"} continue
     if {![dict exists $track $net]} { error "net $net has no track" }
     lassign [dict get $track $net] yt width
     set xs {}
     foreach item $found {
-        lassign $item xp yp side
-        lappend xs $xp
-        if {$side eq "A"} {
+        lassign $item xp yp side size device
+        lappend xs [expr {$xp - $size / 2.0}] [expr {$xp + $size / 2.0}]
+        if {$side eq "A" && $size > 0} {
+            set half [expr {$size / 2.0}]
+            rect m3 [expr {$xp - $half}] [expr {min($yp, $yt - $width / 2.0)}] [expr {$xp + $half}] [expr {max($yp, $yt + $width / 2.0)}]
+            set device [expr {$device eq "" ? "link" : $device}]
+            viaarray $device $net landing via2 [expr {$xp - $half + 0.05}] [expr {$yt - $width / 2.0 + 0.1}] \
+                [expr {$xp + $half - 0.05}] [expr {$yt + $width / 2.0 - 0.1}]
+            conductor $device $net riser m3 $size [expr {abs($yt - $yp)}]
+        } elseif {$side eq "A"} {
             rect m3 [expr {$xp - 0.2}] $yp [expr {$xp + 0.2}] $yt
             stack $xp $yt m2 m3
         } else {
@@ -446,7 +677,7 @@ foreach net {OUT RXN PG NG DP XN TX SLEEP HVDD HVSS VDD VGND} {
     port make $index
 }
 dict for {net found} $pins {
-    if {[lsearch {OUT RXN PG NG DP XN TX SLEEP HVDD HVSS VDD VGND} $net] >= 0} continue
+    if {[lsearch {OUT RXN PG NG DP XN TX SLEEP HVDD HVSS VDD VGND VGND_top xr} $net] >= 0} continue
     lassign [dict get $track $net] yt width
     set xp [lindex $found 0 0]
     box values [u [expr {$xp - 0.1}]] [u [expr {$yt - 0.1}]] [u [expr {$xp + 0.1}]] [u [expr {$yt + 0.1}]]
@@ -455,5 +686,10 @@ dict for {net found} $pins {
 
 select top cell
 file mkdir build/layout
+set stream [open build/layout/np_core.wiring w]
+puts $stream "# wiring record of np_core, written by layout/np_core.tcl"
+puts $stream "# cut DEVICE NET STAGE LAYER CUTS X1 Y1 X2 Y2 | metal DEVICE NET STAGE LAYER WIDTH LENGTH | ring DEVICE NET KIND X1 Y1 X2 Y2"
+foreach line $record { puts $stream $line }
+close $stream
 gds write build/layout/np_core.gds
 quit -noprompt
