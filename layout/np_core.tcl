@@ -113,9 +113,9 @@ proc stack {x y from to} {
 # plate over the device, the source from a riser of width `side` right of the device.
 # Returns the footprint {x1 y1 x2 y2}.
 
-set strap 1.6
+set strap 2.4
 
-proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0}} {
+proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0} {narrow 0}} {
     global strap
     set finger [expr {$w / double($nf)}]
     set thin [expr {$l < 0.3}]
@@ -128,7 +128,7 @@ proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0}} {
     }
     set offset [expr {$alternate ? 0.0 : ($pfet ? 0.18 : 0.155)}]
     set gap [expr {$pfet ? 0.235 : 0.19}]
-    set below [expr {$wide ? 0.9 + $strap : 1.5}]
+    set below [expr {$wide ? 0.45 + $strap : 1.5}]
 
     # origin placed so that the footprint starts at x, y
     set x0 [expr {-$nf / 2.0 * $pitch}]
@@ -176,7 +176,7 @@ proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0}} {
 
     # strips: the generator's mcon column, a via1 column and metal2 on to the strap
     set upper [expr {$ydt + 0.45}]
-    set lower [expr {$ydb - 0.9}]
+    set lower [expr {$ydb - 0.45}]
     set contacts [expr {int(floor(($finger + 0.02) / 0.36 + 1e-6))}]
     for {set index 0} {$index <= $nf} {incr index} {
         set xs [expr {$x0 + $index * $pitch}]
@@ -185,9 +185,10 @@ proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0}} {
         rect m1 [expr {$xs - 0.13}] $ydb [expr {$xs + 0.13}] $ydt
         rect m2 [expr {$xs - 0.13}] $ydb [expr {$xs + 0.13}] $ydt
         viaarray $name $net strip via1 [expr {$xs - 0.13}] [expr {$ydb + 0.1}] [expr {$xs + 0.13}] [expr {$ydt - 0.1}]
-        # current enters along the strip, so its mean path is half the finger, on metal1 and metal2
-        conductor $name $net finger m1 0.26 [expr {$finger / 2.0}]
-        conductor $name $net finger m2 0.26 [expr {$finger / 2.0}]
+        # Current enters evenly along the strip and leaves at one end, which dissipates as a third
+        # of the strip's resistance, on metal1 and metal2 together.
+        conductor $name $net finger m1 0.26 [expr {$finger / 3.0}]
+        conductor $name $net finger m2 0.26 [expr {$finger / 3.0}]
         if {$index % 2} {
             rect m2 [expr {$xs - 0.13}] [expr {$ydt - 0.05}] [expr {$xs + 0.13}] $upper
             conductor $name $net lead m2 0.26 [expr {$upper - $ydt}]
@@ -202,17 +203,21 @@ proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0}} {
     set right [expr {$xn + 0.13}]
     rect m2 $left $upper $right [expr {$upper + $strap}]
     rect m3 [expr {$x0 - 0.05}] $upper $right [expr {$upper + $strap}]
-    viaarray $name $drain strap via2 $x0 [expr {$upper + 0.1}] [expr {$right - 0.05}] [expr {$upper + $strap - 0.1}]
+    viaarray $name $drain rise via2 $x0 [expr {$upper + 0.1}] [expr {$right - 0.05}] [expr {$upper + $strap - 0.1}]
     conductor $name $drain strap m2 [expr {$right - $left}] [expr {$strap / 2.0}]
     set width [expr {$right - $x0 + 0.05}]
     set kind [expr {$drain eq "xr" ? "P" : "A"}]
-    pin $drain [expr {($x0 - 0.05 + $right) / 2.0}] [expr {$upper + $strap / 2.0}] $kind $width $name
+    if {$narrow > 0} {
+        pin $drain [expr {$x0 - 0.05 + $narrow / 2.0}] [expr {$upper + $strap / 2.0}] $kind $narrow $name
+    } else {
+        pin $drain [expr {($x0 - 0.05 + $right) / 2.0}] [expr {$upper + $strap / 2.0}] $kind $width $name
+    }
 
     # source strap and plate below, to a riser on the right
     set base [expr {$lower - $strap}]
     rect m2 $left $base $right $lower
     rect m3 [expr {$x0 - 0.05}] $base $right $lower
-    viaarray $name $source strap via2 $x0 [expr {$base + 0.1}] [expr {$right - 0.05}] [expr {$lower - 0.1}]
+    viaarray $name $source rise via2 $x0 [expr {$base + 0.1}] [expr {$right - 0.05}] [expr {$lower - 0.1}]
     conductor $name $source strap m2 [expr {$right - $left}] [expr {$strap / 2.0}]
 
     # xr below (the shunt): via3 onto a metal4 plate that rises over the device into the xr plate
@@ -309,9 +314,10 @@ proc row {x y devices} {
     set boxes {}
     set previous {}
     foreach device $devices {
-        lassign $device name generator w l nf gate drain source wide side
+        lassign $device name generator w l nf gate drain source wide side top
         if {$wide eq ""} { set wide 0; set side 2.0 }
-        set found [mos $name $generator $w $l $nf $x $y $gate $drain $source $wide $side]
+        if {$top eq ""} { set top 0 }
+        set found [mos $name $generator $w $l $nf $x $y $gate $drain $source $wide $side $top]
         if {$wide && [llength $previous]} {
             lassign $previous last net right
             if {$net eq $source && $source ne "xr"} {
@@ -376,25 +382,31 @@ set x [expr {[lindex $group 2] + $gap}]
 set group [ringed mvp HVSS $x $base 1.5 {{xmn nfet_g5v0d10v5 24 0.5 4 NG OUT HVSS 1 3.0}} mn]
 set x [expr {[lindex $group 2] + $gap}]
 
-set group [nwell_group mvn DP $x 1.5 {{xrzp_driver pfet_g5v0d10v5 24 0.5 4 VGND gp DP 1 2.0}} dp]
+set group [nwell_group mvn DP $x 1.5 {{xrzp_driver pfet_g5v0d10v5 24 0.5 4 VGND gp DP 1 2.0 1.0}} dp]
 set x [expr {[lindex $group 2] + $gap}]
 
-# Pairs and RZN's driver: three isolated p-wells in one deep n-well at GND, inside a substrate
-# ring. RZN's xr device sits next to RZP's, on the side of the shunt.
+# Pairs, RZN's driver and the shunt: four p-wells in one deep n-well at GND, inside a substrate
+# ring. The shunt's p-well at GND sits between the pairs' wells, beside both xr devices, so that
+# the return current crosses little of the xr plate.
 
 set band 3.0
 set dnwell_x1 [expr {$x + $outer + $tapwidth}]
 set x [expr {$dnwell_x1 + $band + 1.2}]
 set wells {}
 foreach {net devices} {
-    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 8 VGND gn XN 1 2.0}}
-    sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp 1 1.0}
-        {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp 1 2.0}
-        {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp 1 2.0}}
-    sn {{xrzn_xr nfet_g5v0d10v5 44 0.5 8 gn xr sn 1 2.0}
-        {xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn 1 2.0}}
+    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 8 VGND gn XN 1 2.0 1.0}}
+    sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp 1 1.0 1.0}
+        {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp 1 1.0}
+        {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp 1 1.0}}
+    VGND {{xshunt nfet_01v8 240 0.15 48 shunt_gate VGND xr 1 0}}
+    sn {{xrzn_xr nfet_g5v0d10v5 44 0.5 8 gn xr sn 1 1.0}
+        {xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn 1 1.0}}
 } {
-    set group [ringed mvp $net $x [expr {$base + $band + 1.2 + $outer + $tapwidth}] 1.5 $devices [string tolower $net]]
+    if {$net eq "VGND"} {
+        set group [ringed p $net $x [expr {$base + $band + 1.2 + $outer + $tapwidth}] 1.0 $devices shunt]
+    } else {
+        set group [ringed mvp $net $x [expr {$base + $band + 1.2 + $outer + $tapwidth}] 1.5 $devices [string tolower $net]]
+    }
     lappend wells $group
     set x [expr {[lindex $group 2] + 1.2 + 2.5 + 1.2}]
 }
@@ -414,13 +426,12 @@ lappend rings [list mvp HVSS [expr {$dx1 - $outer - $tapwidth}] [expr {$dy1 - $o
 set x [expr {$dx2 + $outer + $tapwidth + $gap}]
 
 # 1.8 V switches and their drivers: p-well at GND in a deep n-well at VDD, inside a substrate
-# ring. The shunt comes first, next to the pairs, its xr below it and its source up to VGND.
+# ring.
 
 set lv_x1 [expr {$x + $outer + $tapwidth}]
 set x [expr {$lv_x1 + $band + 1.2}]
 set lv_y [expr {$base + $band + 1.2 + $outer + $tapwidth}]
 set pwell [ringed p VGND $x $lv_y 1.0 {
-    {xshunt nfet_01v8 240 0.15 48 shunt_gate VGND xr 1 0}
     {xseries nfet_01v8 50 0.15 10 series_gate xr RXN 1 2.0}
     {xnor_n1 nfet_01v8 1 0.15 1 TX receive VGND}
     {xnor_n2 nfet_01v8 1 0.15 1 SLEEP receive VGND}
@@ -585,7 +596,7 @@ set dry 0
 set start -1.0
 while {![clear $start]} {
     set start [expr {$start + 0.25}]
-    if {$start > 60.0} { error "no column offset clears the risers" }
+    if {$start > 150.0} { error "no column offset clears the risers" }
 }
 set x $start
 foreach {lower upper} $columns {
@@ -603,6 +614,7 @@ pin VGND_top [expr {$far + 4.0}] [lindex [dict get $track VGND_top] 0] A 4.0
 # xr plate on metal4 over the pairs and the switches: the shunt's xr lands on it from below
 # through via3, the other xr drains rise into it on metal3 and land through via3.
 set plate_x1 1e9; set plate_x2 -1e9; set plate_y1 1e9
+foreach item $rings { set plate_y1 [expr {min($plate_y1, [lindex $item 3])}] }
 foreach item [dict get $pins xr] {
     lassign $item xp yp side width device
     set plate_x1 [expr {min($plate_x1, $xp - $width / 2.0)}]
