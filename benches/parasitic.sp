@@ -14,6 +14,7 @@ vfire fire_drv 0 pwl(0 0 600n 0 600.3n {vdd} 620n {vdd} 620.3n 0
 * floating gates start off
 .ic v(xdut.xcore.gp)=0 v(xdut.xcore.sp)=0 v(xdut.xcore.gn)={hvss} v(xdut.xcore.sn)=0
 
+.include rings.inc
 .include tubs.inc
 .include probes.inc
 

@@ -2,8 +2,26 @@
 * Each element reaches the core's inner nets by their instance path (xdut.xcore.sp), which
 * ngspice joins to the net inside the subcircuit.
 
-* Areas and perimeters are the drawn ones, measured on the GDS that layout/np_core.tcl writes
-* (wells and deep n-wells by KLayout, n+ and p+ diffusions from the extracted ad and as).
+* Areas, perimeters and tie resistances are the drawn ones, from rings.inc, which measure.wiring
+* writes from the layout's record. An n-well's or deep n-well's junction with the substrate takes
+* the outline of its n-well. n+ and p+ diffusions come from the extracted ad and as.
+
+* Each well and the substrate beside it reach their rails through their tap rings' resistance. The
+* extracted devices keep their bodies on the nets themselves, so only the tub junctions and the
+* bipolars below see these ties.
+rtie_hv_dnw hv_dnw vgnd {r_ring_hv_dnw}
+rtie_hv_sub hv_sub hvss {r_ring_hv_sub}
+rtie_sp sp_well xdut.xcore.sp {r_ring_sp}
+rtie_sn sn_well xdut.xcore.sn {r_ring_sn}
+rtie_xn xn_well xdut.xn {r_ring_xn}
+rtie_shunt shunt_well vgnd {r_ring_shunt}
+rtie_lv_pw lv_pw vgnd {r_ring_lv_pw}
+rtie_lv_dnw lv_dnw vdd {r_ring_lv_dnw}
+rtie_lv_sub lv_sub hvss {r_ring_lv_sub}
+rtie_dp dp_well xdut.dp {r_ring_dp}
+rtie_dp_sub dp_sub hvss {r_ring_dp_sub}
+rtie_mp mp_well hvdd {r_ring_mp}
+rtie_mp_sub mp_sub hvss {r_ring_mp_sub}
 
 * Tub diode models
 * The kit's cards for these junctions (diode_pw2dn, diode_ps2dn, and the n-well card diode_pd2nw)
@@ -34,41 +52,41 @@
 + bv={16.848/sw_func_nw_pw_cj} ibv=0.00106 trs=0 eg=1.17 xti=5.2 tref=30
 + tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
 
-* isolated p-wells to their deep n-well at VGND
-dtub_sp xdut.xcore.sp vgnd np_pw2dn area=636.6 pj=104.2
-dtub_sn xdut.xcore.sn vgnd np_pw2dn area=504.8 pj=91.5
-dtub_xn xdut.xn vgnd np_pw2dn area=237.5 pj=61.7
+* p-wells to the deep n-well at VGND that holds them
+dtub_sp sp_well hv_dnw np_pw2dn area={a_sp} pj={p_sp}
+dtub_sn sn_well hv_dnw np_pw2dn area={a_sn} pj={p_sn}
+dtub_xn xn_well hv_dnw np_pw2dn area={a_xn} pj={p_xn}
+dtub_shunt shunt_well hv_dnw np_pw2dn area={a_shunt} pj={p_shunt}
 
 * deep n-wells to the substrate
-* the HV deep n-well at VGND holds the three p-wells
-dtub_hv_dnw hvss vgnd np_ps2dn area=2112.9 pj=221.0
-* the LV deep n-well at VDD holds the switches, their logic and the VDD gate capacitors over its
-* p-well at VGND
-dtub_lv_pw vgnd vdd np_pw2dn area=6037.7 pj=686.4
-dtub_lv_dnw hvss vdd np_ps2dn area=8457.3 pj=763.9
+dtub_hv_dnw hv_sub hv_dnw np_ps2dn area={a_hv_dnw} pj={p_hv_dnw}
+* the LV deep n-well at VDD holds the series switch, the logic and the VDD gate capacitors over
+* its p-well at VGND
+dtub_lv_pw lv_pw lv_dnw np_pw2dn area={a_lv_pw} pj={p_lv_pw}
+dtub_lv_dnw lv_sub lv_dnw np_ps2dn area={a_lv_dnw} pj={p_lv_dnw}
 
 * n-wells on the substrate: RZP's driver on DP, MP on HVDD
-dtub_dp hvss xdut.dp np_nw2ps area=171.5 pj=52.6
-dtub_mp hvss hvdd np_nw2ps area=223.1 pj=60.1
+dtub_dp dp_sub dp_well np_nw2ps area={a_dp} pj={p_dp}
+dtub_mp mp_sub mp_well np_nw2ps area={a_mp} pj={p_mp}
 
 * vertical NPNs: each n+ diffusion in an isolated p-well is an emitter, the p-well the base and the
-* deep n-well tie the collector
+* deep n-well the collector
 * One kit device has a 1 um by 1 um emitter, so m is the diffusion's area in square microns (the
 * drawn n+ area). A source diffusion tied to its own well has no NPN, since its emitter is the
 * base. Note that each copy brings the kit device's own base-collector capacitance, so the
 * p-wells carry more capacitance to VGND here than drawn.
-xnpn_sp_out vgnd xdut.xcore.sp out hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=4.64
-xnpn_sp_xr vgnd xdut.xcore.sp xdut.xcore.xr hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=11.6
-xnpn_sp_gp vgnd xdut.xcore.sp xdut.xcore.gp hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.58
-xnpn_sn_out vgnd xdut.xcore.sn out hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=10.44
-xnpn_sn_xr vgnd xdut.xcore.sn xdut.xcore.xr hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=6.38
-xnpn_xn_gn vgnd xdut.xn xdut.xcore.gn hvss sky130_fd_pr__npn_05v5_W1p00L1p00 m=5.8
+xnpn_sp_out hv_dnw sp_well out hv_sub sky130_fd_pr__npn_05v5_W1p00L1p00 m=4.64
+xnpn_sp_xr hv_dnw sp_well xdut.xcore.xr hv_sub sky130_fd_pr__npn_05v5_W1p00L1p00 m=11.6
+xnpn_sp_gp hv_dnw sp_well xdut.xcore.gp hv_sub sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.58
+xnpn_sn_out hv_dnw sn_well out hv_sub sky130_fd_pr__npn_05v5_W1p00L1p00 m=10.44
+xnpn_sn_xr hv_dnw sn_well xdut.xcore.xr hv_sub sky130_fd_pr__npn_05v5_W1p00L1p00 m=6.38
+xnpn_xn_gn hv_dnw xn_well xdut.xcore.gn hv_sub sky130_fd_pr__npn_05v5_W1p00L1p00 m=5.8
 
 * substrate PNP at RZP's driver: its p+ drain on gp is the emitter, its n-well on DP the base
 * The kit device has a 3.4 um by 3.4 um emitter, so m is the drawn drain's 3.48 um2 over 11.56 um2.
 * Its emitter junction sits beside the driver's own drain junction, so the forward charge at gp
 * is counted twice in this bench, which is the pessimistic side.
-xpnp_gp hvss xdut.dp xdut.xcore.gp sky130_fd_pr__pnp_05v5_W3p40L3p40 m=0.301
+xpnp_gp dp_sub dp_well xdut.xcore.gp sky130_fd_pr__pnp_05v5_W3p40L3p40 m=0.301
 
 * collector currents of the bipolars
 .save @q.xnpn_sp_out.qsky130_fd_pr__npn_05v5_w1p00l1p00[ic]

@@ -362,11 +362,17 @@ set x 0.0
 set gap 8.0
 set outer 2.5
 
+# wells in the record, for the tub junctions of the parasitic bench
+proc well {name x1 y1 x2 y2} {
+    remark well $name [rounded $x1] [rounded $y1] [rounded $x2] [rounded $y2]
+}
+
 proc nwell_group {kind net x margin devices name} {
     global base outer tapwidth
     set group [ringed $kind $net [expr {$x + $outer + $tapwidth}] $base $margin $devices $name]
     lassign $group x1 y1 x2 y2
     rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    well $name [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
     set sx1 [expr {$x1 - $outer - $tapwidth}]
     set sy1 [expr {$y1 - $outer - $tapwidth}]
     set sx2 [expr {$x2 + $outer + $tapwidth}]
@@ -415,8 +421,10 @@ set dnwell [list $dnwell_x1 [expr {$base + $outer + $tapwidth}] [expr {$x2 + 1.2
 lassign $dnwell dx1 dy1 dx2 dy2
 rect dnwell $dx1 $dy1 $dx2 $dy2
 rect nwell [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}]
-foreach group $wells {
+well hv_dnw [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}]
+foreach group $wells name {xn sp shunt sn} {
     lassign $group x1 y1 x2 y2
+    well $name [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.2}]
     box values [u [expr {$x1 - 1.2}]] [u [expr {$y1 - 1.2}]] [u [expr {$x2 + 1.2}]] [u [expr {$y2 + 1.2}]]
     erase nwell
 }
@@ -455,6 +463,8 @@ set lv [list $lv_x1 [expr {$base + $outer + $tapwidth}] [expr {$bx2 + 1.2 + $ban
 lassign $lv dx1 dy1 dx2 dy2
 rect dnwell $dx1 $dy1 $dx2 $dy2
 rect nwell [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}]
+well lv_dnw [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}]
+well lv_pw [expr {$px1 - 1.2}] [expr {$py1 - 1.2}] [expr {$px2 + 1.2}] [expr {$py2 + 1.2}]
 box values [u [expr {$px1 - 1.2}]] [u [expr {$py1 - 1.2}]] [u [expr {$px2 + 1.2}]] [u [expr {$py2 + 1.2}]]
 erase nwell
 lappend rings [list n VDD [expr {$dx1 + 0.8}] [expr {$dy1 + 0.8}] [expr {$dx2 - 0.8}] [expr {$dy2 - 0.8}] lv_dnw]
@@ -700,7 +710,7 @@ select top cell
 file mkdir build/layout
 set stream [open build/layout/np_core.wiring w]
 puts $stream "# wiring record of np_core, written by layout/np_core.tcl"
-puts $stream "# cut DEVICE NET STAGE LAYER CUTS X1 Y1 X2 Y2 | metal DEVICE NET STAGE LAYER WIDTH LENGTH | ring DEVICE NET KIND X1 Y1 X2 Y2"
+puts $stream "# cut DEVICE NET STAGE LAYER CUTS X1 Y1 X2 Y2 | metal DEVICE NET STAGE LAYER WIDTH LENGTH | ring DEVICE NET KIND X1 Y1 X2 Y2 | well NAME X1 Y1 X2 Y2"
 foreach line $record { puts $stream $line }
 close $stream
 gds write build/layout/np_core.gds

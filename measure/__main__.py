@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from . import channel, core, netlist, parasitic, rawfile, waves
+from . import channel, core, netlist, parasitic, rawfile, waves, wiring
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -60,6 +60,8 @@ def figures(bench, vectors, devices, params):
         found.update(channel.receive_vgs(vectors, params))
         found.update(channel.hazards(vectors, devices, params, notes))
         found.update(parasitic.injection(vectors, devices, params["vdd"]))
+        if bench == "burst":
+            found.update(wiring.figures(vectors, devices, params["vdd"], notes=notes))
         if bench == "parasitic":
             found.update(parasitic.collector_charge(vectors, devices, params["vdd"]))
     elif bench == "wake":

@@ -7,7 +7,7 @@ extracted layout), whose devices are renumbered, so every device is found by its
 import argparse
 import sys
 
-from . import channel, netlist, parasitic
+from . import channel, netlist, parasitic, wiring
 
 PINS = ["up", "down", "rzp", "rzn", "tx", "sleep", "sleep_req", "out", "rxn", "hvdd", "hvss", "vdd", "vgnd",
         *(channel.CORE + node for node in ("gp", "sp", "gn", "sn"))]
@@ -26,6 +26,7 @@ def vectors(devices):
     for device in channel.isolated_nfets(devices):
         saved += [f"@m.{device.name}.m{device.model}[{quantity}]" for quantity in ("ibd", "ibs")]
     saved += parasitic.injection_vectors(devices)
+    saved += wiring.probe_vectors(devices)
     return list(dict.fromkeys(saved))
 
 
