@@ -323,13 +323,67 @@ def rings_include(record=RECORD):
     return "\n".join(lines) + "\n"
 
 
+# The burst with the wiring lumped in, outside CI
+
+def lumped_core(text, devices, terminals):
+    """np_core's subcircuit text with each switch terminal's wiring resistance put in series.
+
+    devices come from the flattened run deck, so their names (xdut.xcore.x12) give the local
+    instance names (X12) in the subcircuit. Each finger's diffusion on a terminal's net moves to a
+    node of its own, joined to the net through the terminal's resistance; bodies stay on the nets.
+    """
+    fingers = switch_devices(devices)
+    local = {device.name.rsplit(".", 1)[1].lower(): name for name, group in fingers.items() for device in group}
+    lines, added, moved = [], [], set()
+    inside = False
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() == "np_core"
+        if inside and words and words[0].lower() in local:
+            name = local[words[0].lower()]
+            nets = [item for path in PATHS.values() for item in path if item[0] == name][0][1:]
+            for position in (1, 3):
+                net = words[position]
+                match = [item for item in nets if item.lower() == net.lower()]
+                if not match:
+                    raise WiringError(f"{words[0]} ({name}) has no recorded terminal on {net}")
+                words[position] = f"{net}_{name}"
+                moved.add((name, match[0], net))
+            line = " ".join(words)
+        if inside and words and words[0].lower() == ".ends":
+            for name, net, spelled in sorted(moved):
+                lines_of = terminal(terminals, name, net)
+                members = [path for path in PATHS.values() if path[0][0] == name or any(item[0] == name for item in path)][0]
+                if len(members) > 1 and net == members[0][2]:
+                    lines_of = [entry for entry in lines_of if entry[0] not in BRIDGED]
+                added.append(f"rwire_{name}_{net} {spelled}_{name} {spelled} {resistance(lines_of):.5g}")
+            lines += added
+            inside = False
+        lines.append(line)
+    if not added:
+        raise WiringError("the deck has no np_core subcircuit with switch devices")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.wiring")
-    parser.add_argument("command", choices=["rings", "paths"])
+    parser.add_argument("command", choices=["rings", "paths", "lumped"])
     parser.add_argument("record", nargs="?", default=RECORD)
+    parser.add_argument("--run", help="lumped: a burst run folder, whose cells.spice gets the resistances")
     args = parser.parse_args(argv)
     try:
-        if args.command == "rings":
+        if args.command == "lumped":
+            if not args.run:
+                parser.error("lumped needs --run")
+            from . import netlist
+            terminals, _ = read_record(args.record)
+            cells = os.path.join(args.run, "cells.spice")
+            with open(cells) as stream:
+                text = stream.read()
+            devices = netlist.devices(os.path.join(args.run, "run.sp"))
+            sys.stdout.write(lumped_core(text, devices, terminals))
+        elif args.command == "rings":
             sys.stdout.write(rings_include(args.record))
         else:
             terminals, rings = read_record(args.record)

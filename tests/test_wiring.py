@@ -211,3 +211,27 @@ def test_drawn_shunt_path_and_every_ring_are_recorded():
     assert set(rings) >= {"ring_mp", "ring_mp_sub", "ring_mn", "ring_dp", "ring_dp_sub", "ring_hv_dnw", "ring_hv_sub",
                           "ring_lv_pw", "ring_lv_dnw", "ring_lv_sub", "ring_sp", "ring_sn", "ring_xn", "ring_shunt"}
     assert set(wells) == {"mp", "dp", "hv_dnw", "xn", "sp", "shunt", "sn", "lv_dnw", "lv_pw"}
+
+
+def test_lumped_core_puts_each_terminal_in_series(tmp_path, monkeypatch):
+    # one finger of the shunt and one of the series switch, with drain and source swapped on the shunt
+    from measure.netlist import Device
+    text = ".subckt np_core OUT RXN VGND\nX7 VGND shunt_gate xr VGND sky130_fd_pr__nfet_01v8 w=5\n" \
+           "X8 xr series_gate RXN VGND sky130_fd_pr__nfet_01v8 w=5\n.ends np_core\n"
+    record = "cut xshunt xr strap via2 10 0 0 1 1\ncut xshunt VGND strap via2 5 0 0 1 1\n" \
+             "cut xseries xr strap via2 2 0 0 1 1\ncut xseries RXN strap via2 1 0 0 1 1\n"
+    terminals, _ = wiring.read_record(write(tmp_path, record))
+    model = "sky130_fd_pr__nfet_01v8"
+    devices = [Device("xdut.xcore.x7", model, ["vgnd", "xdut.xcore.shunt_gate", "xdut.xcore.xr", "vgnd"]),
+               Device("xdut.xcore.x8", model, ["xdut.xcore.xr", "xdut.xcore.series_gate", "rxn", "vgnd"])]
+    found = {"xshunt": devices[:1], "xseries": devices[1:]}
+    monkeypatch.setattr(wiring, "switch_devices", lambda _: found)
+    result = wiring.lumped_core(text, devices, terminals)
+    assert "X7 VGND_xshunt shunt_gate xr_xshunt VGND" in result
+    assert "X8 xr_xseries series_gate RXN_xseries VGND" in result
+    assert "rwire_xshunt_VGND VGND_xshunt VGND 0.682" in result
+    assert "rwire_xshunt_xr xr_xshunt xr 0.341" in result
+    assert "rwire_xseries_RXN RXN_xseries RXN 3.41" in result
+    assert result.index("rwire_") < result.index(".ends")
+    with pytest.raises(wiring.WiringError):
+        wiring.lumped_core(text.replace("np_core", "other"), devices, terminals)
