@@ -388,7 +388,7 @@ set x [expr {[lindex $group 2] + $gap}]
 set group [ringed mvp HVSS $x $base 1.5 {{xmn nfet_g5v0d10v5 24 0.5 4 NG OUT HVSS 1 3.0}} mn]
 set x [expr {[lindex $group 2] + $gap}]
 
-set group [nwell_group mvn DP $x 1.5 {{xrzp_driver pfet_g5v0d10v5 24 0.5 4 VGND gp DP 1 2.0 1.0}} dp]
+set group [nwell_group mvn DP $x 1.5 {{xrzp_driver pfet_g5v0d10v5 24 0.5 4 VGND gp DP 1 3.0}} dp]
 set x [expr {[lindex $group 2] + $gap}]
 
 # Pairs, RZN's driver and the shunt: four p-wells in one deep n-well at GND, inside a substrate
@@ -400,13 +400,13 @@ set dnwell_x1 [expr {$x + $outer + $tapwidth}]
 set x [expr {$dnwell_x1 + $band + 1.2}]
 set wells {}
 foreach {net devices} {
-    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 8 VGND gn XN 1 2.0 1.0}}
-    sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp 1 1.0 1.0}
-        {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp 1 1.0}
-        {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp 1 1.0}}
+    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 8 VGND gn XN 1 4.0}}
+    sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp 1 2.5}
+        {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp 1 2.0}
+        {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp 1 2.0}}
     VGND {{xshunt nfet_01v8 240 0.15 48 shunt_gate VGND xr 1 0}}
-    sn {{xrzn_xr nfet_g5v0d10v5 44 0.5 8 gn xr sn 1 1.0}
-        {xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn 1 1.0}}
+    sn {{xrzn_xr nfet_g5v0d10v5 44 0.5 8 gn xr sn 1 2.0}
+        {xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn 1 2.0}}
 } {
     if {$net eq "VGND"} {
         set group [ringed p $net $x [expr {$base + $band + 1.2 + $outer + $tapwidth}] 1.0 $devices shunt]
@@ -534,15 +534,14 @@ foreach item $rings {
 set plate_top [expr {$row_top + 1.0}]
 set channel [expr {$plate_top + 2.0}]
 
-# Track order, from the devices up: nets of the devices only, then nets that reach the MIMs.
-# VGND and OUT carry the shunt's and the output's currents, so they sit nearest the devices on
-# the widest tracks. Each floating gate runs beside its own common node and away from OUT and
-# the rails.
+# Track order, from the devices up. VGND carries the shunt's current and sits nearest the
+# devices. The gate drivers' rails, the floating gates and their common nodes come next, so that
+# the drivers' risers stay short. Each floating gate runs between its own common node and the
+# other gate, under OUT, whose risers cross them on metal3 for a few femtofarads.
 set tracks {
-    VGND 6.0 OUT 12.0 RXN 1.0 PG 0.5 NG 0.5 DP 1.0 XN 1.0 TX 0.5 SLEEP 0.5
+    VGND 6.0 DP 2.0 sp 1.0 gp 1.0 gn 1.0 sn 1.0 XN 2.0 OUT 12.0 RXN 1.0 PG 0.5 NG 0.5 TX 0.5 SLEEP 0.5
     series_gate 0.5 shunt_gate 0.5 receive 0.5 transmit 0.5 nor_mid 0.5
     HVDD 4.0 HVSS 4.0 VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND_top 4.0
-    sp 0.5 gp 0.5 gn 0.5 sn 0.5
 }
 set level $channel
 set track [dict create]
@@ -596,7 +595,7 @@ proc clear {start} {
         set ys [lindex [dict get $track [track_of $net]] 0]
         foreach riser $found {
             lassign $riser xp yt width
-            if {$ys < $yt && abs($xs - $xp) < $width / 2.0 + 0.7} { return 0 }
+            if {$ys <= $yt && abs($xs - $xp) < $width / 2.0 + 0.7} { return 0 }
         }
     }
     return 1

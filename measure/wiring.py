@@ -8,9 +8,10 @@ Each terminal's current is its device's channel current in the burst bench, summ
 extracted fingers, which are found by their nets and kinds. Average and rms are taken over whole
 settled cycles of the bursts (every cycle but the first of each burst, from one up command to the
 next). The average is that of the magnitude, the conservative reading for a current that flips
-direction. A channel's on-resistance is the lowest VDS over ID that the device shows while it
-carries at least a tenth of its peak current in those cycles, which is the fully-on channel at the
-tail of each edge. Ratings and resistances are those of the kit's sky130_fd_sc_hd nominal tech LEF.
+direction. A channel's on-resistance is the inverse of the highest output conductance (gds, summed
+over the fingers) that the device reaches anywhere in the run, its fully-on channel at the corner.
+That also covers the series switch, which conducts only in receive. Ratings and resistances are
+those of the kit's sky130_fd_sc_hd nominal tech LEF.
 """
 
 import argparse
@@ -208,8 +209,9 @@ def switch_devices(devices):
 
 
 def probe_vectors(devices):
-    """The .save names of every switch finger's drain current."""
-    return [f"@m.{device.name}.m{device.model}[id]" for fingers in switch_devices(devices).values() for device in fingers]
+    """The .save names of every switch finger's drain current and output conductance."""
+    return [f"@m.{device.name}.m{device.model}[{quantity}]" for fingers in switch_devices(devices).values()
+            for device in fingers for quantity in ("id", "gds")]
 
 
 def settled_cycles(vectors, vdd):
@@ -241,26 +243,17 @@ def statistics(time, flow, windows):
     return area / span, float(np.sqrt(square / span))
 
 
-def on_resistance(time, vds, current, windows, floor=0.1):
-    """Lowest VDS over ID while the current is at least `floor` of its peak in the windows."""
-    mask = np.zeros_like(time, dtype=bool)
-    for start, stop in windows:
-        mask |= (time >= start) & (time <= stop)
-    if mask.sum() < 2:
-        raise FigureError("fewer than two samples in the settled cycles")
-    peak = np.abs(current[mask]).max()
-    if not peak > 0:
-        raise FigureError("a switch carries no current in the settled cycles")
-    conducting = mask & (np.abs(current) >= floor * peak)
-    return float(np.min(np.abs(vds[conducting]) / np.abs(current[conducting])))
+def on_resistance(vectors, fingers):
+    """Inverse of the highest summed gds of a switch's fingers over the run."""
+    total = sum(channel.current(vectors, device, "gds") for device in fingers)
+    if not np.all(np.isfinite(total)) or not np.max(total) > 0:
+        raise FigureError(f"{fingers[0].name} and its fingers never conduct")
+    return float(1.0 / np.max(total))
 
 
-def device_flows(vectors, fingers):
-    """Summed finger current magnitude and the drain-source voltage of a switch."""
-    total = sum(np.abs(channel.current(vectors, device, "id")) for device in fingers)
-    drain, _, source, _ = fingers[0].nodes
-    vds = voltage(vectors, drain) - voltage(vectors, source)
-    return total, vds
+def device_flow(vectors, fingers):
+    """Summed finger current magnitude of a switch."""
+    return sum(np.abs(channel.current(vectors, device, "id")) for device in fingers)
 
 
 # Figures
@@ -273,9 +266,8 @@ def figures(vectors, devices, vdd, record=RECORD, notes=None):
     found, ron = {}, {}
     worst, worst_where = 0.0, ""
     for name, group in fingers.items():
-        flow, vds = device_flows(vectors, group)
-        average, rms = statistics(time, flow, windows)
-        ron[name] = on_resistance(time, vds, flow, windows)
+        average, rms = statistics(time, device_flow(vectors, group), windows)
+        ron[name] = on_resistance(vectors, group)
         nets = [item for path in PATHS.values() for item in path if item[0] == name][0][1:]
         for net in nets:
             ratio, where = ratings(terminal(terminals, name, net), average, rms)

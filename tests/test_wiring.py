@@ -124,15 +124,32 @@ def test_average_of_the_magnitude_and_rms():
     assert rms == pytest.approx(2e-3 / np.sqrt(2), rel=1e-3)
 
 
-def test_on_resistance_is_the_lowest_vds_over_id_while_conducting():
-    # the channel falls from 100 Ohm to 20 Ohm; below a tenth of the peak current only noise is left
-    current = np.interp(TIME, [0, 500e-9, 1000e-9], [10e-3, 10e-3, 0.5e-3])
-    resistance = np.interp(TIME, [0, 400e-9, 1000e-9], [100.0, 20.0, 20.0])
-    vds = -current * resistance
-    vds[current < 0.9e-3] = 0.0
-    assert wiring.on_resistance(TIME, vds, current, [(0.0, 1000e-9)]) == pytest.approx(20.0, rel=1e-3)
+def gds_case(values):
+    from measure.netlist import Device
+    model = "sky130_fd_pr__nfet_01v8"
+    fingers = [Device(f"xdut.xcore.x{index}", model, ["a", "g", "b", "0"]) for index in range(len(values))]
+    vectors = {"time": TIME}
+    for device, value in zip(fingers, values):
+        vectors[f"@m.{device.name}.m{model}[gds]"] = value
+    return vectors, fingers
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_on_resistance_is_the_fully_on_channel_of_all_fingers(order):
+    # two fingers reach 30 and 20 mS at different times; together they peak at 40 mS
+    first = np.interp(TIME, [0, 400e-9, 600e-9, 1000e-9], [0, 30e-3, 20e-3, 0])
+    second = np.interp(TIME, [0, 400e-9, 600e-9, 1000e-9], [0, 5e-3, 20e-3, 0])
+    vectors, fingers = gds_case([first, second][::order])
+    assert wiring.on_resistance(vectors, fingers) == pytest.approx(25.0, rel=1e-3)
+
+
+def test_a_switch_that_never_conducts_or_is_not_saved_fails():
+    vectors, fingers = gds_case([np.zeros_like(TIME)])
     with pytest.raises(FigureError):
-        wiring.on_resistance(TIME, vds, np.zeros_like(TIME), [(0.0, 1000e-9)])
+        wiring.on_resistance(vectors, fingers)
+    del vectors[next(key for key in vectors if key.endswith("[gds]"))]
+    with pytest.raises(FigureError):
+        wiring.on_resistance(vectors, fingers)
 
 
 # The drawn core
