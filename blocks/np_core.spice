@@ -50,9 +50,10 @@ xrzn_driver gn VGND XN XN sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=8
 + ad=15 pd=46 as=18.75 ps=56.25
 
 * wells
-* One deep n-well at GND holds the p-wells of both pairs and of RZN's driver. At GND its
-* vertical NPN sees at most about 5 V from collector to emitter. MP and RZP's driver sit in
-* n-wells on the substrate, the LV switches in a p-well at GND in a deep n-well at VDD.
+* One deep n-well at GND holds the p-wells of both pairs and of RZN's driver, and the shunt's
+* p-well at GND between the pairs. At GND its vertical NPN sees at most about 5 V from collector
+* to emitter. MP and RZP's driver sit in n-wells on the substrate, the series switch and the
+* switch control in a p-well at GND in a deep n-well at VDD.
 
 * T/R switch
 * 240 um keeps the shunt below 80 mV at the 27 mA return peak

@@ -174,7 +174,9 @@ proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0} {narro
         return [list $x $y [expr {$xn + 2.4}] [expr {$ydt + 1.5}]]
     }
 
-    # strips: the generator's mcon column, a via1 column and metal2 on to the strap
+    # strips: the generator's mcon column, a via1 column and metal2 on to the strap, where each
+    # lead widens as far as the neighbouring strips of the other net allow
+    set lead [expr {min(1.0, 2.0 * ($pitch - 0.27))}]
     set upper [expr {$ydt + 0.45}]
     set lower [expr {$ydb - 0.45}]
     set contacts [expr {int(floor(($finger + 0.02) / 0.36 + 1e-6))}]
@@ -190,11 +192,11 @@ proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0} {narro
         conductor $name $net finger m1 0.26 [expr {$finger / 3.0}]
         conductor $name $net finger m2 0.26 [expr {$finger / 3.0}]
         if {$index % 2} {
-            rect m2 [expr {$xs - 0.13}] [expr {$ydt - 0.05}] [expr {$xs + 0.13}] $upper
-            conductor $name $net lead m2 0.26 [expr {$upper - $ydt}]
+            rect m2 [expr {$xs - $lead / 2.0}] [expr {$ydt - 0.05}] [expr {$xs + $lead / 2.0}] $upper
+            conductor $name $net lead m2 $lead [expr {$upper - $ydt}]
         } else {
-            rect m2 [expr {$xs - 0.13}] $lower [expr {$xs + 0.13}] [expr {$ydb + 0.05}]
-            conductor $name $net lead m2 0.26 [expr {$ydb - $lower}]
+            rect m2 [expr {$xs - $lead / 2.0}] $lower [expr {$xs + $lead / 2.0}] [expr {$ydb + 0.05}]
+            conductor $name $net lead m2 $lead [expr {$ydb - $lower}]
         }
     }
 
@@ -382,10 +384,10 @@ proc nwell_group {kind net x margin devices name} {
     return [list $sx1 $sy1 $sx2 $sy2]
 }
 
-set group [nwell_group mvn HVDD $x 1.5 {{xmp pfet_g5v0d10v5 50 0.5 10 PG OUT HVDD 1 3.0}} mp]
+set group [nwell_group mvn HVDD $x 1.5 {{xmp pfet_g5v0d10v5 50 0.5 10 PG OUT HVDD 1 6.0}} mp]
 set x [expr {[lindex $group 2] + $gap}]
 
-set group [ringed mvp HVSS $x $base 1.5 {{xmn nfet_g5v0d10v5 24 0.5 4 NG OUT HVSS 1 3.0}} mn]
+set group [ringed mvp HVSS $x $base 1.5 {{xmn nfet_g5v0d10v5 24 0.5 8 NG OUT HVSS 1 8.0}} mn]
 set x [expr {[lindex $group 2] + $gap}]
 
 set group [nwell_group mvn DP $x 1.5 {{xrzp_driver pfet_g5v0d10v5 24 0.5 4 VGND gp DP 1 3.0}} dp]
@@ -400,11 +402,12 @@ set dnwell_x1 [expr {$x + $outer + $tapwidth}]
 set x [expr {$dnwell_x1 + $band + 1.2}]
 set wells {}
 foreach {net devices} {
-    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 8 VGND gn XN 1 4.0}}
+    XN {{xrzn_driver nfet_g5v0d10v5 40 0.5 16 VGND gn XN 1 6.0}}
     sp {{xrzp_clamp nfet_g5v0d10v5 8 0.5 2 VGND gp sp 1 2.5}
         {xrzp_out nfet_g5v0d10v5 32 0.5 8 gp OUT sp 1 2.0}
         {xrzp_xr nfet_g5v0d10v5 80 0.5 8 gp xr sp 1 2.0}}
-    VGND {{xshunt nfet_01v8 240 0.15 48 shunt_gate VGND xr 1 0}}
+    VGND {{xshunt nfet_01v8 240 0.15 48 shunt_gate VGND xr 1 0}
+          {xseries nfet_01v8 50 0.15 20 series_gate RXN xr 1 0}}
     sn {{xrzn_xr nfet_g5v0d10v5 44 0.5 8 gn xr sn 1 2.0}
         {xrzn_out nfet_g5v0d10v5 72 0.5 8 gn OUT sn 1 2.0}}
 } {
@@ -440,7 +443,6 @@ set lv_x1 [expr {$x + $outer + $tapwidth}]
 set x [expr {$lv_x1 + $band + 1.2}]
 set lv_y [expr {$base + $band + 1.2 + $outer + $tapwidth}]
 set pwell [ringed p VGND $x $lv_y 1.0 {
-    {xseries nfet_01v8 50 0.15 10 series_gate xr RXN 1 2.0}
     {xnor_n1 nfet_01v8 1 0.15 1 TX receive VGND}
     {xnor_n2 nfet_01v8 1 0.15 1 SLEEP receive VGND}
     {xinv1_n nfet_01v8 1 0.15 1 receive transmit VGND}
@@ -539,9 +541,9 @@ set channel [expr {$plate_top + 2.0}]
 # the drivers' risers stay short. Each floating gate runs between its own common node and the
 # other gate, under OUT, whose risers cross them on metal3 for a few femtofarads.
 set tracks {
-    VGND 6.0 DP 2.0 sp 1.0 gp 1.0 gn 1.0 sn 1.0 XN 2.0 OUT 12.0 RXN 1.0 PG 0.5 NG 0.5 TX 0.5 SLEEP 0.5
+    RXN 2.0 VGND 6.0 DP 2.0 XN 3.0 sp 1.0 gp 1.0 gn 1.0 sn 1.0 OUT 12.0 HVDD 4.0 HVSS 4.0 PG 0.5 NG 0.5 TX 0.5 SLEEP 0.5
     series_gate 0.5 shunt_gate 0.5 receive 0.5 transmit 0.5 nor_mid 0.5
-    HVDD 4.0 HVSS 4.0 VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND_top 4.0
+    VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND_top 4.0
 }
 set level $channel
 set track [dict create]
