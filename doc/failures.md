@@ -382,3 +382,49 @@ None of them meets the budget at every crossing, so the design keeps 10 kOhm and
 stress margins of the NRZ edge were not rerun for the first change. The budget guards the dead clock
 against a path that turns off late. UP to PG is MP's turn-on, which widens the gap after the
 previous path, and the turn-off delays (UP to PG rising, RZP to DP falling) are 1.0 to 3.1 ns.
+
+## Wiring resistance and current density of the drawn core
+
+The extraction carries capacitance only, so each switch terminal's via arrays, straps and risers
+and each tap ring are written by `layout/np_core.tcl` to `build/layout/np_core.wiring` as they are
+drawn, and `measure.wiring` turns that record and the burst's device currents into the figures of
+the rows wiring_shunt, wiring_paths and current_rating. The figures below come from that record and
+from `signoff sim signoff/notchpulser.toml burst --corner CORNER --samples 0` on the extracted core.
+
+The first layout with via arrays drew no transistor at all, and LVS found none. The script's own
+procedures were named array, wire and snap, which replaced Tcl's array command and Magic's wire and
+snap commands that the device generators call, so every generated cell lost its diffusion and
+poly. They are now viaarray, conductor and rounded.
+
+With the shunt in the 1.8 V p-well of the deep n-well at VDD, 79 um along the xr plate from RZP's
+xr device, the shunt's xr and VGND wiring came to 0.415 Ohm against 0.3 Ohm, 0.139 Ohm of it in the
+metal4 plate. The shunt now sits in a p-well of its own at GND inside the pairs' deep n-well,
+between the RZP and RZN wells, 32 um from the farther xr device. Its straps grew to 2.4 um so that
+more via2 and via3 cuts fit, and the source strap moved up to 0.45 um below the fingers. That gave
+0.265 Ohm, and 0.276 Ohm once the RXN track went under the VGND track.
+
+RZN's driver first read 18.5% of its channel (8.1 Ohm against 44 Ohm at tt), because its gn and XN
+risers were 1 to 2 um wide and ran to tracks at the top of the channel, and MN read 6.4% at ff_cold
+(3.8 Ohm against 59 Ohm) through a 3 um source riser 88 um long. The gate drivers' rails, the
+floating gates and their common nodes now have their tracks under OUT, HVDD and HVSS sit right above
+OUT, and MN and RZN's driver are drawn with 8 and 16 shorter fingers (same width, which LVS merges),
+so their risers can be as wide as the devices. MN now reads 3.5% and RZN's driver 3.8% at ff_cold.
+
+In the first run at all corners MN's 0.26 um metal2 leads between its fingers and its straps carried
+0.94 of their rms rating at ff_cold. The leads now widen as far as the other net's strips allow
+(1 um on the 5 V devices, 0.42 um on the 1.8 V ones), and the worst ratio is 0.25.
+
+### Series switch path, missed after three attempts
+
+The series switch's wiring must stay within 5% of its channel, 9.0 to 19.5 Ohm from the corners'
+gds in the kept layout. The generator's single mcon column per strip and the via1 columns above it already come to
+about 0.37 Ohm for its 50 um, which is 4.1% of the channel at ff_cold before any strap or riser.
+
+1. In the 1.8 V p-well, 10 fingers, RXN on a 1 um track through a 2 um riser: 2.86 Ohm, 36.3% at
+   ff_cold (7.9 Ohm channel) and 23.1% at tt (first run at all corners).
+2. Beside the shunt in its p-well, 20 fingers of 2.5 um, xr down into the xr plate and RXN rising
+   over the device onto a 2 um track under VGND: 0.761 Ohm, 8.4% at ff_cold, 6.1% at tt, 6.2% at
+   ff_hot, 5.2% at ss_cold and 3.9% at ss_hot (second run at all corners, kept).
+3. As 2 with 40 fingers of 1.25 um: 0.669 Ohm from the record, 7.4% at ff_cold and 5.3% at tt
+   against the channels of the second run. The shunt's path then grows to 0.288 Ohm, so the design
+   keeps 20 fingers.
