@@ -115,7 +115,7 @@ proc stack {x y from to} {
 
 set strap 2.4
 
-proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0} {narrow 0}} {
+proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0}} {
     global strap
     set finger [expr {$w / double($nf)}]
     set thin [expr {$l < 0.3}]
@@ -209,11 +209,7 @@ proc mos {name generator w l nf x y gate drain source {wide 0} {side 2.0} {narro
     conductor $name $drain strap m2 [expr {$right - $left}] [expr {$strap / 2.0}]
     set width [expr {$right - $x0 + 0.05}]
     set kind [expr {$drain eq "xr" ? "P" : "A"}]
-    if {$narrow > 0} {
-        pin $drain [expr {$x0 - 0.05 + $narrow / 2.0}] [expr {$upper + $strap / 2.0}] $kind $narrow $name
-    } else {
-        pin $drain [expr {($x0 - 0.05 + $right) / 2.0}] [expr {$upper + $strap / 2.0}] $kind $width $name
-    }
+    pin $drain [expr {($x0 - 0.05 + $right) / 2.0}] [expr {$upper + $strap / 2.0}] $kind $width $name
 
     # source strap and plate below, to a riser on the right
     set base [expr {$lower - $strap}]
@@ -316,15 +312,13 @@ proc row {x y devices} {
     set boxes {}
     set previous {}
     foreach device $devices {
-        lassign $device name generator w l nf gate drain source wide side top
+        lassign $device name generator w l nf gate drain source wide side
         if {$wide eq ""} { set wide 0; set side 2.0 }
-        if {$top eq ""} { set top 0 }
-        set found [mos $name $generator $w $l $nf $x $y $gate $drain $source $wide $side $top]
+        set found [mos $name $generator $w $l $nf $x $y $gate $drain $source $wide $side]
         if {$wide && [llength $previous]} {
             lassign $previous last net right
             if {$net eq $source && $source ne "xr"} {
-                set base [expr {$y + 0.0}]
-                rect m3 [expr {$right - 0.7}] $base [expr {$x + 1.2}] [expr {$base + $strap}]
+                rect m3 [expr {$right - 0.7}] $y [expr {$x + 1.2}] [expr {$y + $strap}]
                 conductor $name $source bridge m3 $strap [expr {$x + 1.2 - $right + 0.7}]
             }
         }

@@ -1,18 +1,4 @@
-"""Wiring resistance and current density of the core's switch paths and tap rings, from what the layout drew.
-
-The extraction is capacitance-only, so these figures come from build/layout/np_core.wiring, which
-layout/np_core.tcl writes line by line as it paints each via array and strap. Lines of one terminal
-(a device and a net) with the same stage are in parallel, and its stages are in series.
-
-Each terminal's current is its device's channel current in the burst bench, summed over the
-extracted fingers, which are found by their nets and kinds. Average and rms are taken over whole
-settled cycles of the bursts (every cycle but the first of each burst, from one up command to the
-next). The average is that of the magnitude, the conservative reading for a current that flips
-direction. A channel's on-resistance is the inverse of the highest output conductance (gds, summed
-over the fingers) that the device reaches anywhere in the run, its fully-on channel at the corner.
-That also covers the series switch, which conducts only in receive. Ratings and resistances are
-those of the kit's sky130_fd_sc_hd nominal tech LEF.
-"""
+"""Wiring resistance and current density of the core's switch paths and tap rings, from the layout's record."""
 
 import argparse
 import os
@@ -23,7 +9,6 @@ import numpy as np
 
 from . import channel
 from .channel import CORE, FigureError, command_pulses
-from .rawfile import voltage
 
 RECORD = "build/layout/np_core.wiring"
 
@@ -259,6 +244,20 @@ def device_flow(vectors, fingers):
 # Figures
 
 def figures(vectors, devices, vdd, record=RECORD, notes=None):
+    """Each path's wiring, the worst path against its channel, the worst current ratio and each ring's tie.
+
+    The extraction is capacitance-only, so the wiring comes from build/layout/np_core.wiring, which
+    layout/np_core.tcl writes as it paints each via array and strap. Lines of one terminal (a device
+    and a net) with the same stage are in parallel, and its stages are in series.
+
+    Each terminal carries its device's channel current, summed over the extracted fingers. Average
+    and rms are taken over the settled cycles (every whole cycle but the first of each burst). The
+    average is that of the magnitude, the conservative reading for a current that flips direction.
+    A channel's on-resistance is the inverse of the highest gds, summed over the fingers, that the
+    device reaches anywhere in the run, its fully-on channel at the corner. That also covers the
+    series switch, which conducts only in receive. Ratings and resistances are the kit's
+    sky130_fd_sc_hd nominal tech LEF's.
+    """
     terminals, rings = read_record(record)
     fingers = switch_devices(devices)
     windows = settled_cycles(vectors, vdd)
