@@ -362,6 +362,7 @@ def main(argv=None):
     parser.add_argument("command", choices=["rings", "paths", "lumped"])
     parser.add_argument("record", nargs="?", default=RECORD)
     parser.add_argument("--run", help="lumped: a burst run folder, whose cells.spice gets the resistances")
+    parser.add_argument("--saves", help="lumped: also write .save lines for the devices' own terminal nodes here")
     args = parser.parse_args(argv)
     try:
         if args.command == "lumped":
@@ -373,7 +374,13 @@ def main(argv=None):
             with open(cells) as stream:
                 text = stream.read()
             devices = netlist.devices(os.path.join(args.run, "run.sp"))
-            sys.stdout.write(lumped_core(text, devices, terminals))
+            lumped = lumped_core(text, devices, terminals)
+            if args.saves:
+                with open(args.saves, "w") as stream:
+                    for line in lumped.split("\n"):
+                        if line.startswith("rwire_"):
+                            stream.write(f".save v({CORE}{line.split()[1].lower()})\n")
+            sys.stdout.write(lumped)
         elif args.command == "rings":
             sys.stdout.write(rings_include(args.record))
         else:
