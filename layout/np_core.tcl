@@ -77,8 +77,9 @@ proc place {name generator x y args} {
 
 # Pins and the routing channel
 #
-# Every terminal ends in a via stack on a pin. Pins below the channel rise to it on metal3,
-# pins of the MIMs above it drop to it on metal4, and each net has one metal2 track there.
+# Every terminal ends on a pin. Pins below the channel rise to it on metal3, pins of the MIMs
+# above it drop to it on metal4, and each net has one metal2 track there. xr has a metal4 plate
+# over the devices instead, and VGND a second track at the top for the MIMs.
 
 set pins [dict create]
 
@@ -430,8 +431,8 @@ lappend rings [list mvp HVSS [expr {$dx1 - $outer - $tapwidth}] [expr {$dy1 - $o
     [expr {$dx2 + $outer + $tapwidth}] [expr {$dy2 + $outer + $tapwidth}] hv_sub]
 set x [expr {$dx2 + $outer + $tapwidth + $gap}]
 
-# 1.8 V switches and their drivers: p-well at GND in a deep n-well at VDD, inside a substrate
-# ring.
+# Switch control and the VDD gate capacitors: p-well at GND in a deep n-well at VDD, inside a
+# substrate ring
 
 set lv_x1 [expr {$x + $outer + $tapwidth}]
 set x [expr {$lv_x1 + $band + 1.2}]
