@@ -535,9 +535,9 @@ set channel [expr {$plate_top + 2.0}]
 # the drivers' risers stay short. Each floating gate runs between its own common node and the
 # other gate, under OUT, whose risers cross them on metal3 for a few femtofarads.
 set tracks {
-    RXN 2.0 VGND 6.0 DP 2.0 XN 3.0 sp 1.0 gp 1.0 gn 1.0 sn 1.0 OUT 12.0 PG 0.5 NG 0.5 TX 0.5 SLEEP 0.5
+    RXN 2.0 VGND 6.0 DP 2.0 XN 3.0 sp 1.0 gp 1.0 gn 1.0 sn 1.0 OUT 12.0 HVDD 4.0 HVSS 4.0 PG 0.5 NG 0.5 TX 0.5 SLEEP 0.5
     series_gate 0.5 shunt_gate 0.5 receive 0.5 transmit 0.5 nor_mid 0.5
-    HVDD 4.0 HVSS 4.0 VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND_top 4.0
+    VDD 2.0 damp_vdd 1.0 damp_hvdd 1.0 damp_hvss 1.0 VGND_top 4.0
 }
 set level $channel
 set track [dict create]
@@ -546,18 +546,21 @@ foreach {net width} $tracks {
     set level [expr {$level + $width + 0.8}]
 }
 # VDD gate capacitors above the channel, over the pairs' deep n-well, where no riser from below
-# reaches the tracks that their own pins drop to: a p-well at GND in a deep n-well at VDD, inside
-# a substrate ring. Their pins take the upper VGND track.
+# reaches the tracks that their own pins drop to: one above the other in a p-well at GND in a deep
+# n-well at VDD, inside a substrate ring. Their pins take the upper VGND track.
 set x [expr {[lindex $dnwell 0] + 0.5}]
 set upper_y [expr {$level + 2.0}]
 set cap_x [expr {$x + $outer + $tapwidth}]
 set cap_y [expr {$upper_y + $outer + $tapwidth}]
-set capwell [ringed p VGND_top [expr {$cap_x + $band + 1.2}] [expr {$cap_y + $band + 1.2}] 1.0 {
-    {xmoscap_vdd1 nfet_01v8 150 8 8 VDD VGND_top VGND_top}
-    {xmoscap_vdd2 nfet_01v8 150 8 8 VDD VGND_top VGND_top}
-} lv2_pw]
-set rings [lrange $rings 0 end-1]
-lassign $capwell px1 py1 px2 py2
+set inner [expr {1.0 + $tapwidth}]
+set px1 [expr {$cap_x + $band + 1.2}]
+set py1 [expr {$cap_y + $band + 1.2}]
+set boxes [row [expr {$px1 + $inner}] [expr {$py1 + $inner}] {{xmoscap_vdd1 nfet_01v8 150 8 15 VDD VGND_top VGND_top}}]
+set boxes [concat $boxes [row [expr {$px1 + $inner}] [expr {[lindex [bounds $boxes] 3] + 1.5}] \
+    {{xmoscap_vdd2 nfet_01v8 150 8 15 VDD VGND_top VGND_top}}]]
+lassign [bounds $boxes] bx1 by1 bx2 by2
+set px2 [expr {$bx2 + $inner}]
+set py2 [expr {$by2 + $inner}]
 set cx2 [expr {$px2 + 1.2 + $band}]
 set cy2 [expr {$py2 + 1.2 + $band}]
 rect dnwell $cap_x $cap_y $cx2 $cy2
