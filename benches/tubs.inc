@@ -18,9 +18,6 @@ rtie_shunt shunt_well vgnd {r_ring_shunt}
 rtie_lv_pw lv_pw vgnd {r_ring_lv_pw}
 rtie_lv_dnw lv_dnw vdd {r_ring_lv_dnw}
 rtie_lv_sub lv_sub hvss {r_ring_lv_sub}
-rtie_lv2_pw lv2_pw vgnd {r_ring_lv2_pw}
-rtie_lv2_dnw lv2_dnw vdd {r_ring_lv2_dnw}
-rtie_lv2_sub lv2_sub hvss {r_ring_lv2_sub}
 rtie_dp dp_well xdut.dp {r_ring_dp}
 rtie_dp_sub dp_sub hvss {r_ring_dp_sub}
 rtie_mp mp_well hvdd {r_ring_mp}
@@ -63,12 +60,10 @@ dtub_shunt shunt_well hv_dnw np_pw2dn area={a_shunt} pj={p_shunt}
 
 * deep n-wells to the substrate
 dtub_hv_dnw hv_sub hv_dnw np_ps2dn area={a_hv_dnw} pj={p_hv_dnw}
-* the LV deep n-wells at VDD, each over its p-well at VGND: the switch control beside the pairs,
-* the VDD gate capacitors above the channel
+* the LV deep n-well at VDD holds the series switch, the logic and the VDD gate capacitors over
+* its p-well at VGND
 dtub_lv_pw lv_pw lv_dnw np_pw2dn area={a_lv_pw} pj={p_lv_pw}
 dtub_lv_dnw lv_sub lv_dnw np_ps2dn area={a_lv_dnw} pj={p_lv_dnw}
-dtub_lv2_pw lv2_pw lv2_dnw np_pw2dn area={a_lv2_pw} pj={p_lv2_pw}
-dtub_lv2_dnw lv2_sub lv2_dnw np_ps2dn area={a_lv2_dnw} pj={p_lv2_dnw}
 
 * n-wells on the substrate: RZP's driver on DP, MP on HVDD
 dtub_dp dp_sub dp_well np_nw2ps area={a_dp} pj={p_dp}

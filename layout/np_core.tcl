@@ -431,7 +431,8 @@ lappend rings [list mvp HVSS [expr {$dx1 - $outer - $tapwidth}] [expr {$dy1 - $o
     [expr {$dx2 + $outer + $tapwidth}] [expr {$dy2 + $outer + $tapwidth}] hv_sub]
 set x [expr {$dx2 + $outer + $tapwidth + $gap}]
 
-# Switch control: p-well at GND in a deep n-well at VDD, inside a substrate ring
+# Switch control and the VDD gate capacitors: p-well at GND in a deep n-well at VDD, inside a
+# substrate ring
 
 set lv_x1 [expr {$x + $outer + $tapwidth}]
 set x [expr {$lv_x1 + $band + 1.2}]
@@ -442,6 +443,8 @@ set pwell [ringed p VGND $x $lv_y 1.0 {
     {xinv1_n nfet_01v8 1 0.15 1 receive transmit VGND}
     {xinv2_n nfet_01v8 3 0.15 1 transmit series_gate VGND}
     {xinv3_n nfet_01v8 8 0.15 2 series_gate shunt_gate VGND}
+    {xmoscap_vdd1 nfet_01v8 150 8 15 VDD VGND VGND}
+    {xmoscap_vdd2 nfet_01v8 150 8 15 VDD VGND VGND}
 } lv_pw]
 lassign $pwell px1 py1 px2 py2
 set x [expr {$px2 + 3.0}]
@@ -477,9 +480,9 @@ foreach item $rings { tapring {*}$item }
 
 # MIM columns above the channel
 #
-# Each column holds up to three MIMs above each other. A MIM's top plate drops on a metal4 lane to
-# its left, its bottom plate (the generator's metal4 strip) on a lane to its right, the lower MIMs
-# on the inner lanes.
+# Each column holds one MIM near the channel and one above it. A MIM's top plate drops on a
+# metal4 lane to its left, its bottom plate (the generator's metal4 strip) on a lane to its right,
+# the lower MIM on the inner lanes.
 
 proc mim {name w x y lane_top lane_bottom top bottom} {
     global dry
@@ -505,22 +508,20 @@ proc track_of {net} {
     return [expr {$net eq "VGND" ? "VGND_top" : $net}]
 }
 
-proc column {x y items} {
+proc column {x y lower upper} {
     set widest 0.0
-    foreach item $items { set widest [expr {max($widest, [lindex $item 1])}] }
-    set count [llength $items]
-    set plate [expr {$x + 0.2 + $count * 1.0}]
-    set plate_right [expr {$plate + $widest + 1.86}]
-    set index 0
-    foreach item $items {
-        lassign $item name w top bottom
-        set left [expr {$x + 0.4 + ($count - 1 - $index) * 1.0}]
-        set right [expr {$plate_right + 0.8 + $index * 1.0}]
-        mim $name $w $plate $y $left $right $top $bottom
-        set y [expr {$y + $w + 0.4 + 2.5}]
-        incr index
+    foreach item [list $lower $upper] {
+        if {[llength $item]} { set widest [expr {max($widest, [lindex $item 1])}] }
     }
-    return [expr {$plate_right + 0.6 + $count * 1.0}]
+    set plate [expr {$x + 2.2}]
+    set plate_right [expr {$plate + $widest + 1.86}]
+    lassign $lower name w top bottom
+    mim $name $w $plate $y [expr {$x + 1.4}] [expr {$plate_right + 0.8}] $top $bottom
+    if {[llength $upper]} {
+        lassign $upper name w2 top bottom
+        mim $name $w2 $plate [expr {$y + $w + 0.4 + 2.5}] [expr {$x + 0.4}] [expr {$plate_right + 1.8}] $top $bottom
+    }
+    return [expr {$plate_right + 2.4}]
 }
 
 set row_top -1e9
@@ -545,54 +546,24 @@ foreach {net width} $tracks {
     dict set track $net [list [expr {$level + $width / 2.0}] $width]
     set level [expr {$level + $width + 0.8}]
 }
-# VDD gate capacitors above the channel, over the pairs' deep n-well, where no riser from below
-# reaches the tracks that their own pins drop to: one above the other in a p-well at GND in a deep
-# n-well at VDD, inside a substrate ring. Their pins take the upper VGND track.
-set x [expr {[lindex $dnwell 0] + 0.5}]
-set upper_y [expr {$level + 2.0}]
-set cap_x [expr {$x + $outer + $tapwidth}]
-set cap_y [expr {$upper_y + $outer + $tapwidth}]
-set inner [expr {1.0 + $tapwidth}]
-set px1 [expr {$cap_x + $band + 1.2}]
-set py1 [expr {$cap_y + $band + 1.2}]
-set boxes [row [expr {$px1 + $inner}] [expr {$py1 + $inner}] {{xmoscap_vdd1 nfet_01v8 150 8 15 VDD VGND_top VGND_top}}]
-set boxes [concat $boxes [row [expr {$px1 + $inner}] [expr {[lindex [bounds $boxes] 3] + 1.5}] \
-    {{xmoscap_vdd2 nfet_01v8 150 8 15 VDD VGND_top VGND_top}}]]
-lassign [bounds $boxes] bx1 by1 bx2 by2
-set px2 [expr {$bx2 + $inner}]
-set py2 [expr {$by2 + $inner}]
-set cx2 [expr {$px2 + 1.2 + $band}]
-set cy2 [expr {$py2 + 1.2 + $band}]
-rect dnwell $cap_x $cap_y $cx2 $cy2
-rect nwell [expr {$cap_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cx2 + 0.5}] [expr {$cy2 + 0.5}]
-well lv2_dnw [expr {$cap_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cx2 + 0.5}] [expr {$cy2 + 0.5}]
-well lv2_pw [expr {$px1 - 1.2}] [expr {$py1 - 1.2}] [expr {$px2 + 1.2}] [expr {$py2 + 1.2}]
-box values [u [expr {$px1 - 1.2}]] [u [expr {$py1 - 1.2}]] [u [expr {$px2 + 1.2}]] [u [expr {$py2 + 1.2}]]
-erase nwell
-tapring p VGND_top $px1 $py1 $px2 $py2 lv2_pw
-tapring n VDD [expr {$cap_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$cx2 - 0.8}] [expr {$cy2 - 0.8}] lv2_dnw
-tapring mvp HVSS $x $upper_y [expr {$cx2 + $outer + $tapwidth}] [expr {$cy2 + $outer + $tapwidth}] lv2_sub
-set mim_base [expr {$cy2 + $outer + $tapwidth + 2.0}]
+set mim_base [expr {$level + 2.0}]
 
-# MIMs, easy to edit: {name side top bottom}, three to a column from the channel up
-set mims {
-    xdecap_hvdd 30 HVDD VGND  xdecap_hvss 30 VGND HVSS  xdecap_vdd 30 VDD VGND
-    xcap_rzp1 22 gp sp  xcap_rzp2 22 gp sp  xcap_rzp3 22 gp sp
-    xcap_rzn 27 gn sn  xcap_sn 15.7 sn VGND  xsnub_vdd1 30 damp_vdd VGND
-    xsnub_vdd2 30 damp_vdd VGND  xsnub_hvdd1 30 damp_hvdd VGND  xsnub_hvdd2 30 damp_hvdd VGND
-    xsnub_hvdd3a 28.8 damp_hvdd VGND  xsnub_hvdd3b 28.8 damp_hvdd VGND  xsnub_hvdd3c 28.8 damp_hvdd VGND
-    xsnub_hvdd4a 28.8 damp_hvdd VGND  xsnub_hvdd4b 28.8 damp_hvdd VGND  xsnub_hvdd4c 28.8 damp_hvdd VGND
-    xsnub_hvss1 30 VGND damp_hvss  xsnub_hvss2 30 VGND damp_hvss  xsnub_hvss3a 28.8 VGND damp_hvss
-    xsnub_hvss3b 28.8 VGND damp_hvss  xsnub_hvss3c 28.8 VGND damp_hvss  xsnub_hvss4a 28.8 VGND damp_hvss
-    xsnub_hvss4b 28.8 VGND damp_hvss  xsnub_hvss4c 28.8 VGND damp_hvss
+# MIMs, easy to edit: {name side top bottom}, two to a column, each pair lower then upper
+set columns {
+    {xdecap_hvdd 30 HVDD VGND} {xdecap_hvss 30 VGND HVSS}
+    {xcap_rzp1 22 gp sp} {xdecap_vdd 30 VDD VGND}
+    {xcap_rzp2 22 gp sp} {xsnub_vdd1 30 damp_vdd VGND}
+    {xcap_rzp3 22 gp sp} {xsnub_vdd2 30 damp_vdd VGND}
+    {xcap_rzn 27 gn sn} {xcap_sn 15.7 sn VGND}
+    {xsnub_hvdd1 30 damp_hvdd VGND} {xsnub_hvdd2 30 damp_hvdd VGND}
+    {xsnub_hvdd3a 28.8 damp_hvdd VGND} {xsnub_hvdd3b 28.8 damp_hvdd VGND}
+    {xsnub_hvdd3c 28.8 damp_hvdd VGND} {xsnub_hvdd4a 28.8 damp_hvdd VGND}
+    {xsnub_hvdd4b 28.8 damp_hvdd VGND} {xsnub_hvdd4c 28.8 damp_hvdd VGND}
+    {xsnub_hvss1 30 VGND damp_hvss} {xsnub_hvss2 30 VGND damp_hvss}
+    {xsnub_hvss3a 28.8 VGND damp_hvss} {xsnub_hvss3b 28.8 VGND damp_hvss}
+    {xsnub_hvss3c 28.8 VGND damp_hvss} {xsnub_hvss4a 28.8 VGND damp_hvss}
+    {xsnub_hvss4b 28.8 VGND damp_hvss} {xsnub_hvss4c 28.8 VGND damp_hvss}
 }
-set columns {}
-set group {}
-foreach {name w top bottom} $mims {
-    lappend group [list $name $w $top $bottom]
-    if {[llength $group] == 3} { lappend columns $group; set group {} }
-}
-if {[llength $group]} { lappend columns $group }
 
 # The columns start where no metal3 riser passes a metal3 pad of a MIM drop.
 proc risers {} {
@@ -603,7 +574,7 @@ proc risers {} {
         set yt [lindex [dict get $track $net] 0]
         foreach item $items {
             lassign $item xp yp side width
-            if {$side eq "A"} { lappend found [list $xp [expr {min($yp, $yt)}] [expr {max($yp, $yt)}] [expr {max($width, 0.4)}]] }
+            if {$side eq "A"} { lappend found [list $xp $yt [expr {max($width, 0.4)}]] }
         }
     }
     return $found
@@ -614,14 +585,14 @@ proc clear {start} {
     set dry 1
     set lanes {}
     set x $start
-    foreach items $columns { set x [column $x $mim_base $items] }
+    foreach {lower upper} $columns { set x [column $x $mim_base $lower $upper] }
     set dry 0
     set found [risers]
     foreach {xs net} $lanes {
         set ys [lindex [dict get $track [track_of $net]] 0]
         foreach riser $found {
-            lassign $riser xp low high width
-            if {$ys >= $low - 1.0 && $ys <= $high + 1.0 && abs($xs - $xp) < $width / 2.0 + 0.7} { return 0 }
+            lassign $riser xp yt width
+            if {$ys <= $yt && abs($xs - $xp) < $width / 2.0 + 0.7} { return 0 }
         }
     }
     return 1
@@ -634,8 +605,8 @@ while {![clear $start]} {
     if {$start > 150.0} { error "no column offset clears the risers" }
 }
 set x $start
-foreach items $columns {
-    set x [column $x $mim_base $items]
+foreach {lower upper} $columns {
+    set x [column $x $mim_base $lower $upper]
 }
 
 # The two VGND tracks joined beyond every pin

@@ -226,9 +226,8 @@ def test_drawn_shunt_path_and_every_ring_are_recorded():
     terminals, rings = wiring.read_record(RECORD, wells)
     assert 0 < wiring.path_resistance(terminals, "shunt") < 0.3
     assert set(rings) >= {"ring_mp", "ring_mp_sub", "ring_mn", "ring_dp", "ring_dp_sub", "ring_hv_dnw", "ring_hv_sub",
-                          "ring_lv_pw", "ring_lv_dnw", "ring_lv_sub", "ring_sp", "ring_sn", "ring_xn", "ring_shunt",
-                          "ring_lv2_pw", "ring_lv2_dnw", "ring_lv2_sub"}
-    assert set(wells) == {"mp", "dp", "hv_dnw", "xn", "sp", "shunt", "sn", "lv_dnw", "lv_pw", "lv2_dnw", "lv2_pw"}
+                          "ring_lv_pw", "ring_lv_dnw", "ring_lv_sub", "ring_sp", "ring_sn", "ring_xn", "ring_shunt"}
+    assert set(wells) == {"mp", "dp", "hv_dnw", "xn", "sp", "shunt", "sn", "lv_dnw", "lv_pw"}
 
 
 def test_lumped_core_puts_each_terminal_in_series(tmp_path, monkeypatch):
