@@ -428,3 +428,14 @@ about 0.37 Ohm for its 50 um, which is 4.1% of the channel at ff_cold before any
 3. As 2 with 40 fingers of 1.25 um: 0.669 Ohm from the record, 7.4% at ff_cold and 5.3% at tt
    against the channels of the second run. The shunt's path then grows to 0.288 Ohm, so the design
    keeps 20 fingers.
+
+### A compact core misses the 1.8 V margin at start-up
+
+The core is 637 um by 179 um, against the plan's aim of 400 um on its longer side. A compact
+version (in the history of `layout/np_core.tcl`) put the VDD gate capacitors in a deep n-well of
+their own between the channel and the MIMs, over the pairs' deep n-well, and stacked the MIMs three
+to a column: 379 um by 261 um, clean in DRC and LVS, with the same wiring figures. Its burst read
+2.108 V at ff_cold and 2.102 V at ff_hot on the switch control's `receive` node against VGND at
+4.2 ns, when the command pins take their first values, against the 2.1 V of margin_lv_burst (2.093 V
+before). The shorter tracks of the switch control had cut the wiring capacitance of `receive` from
+90 to 61 fF, so its first edge overshoots further. The design keeps the wide layout.
