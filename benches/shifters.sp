@@ -68,9 +68,10 @@ xshrzn RZN SLEEP BL2 XN xn_zs VDD 0 HVDD HVSS np_lslv
 cpg PG 0 0.15p
 cng NG 0 0.1p
 
-* RZP driver as drawn in the core: pfet with its n-well on DP, charging the 3 pF of floating gate
+* RZP driver as drawn in the core: pfet with its n-well on DP, charging the floating gate's 0.46 pF
+* MIM, the pair's gates and their wiring
 xrzp_drv gp 0 DP DP sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=9 as=13.5 pd=27 ps=40.5
-cgp gp 0 3p
+cgp gp 0 0.75p
 
 * RZN driver as drawn in the core: nfet with its p-well on XN, on the floating gate. In the core the
 * gate's 1.5 pF MIM sits in series with about 0.5 pF from the common node to GND, so the driver

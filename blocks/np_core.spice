@@ -19,17 +19,17 @@ xrzp_out OUT gp sp sp sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=8
 * return current passes through its body junction (the vertical NPN's emitter)
 xrzp_xr xr gp sp sp sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8
 + ad=30 pd=90 as=37.5 ps=112.5
-* 3 pF against about 0.1 pF on gp, so gp follows sp down with little gain in VGS
-* top plate on gp to keep the gate's parasitic small
-xcap_rzp1 gp sp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcap_rzp2 gp sp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcap_rzp3 gp sp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The driver holds gp while RZP is on and the clamp ties it to sp in the negative phase, so the MIM
+* only keeps gp with sp against the drains' overlap. Whatever sits on gp when the driver's channel
+* gives out leaves through the driver's p+ drain into the substrate, so the MIM is kept small.
+* 0.46 pF, about twice the pair's own gate capacitance; top plate on gp
+xcap_rzp1 gp sp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * Once sp falls below GND by a threshold this clamp shorts gp to sp, so RZP is fully off in
 * the negative phase. Without it gp stays one diode above sp and RZP leaks 0.2 mA.
 * 8 um empties gp within a few ns of MN's turn-on, when RZP's driver has left it 1.2 V over sp.
 xrzp_clamp gp VGND sp sp sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
-* 24 um charges the 3 pF gate to DP within 2 ns
+* 24 um charges the gate to DP within 2 ns and empties it down to its threshold at turn-off
 xrzp_driver gp VGND DP DP sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4
 + ad=9 pd=27 as=13.5 ps=40.5
 

@@ -551,9 +551,8 @@ set mim_base [expr {$level + 2.0}]
 # MIMs, easy to edit: {name side top bottom}, two to a column, each pair lower then upper
 set columns {
     {xdecap_hvdd 30 HVDD VGND} {xdecap_hvss 30 VGND HVSS}
-    {xcap_rzp1 22 gp sp} {xdecap_vdd 30 VDD VGND}
-    {xcap_rzp2 22 gp sp} {xsnub_vdd1 30 damp_vdd VGND}
-    {xcap_rzp3 22 gp sp} {xsnub_vdd2 30 damp_vdd VGND}
+    {xcap_rzp1 15 gp sp} {xdecap_vdd 30 VDD VGND}
+    {xsnub_vdd1 30 damp_vdd VGND} {xsnub_vdd2 30 damp_vdd VGND}
     {xcap_rzn 27 gn sn} {xcap_sn 15.7 sn VGND}
     {xsnub_hvdd1 30 damp_hvdd VGND} {xsnub_hvdd2 30 damp_hvdd VGND}
     {xsnub_hvdd3a 28.8 damp_hvdd VGND} {xsnub_hvdd3b 28.8 damp_hvdd VGND}
