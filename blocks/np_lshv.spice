@@ -28,6 +28,14 @@ xmo a mirror HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=1
 * pull-down of a, also holds it in sleep
 xpd a enb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 160 uA at ss beats the decaying mirror, small to limit the kick onto a
 
+* hold of the off state without VDD
+* The keeper holds a at GND from b once the shifter is off, and draws nothing in either state. xq
+* leaks from a into the VDD pin while VDD is absent and is cut off by at least 1.62 V of negative
+* VGS once VDD is up. It outweighs the idle mirror's leakage into a, so with VDD absent a settles
+* off in DC even from a start at HVDD.
+xkn a b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the mirror still lifts a within budget
+xq a VGND VDD VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an nfet's off current, which beats the idle pfet mirror's
+
 * output buffers
 xb1_n b a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ its gate load on a damps the kick from the mirror gate
 xb1_p b a HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet for a mid-rail threshold

@@ -30,11 +30,14 @@ xmo a mirror HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=1
 * finishes the swing. This keeps every gate within 5 V of its source without a HVSS-domain signal.
 xpu pull en VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 uA at vdd 1.62, beats the decaying mirror
 xcl pull VGND a HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the pull-up current with 4 V of gate drive
-xkp a b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, about 20 uA against the 150 uA mirror
+* The keeper also holds the off state while VDD is absent, when neither the mirror nor the pull-up
+* works. b's inverter switches near HVSS, so the keeper stays on over most of a's swing and the idle
+* mirror's leakage cannot pull a down through it.
+xkp a b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, still well below the 150 uA mirror
 
 * output buffers
-xb1_n b a HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input load on a
-xb1_p b a VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for a mid-rail threshold
+xb1_n b a HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the pfet, threshold low in the domain
+xb1_p b a VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only b's load once a is down
 xb2_n c b HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of about 4
 xb2_p c b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet
 xz_n Z c HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pulls the RZN gate from +4 V to HVSS through its driver
