@@ -34,6 +34,9 @@ xcl pull VGND a HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * works. b's inverter switches near HVSS, so the keeper stays on over most of a's swing and the idle
 * mirror's leakage cannot pull a down through it.
 xkp a b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, still well below the 150 uA mirror
+* a couples towards HVSS as HVSS ramps with VDD absent. The MOS capacitor holds it near GND until
+* b has followed HVSS and the keeper is on.
+xca VGND a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ accumulation cap to GND
 
 * output buffers
 xb1_n b a HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the pfet, threshold low in the domain

@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from . import channel, core, netlist, parasitic, rawfile, waves
+from . import channel, core, netlist, parasitic, powerup, rawfile, waves
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -86,10 +86,18 @@ def main(argv=None):
         parser.error("give --dir or set SIGNOFF_DIR")
     deck = args.deck or os.path.join(args.dir, "run.sp")
     try:
-        params = deck_params(deck)
-        devices = netlist.devices(deck)
-        vectors = rawfile.read(os.path.join(args.dir, f"{args.bench}.raw"))
-        found, notes = figures(args.bench, vectors, devices, params)
+        if args.bench == "powerup_op":
+            # an operating point leaves no raw file, and its log says whether it converged
+            with open(os.path.join(args.dir, "run.log"), errors="replace") as stream:
+                found, notes = {"out_op_mv": abs(powerup.operating_point(stream.read())) * 1e3}, []
+        else:
+            params = deck_params(deck)
+            devices = netlist.devices(deck)
+            vectors = rawfile.read(os.path.join(args.dir, f"{args.bench}.raw"))
+            if args.bench.startswith("powerup"):
+                found, notes = powerup.figures(vectors, devices, params), []
+            else:
+                found, notes = figures(args.bench, vectors, devices, params)
     except (ValueError, KeyError, OSError) as error:
         print(f"measure {args.bench}: error: {error}", file=sys.stderr)
         return 1
