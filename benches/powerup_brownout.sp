@@ -21,7 +21,7 @@ vfire fire_drv 0 pwl(0 0 600n 0 600.3n {vdd} 620n {vdd} 620.3n 0
 .ic v(xdut.xcore.gp)=0 v(xdut.xcore.sp)=0 v(xdut.xcore.gn)={hvss} v(xdut.xcore.sn)=0
 
 .include probes.inc
-.save i(lhvdd) i(lhvss)
+.save v(vdd_source) i(lhvdd) i(lhvss)
 
 .control
 tran 0.05n 12600n 0 2n

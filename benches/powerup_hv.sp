@@ -19,7 +19,7 @@ vfire fire_drv 0 pwl(0 0 9780n 0 9780.3n {vdd} 9800n {vdd} 9800.3n 0)
 .param t_hv_up=100n t_vdd_up=7100n clk_cycles=3 t_clk_back=9100n t_iref=9100n
 
 .include probes.inc
-.save i(lhvdd) i(lhvss)
+.save v(vdd_source) i(lhvdd) i(lhvss)
 
 .control
 tran 0.05n 10600n 0 2n

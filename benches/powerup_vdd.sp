@@ -16,6 +16,7 @@ vfire fire_drv 0 pwl(0 0 5280n 0 5280.3n {vdd} 5300n {vdd} 5300.3n 0)
 .param t_vdd_up=100n t_hv_up=2500n clk_cycles=3 t_clk_back=4600n t_iref=2100n
 
 .include probes.inc
+.save v(vdd_source)
 
 .control
 tran 0.05n 6100n 0 2n

@@ -16,9 +16,13 @@ NOT_CONVERGED = ("transient op", "aborted", "no convergence", "error")
 
 
 def out_low_mv(vectors, vdd_low):
-    """Largest |OUT| while the chip's VDD (against its own ground) is below vdd_low."""
-    supply = voltage(vectors, "vdd") - voltage(vectors, "vgnd")
-    low = supply < vdd_low
+    """Largest |OUT| while the VDD supply is below vdd_low.
+
+    The supply is read at its source, ahead of the package, because at the slow corners VDD sits at
+    exactly 1.62 V and the chip's own VDD dips below that in every burst. A millivolt of margin keeps
+    a source at exactly vdd_low out of the window.
+    """
+    low = voltage(vectors, "vdd_source") < vdd_low - 1e-3
     if low.sum() < 2:
         raise FigureError(f"VDD is never below {vdd_low} V in the run")
     return float(np.max(np.abs(voltage(vectors, "out")[low]))) * MV

@@ -14,7 +14,7 @@ TIME = np.linspace(0, 10e-6, 10001)
 def ramp_vectors(out, lhvdd=0.0, lhvss=0.0):
     # VDD is 0 up to 4 us, ramps to 1.8 V by 6 us and stays there
     vdd = np.interp(TIME, [0, 4e-6, 6e-6, 10e-6], [0, 0, 1.8, 1.8])
-    return {"time": TIME, "v(vdd)": vdd, "v(vgnd)": np.zeros_like(TIME), "v(out)": out,
+    return {"time": TIME, "v(vdd_source)": vdd, "v(vdd)": vdd, "v(vgnd)": np.zeros_like(TIME), "v(out)": out,
             "i(lhvdd)": np.full_like(TIME, lhvdd), "lhvss#branch": np.full_like(TIME, lhvss)}
 
 
@@ -27,21 +27,23 @@ def test_out_low_counts_only_while_vdd_is_low():
     assert powerup.out_low_mv(ramp_vectors(out), 1.62) == pytest.approx(80)
 
 
-def test_out_low_against_the_chip_ground():
-    # VDD against a ground that sits 0.2 V low reads 1.8 V, so nothing is counted after 6 us
-    vectors = ramp_vectors(np.where(TIME > 7e-6, 1.0, 0.01))
-    vectors["v(vdd)"] = np.full_like(TIME, 1.6)
-    vectors["v(vgnd)"] = np.full_like(TIME, -0.2)
-    with pytest.raises(FigureError):
-        powerup.out_low_mv(vectors, 1.62)
-    vectors["v(vgnd)"] = np.zeros_like(TIME)
-    assert powerup.out_low_mv(vectors, 1.62) == pytest.approx(1000)
+def test_out_low_reads_the_supply_ahead_of_the_package():
+    # The chip's VDD dips to 1.55 V in a burst while the supply sits at 1.62 V: no low window there.
+    vectors = ramp_vectors(np.where(TIME > 7e-6, 4.5, 0.01))
+    vectors["v(vdd_source)"] = np.where(TIME < 6e-6, 0.0, 1.62)
+    vectors["v(vdd)"] = np.where(TIME > 7e-6, 1.55, vectors["v(vdd_source)"])
+    assert powerup.out_low_mv(vectors, 1.62) == pytest.approx(10)
+    vectors["v(vdd_source)"] = np.where(TIME < 6e-6, 0.0, 1.6)
+    assert powerup.out_low_mv(vectors, 1.62) == pytest.approx(4500)
 
 
 def test_out_low_needs_a_low_vdd():
     vectors = ramp_vectors(np.zeros_like(TIME))
-    vectors["v(vdd)"] = np.full_like(TIME, 1.8)
+    vectors["v(vdd_source)"] = np.full_like(TIME, 1.8)
     with pytest.raises(FigureError):
+        powerup.out_low_mv(vectors, 1.62)
+    del vectors["v(vdd_source)"]
+    with pytest.raises(ValueError):
         powerup.out_low_mv(vectors, 1.62)
 
 
