@@ -4,18 +4,20 @@
 .param vdd_low=1.62 iwin_from=6.1u iwin_to=9.1u
 
 * stimulus, edges on falling clock edges (multiples of 20 ns)
-* VDD starts to fall at 2.1 us and passes 1.62 V at 2.3 us, where the power-on reset pulls rst_n
-* low. The clock stops 100 ns later and restarts once VDD is back at 11.1 us. sleep_req is raised
-* with the reset and dropped after its release, as at the start, so that the burst follows the
-* 32-clock wake-up hold instead of the 256-clock reset hold.
-vrst_n rst_n_drv 0 pwl(0 0 20n 0 20.3n {vdd} 2300n {vdd} 2300.3n 0 11200n 0 11200.3n {vdd})
-vsleep_req sleep_req_drv 0 pwl(0 {vdd} 60n {vdd} 60.3n 0 2300n 0 2300.3n {vdd} 11240n {vdd} 11240.3n 0)
+* VDD starts to fall at 2.1 us and the power-on reset pulls rst_n low where it passes 1.62 V, at
+* once at the slow corners and 0.46 us later at the fast ones. The clock stops at 2.6 us and
+* restarts once VDD is back at 11.1 us. sleep_req is raised with the reset and dropped after its
+* release, as at the start, so that the burst follows the 32-clock wake-up hold instead of the
+* 256-clock reset hold.
+.param t_por={2100n + 2u*(1 - 1.62/vdd)}
+vrst_n rst_n_drv 0 pwl(0 0 20n 0 20.3n {vdd} {t_por} {vdd} {t_por+0.3n} 0 11200n 0 11200.3n {vdd})
+vsleep_req sleep_req_drv 0 pwl(0 {vdd} 60n {vdd} 60.3n 0 {t_por} 0 {t_por+0.3n} {vdd} 11240n {vdd} 11240.3n 0)
 vfire fire_drv 0 pwl(0 0 600n 0 600.3n {vdd} 620n {vdd} 620.3n 0
 + 11780n 0 11780.3n {vdd} 11800n {vdd} 11800.3n 0)
 
 .include harness.inc
 .param t_vdd_up=20n t_vdd_down=2100n t_vdd_back=9100n
-.param clk_cycles=360 t_clk_back=11100n t_iref_off=2100n t_iref_back=11100n
+.param clk_cycles=390 t_clk_back=11100n t_iref_off=2100n t_iref_back=11100n
 
 * floating gates start off
 .ic v(xdut.xcore.gp)=0 v(xdut.xcore.sp)=0 v(xdut.xcore.gn)={hvss} v(xdut.xcore.sn)=0
