@@ -9,8 +9,8 @@
 
 * Supply ramps and clock gating for the power-up benches. By default every supply sits at its level
 * from time zero and the clock runs throughout. vdd_from and hv_from scale each supply's level
-* before its ramp, and vdd_op is VDD's share in an operating point (its dc value).
-.param t_ramp=2u vdd_from=1 hv_from=1 vdd_op=1
+* before its ramp.
+.param t_ramp=2u vdd_from=1 hv_from=1
 .param t_hv_up=1 t_vdd_up=1 t_vdd_down=2 t_vdd_back=3
 .param t_clk_on=0 clk_cycles=0 t_clk_back=4
 .param tclk={1/150meg}
@@ -20,19 +20,19 @@ xdut hvdd hvss vdd vgnd iref up down rzp rzn tx sleep out rxn np_channel
 
 * supplies
 * 0.1 Ohm of source resistance lets the 100 nF act as the board decoupling
-vhvdd hvdd_source 0 dc {hvdd} pwl(0 {hvdd*hv_from} {t_hv_up} {hvdd*hv_from} {t_hv_up+t_ramp} {hvdd})
+vhvdd hvdd_source 0 pwl(0 {hvdd*hv_from} {t_hv_up} {hvdd*hv_from} {t_hv_up+t_ramp} {hvdd})
 rhvdd_source hvdd_source hvdd_board 0.1
 chvdd_board hvdd_board 0 100n
 rhvdd hvdd_board hvdd_wire 0.5
 lhvdd hvdd_wire hvdd 2n
 
-vhvss hvss_source 0 dc {hvss} pwl(0 {hvss*hv_from} {t_hv_up} {hvss*hv_from} {t_hv_up+t_ramp} {hvss})
+vhvss hvss_source 0 pwl(0 {hvss*hv_from} {t_hv_up} {hvss*hv_from} {t_hv_up+t_ramp} {hvss})
 rhvss_source hvss_source hvss_board 0.1
 chvss_board hvss_board 0 100n
 rhvss hvss_board hvss_wire 0.5
 lhvss hvss_wire hvss 2n
 
-vvdd vdd_source 0 dc {vdd*vdd_op} pwl(0 {vdd*vdd_from} {t_vdd_up} {vdd*vdd_from} {t_vdd_up+t_ramp} {vdd}
+vvdd vdd_source 0 pwl(0 {vdd*vdd_from} {t_vdd_up} {vdd*vdd_from} {t_vdd_up+t_ramp} {vdd}
 + {t_vdd_down} {vdd} {t_vdd_down+t_ramp} 0 {t_vdd_back} 0 {t_vdd_back+t_ramp} {vdd})
 rvdd_source vdd_source vdd_board 0.1
 cvdd_board vdd_board 0 100n
@@ -52,7 +52,7 @@ crxn rxn 0 5p
 rrxn rxn 0 10k
 
 * reference current into the pin, with an optional pause for a sleep
-iiref 0 iref dc {10u*iref_on*vdd_op} pwl(0 0 {t_iref} 0 {t_iref+1n} {10u*iref_on} {t_iref_off} {10u*iref_on} {t_iref_off+1n} 0
+iiref 0 iref pwl(0 0 {t_iref} 0 {t_iref+1n} {10u*iref_on} {t_iref_off} {10u*iref_on} {t_iref_off+1n} 0
 + {t_iref_back} 0 {t_iref_back+1n} {10u*iref_on})
 riref iref 0 10meg
 ciref iref 0 1p
@@ -62,7 +62,7 @@ ciref iref 0 1p
 * The command pins sit at 0 V until the first clock edge under reset, about 4 ns into the run,
 * because the logic sees no reset edge at time zero.
 * The clock stops after clk_cycles when that is set, and starts again at t_clk_back, so a phase
-* without VDD costs few time steps. Both sources stay at 0 V in an operating point.
+* without VDD costs few time steps.
 vclk clk_run 0 pulse(0 {vdd} {t_clk_on+tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk} {clk_cycles})
 vclk_back clk_source clk_run pulse(0 {vdd} {t_clk_back+tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rclk clk_source clk 50

@@ -4,12 +4,13 @@
 .param vdd_low=1.62 iwin_from=6.1u iwin_to=9.1u
 
 * stimulus, edges on falling clock edges (multiples of 20 ns)
-* VDD starts to fall at 2.1 us and the power-on reset pulls rst_n low where it passes 1.62 V, at
-* once at the slow corners and 0.46 us later at the fast ones. The clock stops at 2.6 us and
+* VDD starts to fall at 2.1 us and the power-on reset pulls rst_n low where it passes 1.62 V,
+* rounded down to a falling clock edge: at once at the slow corners, 2.3 us at tt, 2.46 us at the
+* fast corners. The clock stops at 2.6 us and
 * restarts once VDD is back at 11.1 us. sleep_req is raised with the reset and dropped after its
 * release, as at the start, so that the burst follows the 32-clock wake-up hold instead of the
 * 256-clock reset hold.
-.param t_por={2100n + 2u*(1 - 1.62/vdd)}
+.param t_por={20n*floor((2100n + 2u*(1 - 1.62/vdd))/20n + 1e-6)}
 vrst_n rst_n_drv 0 pwl(0 0 20n 0 20.3n {vdd} {t_por} {vdd} {t_por+0.3n} 0 11200n 0 11200.3n {vdd})
 vsleep_req sleep_req_drv 0 pwl(0 {vdd} 60n {vdd} 60.3n 0 {t_por} 0 {t_por+0.3n} {vdd} 11240n {vdd} 11240.3n 0)
 vfire fire_drv 0 pwl(0 0 600n 0 600.3n {vdd} 620n {vdd} 620.3n 0

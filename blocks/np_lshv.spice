@@ -36,7 +36,7 @@ xpd a enb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * to about half of HVDD, which flips the first buffer before the keeper is on. The MOS capacitor
 * keeps a low enough for b to follow HVDD, and the keeper then takes over.
 xca VGND a VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap to GND, half again the narrowest (2 um) that came up off at every corner
-xkn a b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the mirror still lifts a within budget
+xkn a b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it slows the mirror's lift of a little
 xq a VGND VDD VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an nfet's off current, which beats the idle pfet mirror's
 
 * output buffers

@@ -382,3 +382,129 @@ None of them meets the budget at every crossing, so the design keeps 10 kOhm and
 stress margins of the NRZ edge were not rerun for the first change. The budget guards the dead clock
 against a path that turns off late. UP to PG is MP's turn-on, which widens the gap after the
 previous path, and the turn-off delays (UP to PG rising, RZP to DP falling) are 1.0 to 3.1 ns.
+
+## Power-up without VDD
+
+With VDD absent and the HV rails up, nothing but leakage set node a of either HV shifter. A DC
+operating point of the channel with VDD, IREF and the commands at 0 and the HV rails at +-5 V
+reproduced the design review's case R11 at tt: a at 3.50 V in np_lshv and -3.07 V in np_lslv, PG
+and NG at 0 V, OUT at 1.30 V and 17.4 mA from HVDD. That deck and the ramp deck below were written
+by hand for this work and are not committed; both run the extracted core with schematic shifters. Each shifter now holds its off state from
+its own rails, and comes up off as its rail ramps.
+
+| block | device | what it does |
+| --- | --- | --- |
+| np_lshv | xkn, nfet 0.42/10 um gated by b | keeper: holds a at GND once the shifter is off |
+| np_lshv | xq, nfet 1/0.5 um from a to the VDD pin, gate at GND | leaks a down while VDD is absent, cut off by the negative VGS once VDD is up |
+| np_lshv | xca, pfet 3/2 um in accumulation from a to GND | keeps a low while HVDD ramps, until b has followed HVDD |
+| np_lslv | xkp at L 2 um (was 4 um), first buffer 4 um nfet and 1 um pfet (was 1 and 2) | the keeper stays on over most of a's swing |
+| np_lslv | xca, nfet 2/2 um in accumulation from a to GND | keeps a near GND while HVSS ramps |
+
+We judged the DC state with that deck at all five corners, once plainly and once with a .nodeset
+that starts both kinds of shifter on, which is harsher than the bench.
+
+1. A keeper on np_lshv's a alone (L 2 um): the plain operating point was off at every corner for
+   np_lshv, but np_lslv's a sat at HVSS at tt and ss_hot (MN on, OUT at -3.46 and -3.15 V, 13.0
+   and 9.4 mA from HVSS).
+2. xq added to np_lshv: from the on start np_lshv settles off at every corner, so with VDD absent
+   it has one DC state. For np_lslv we tried the switch's n-well on its source, a 20 um pfet from
+   GND gated by VDD, and an off nfet across the mirror diode. None moved a at tt. The idle nfet
+   mirror sinks 29 pA from a there, because its diode carries about 9 pA of junction leakage from
+   the switch's drain junction (its channel passes 0.02 pA), and a pfet at zero VSG passes only
+   0.06 pA for 20 um.
+3. np_lslv's first buffer skewed and its keeper at L 2 um: the plain operating point is off at
+   every corner. From the on start np_lslv stays on at every corner, so it keeps a second DC state,
+   held by the idle mirror's leakage. Only a VDD collapse while an HVSS shifter is on can reach it,
+   and the power-on reset puts every shifter in sleep before VDD falls below 1.62 V.
+
+The first run of the powerup_hv bench at tt with that design came up wrong: np_lshv's a followed
+about half of HVDD through its gate loads, the first buffer flipped before the keeper turned on,
+and MP switched on. OUT rose to 4.97 V, 1.21 mA flowed from HVDD, and 4.26 V stood across a 1.8 V
+device. The MOS capacitors fix it. In the hand deck with the HV rails ramped over 2 us and VDD at 0,
+1 um of np_lshv capacitor still came up on at ss_cold (OUT 4.47 V) and ff_cold (4.97 V), and 2 um
+came up off at all five corners. np_lshv has 3 um and np_lslv 2 um.
+
+The keeper, xq and the capacitor slow the shifters. Hand runs of benches/shifters.sp at ss_cold
+(schematic) before and after:
+
+| delay | before | after |
+| --- | --- | --- |
+| UP to PG falling (MP on), np_lshv's slowest | 3.37 ns | 3.99 ns |
+| UP to PG rising (MP off) | 1.58 ns | 1.97 ns |
+| RZP to DP falling (RZP off) | 2.80 ns | 3.24 ns |
+| DOWN to NG rising (MN on), np_lslv's slowest | 2.69 ns | 3.25 ns |
+| DOWN to NG falling (MN off) | 1.75 ns | 1.57 ns |
+
+The plan's 3 ns budget was already missed by MP's soft turn-on before this change.
+
+### Power-up benches
+
+Each supply order is its own bench, with 2 us ramps and the clock running only while VDD is up.
+The power-on reset is modelled at the bench: rst_n is low whenever VDD is below 1.62 V. powerup_op
+is the operating point of powerup_hv's state without VDD. Figures from `signoff sim
+signoff/notchpulser.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`,
+extracted core with schematic shifters:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| powerup_hv.out_low_mv | 4.08 | 4.38 | 3.48 | 4.25 | 3.29 |
+| powerup_hv.hv_current_ua | 0.0059 | 0.0050 | 0.0071 | 0.0053 | 0.0108 |
+| powerup_op.out_op_mv | 0.0003 | 0.0005 | 0.0072 | 0.0010 | 0.0496 |
+| powerup_vdd.out_low_mv | 0.062 | 0.066 | 0.044 | 0.069 | 0.050 |
+| powerup_brownout.out_low_mv | 100.3 | 87.3 | 87.8 | 98.0 | 101.4 |
+| powerup_brownout.hv_current_ua | 0.0009 | 0.0006 | 0.0014 | 0.0008 | 0.0051 |
+| largest lv_vmax_v of the three | 1.903 | 1.810 | 1.755 | 2.078 | 2.075 |
+| largest hv_vgs_max_v of the three | 5.130 | 4.637 | 4.627 | 5.131 | 5.123 |
+| smallest swing_pct of the three | 99.34 | 99.33 | 99.13 | 99.42 | 99.26 |
+
+### Existing benches before and after
+
+Each pair is the design before this change (commit c04d987) and the kept design after it, from
+`signoff sim signoff/notchpulser.toml BENCH --corner CORNER --samples 0` in an export of each, on
+the extracted core with schematic shifters.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| burst.swing_pct | 99.35 / 99.34 | 99.33 / 99.33 | 99.14 / 99.12 | 99.42 / 99.42 | 99.27 / 99.26 |
+| burst.edge_max_ns | 7.125 / 7.135 | 8.13 / 8.161 | 9.507 / 9.546 | 6.276 / 6.294 | 7.415 / 7.429 |
+| burst.edge_spread_pct | 14.55 / 14.56 | 24.05 / 24.48 | 18.01 / 18.5 | 14.49 / 14.62 | 10.73 / 10.82 |
+| burst.hv_vgs_max_v | 5.18 / 5.13 | 4.665 / 4.636 | 4.695 / 4.627 | 5.182 / 5.131 | 5.211 / 5.121 |
+| burst.hv_vds_max_v | 9.987 / 9.986 | 8.988 / 8.988 | 8.982 / 8.982 | 9.99 / 9.99 | 9.983 / 9.983 |
+| burst.lv_vmax_v | 1.903 / 1.903 | 1.727 / 1.727 | 1.721 / 1.721 | 2.078 / 2.078 | 2.075 / 2.075 |
+| burst.feedthrough_mv | 17.63 / 17.63 | 14.69 / 14.68 | 14.93 / 14.93 | 20.3 / 20.3 | 19.45 / 19.45 |
+| burst.pair_leak_ua | 12.53 / 12.81 | 11.64 / 11.8 | 11.52 / 11.62 | 10.59 / 10.88 | 15.38 / 15.62 |
+| burst.shoot_nc | 0.006408 / 0.005991 | 0.007294 / 0.007159 | 0.009151 / 0.008758 | 0.005335 / 0.005049 | 0.005802 / 0.005422 |
+| burst.well_charge_pc | 1.507 / 1.498 | 1.212 / 1.205 | 2.053 / 2.045 | 1.157 / 1.148 | 1.757 / 1.748 |
+| burst.injection_pc | 1.13 / 1.156 | 1.273 / 1.281 | 1.49 / 1.512 | 0.6046 / 0.6109 | 1.091 / 1.093 |
+
+| figure | corner | before | after |
+| --- | --- | --- | --- |
+| sleep.pd_ua | ff_hot | 0.2988 | 0.2991 |
+| wake.wake_ns | ss_cold | 315.0 | 315.6 |
+| wake.lv_vmax_v | ss_cold | 1.727 | 1.727 |
+| wake.pair_leak_ua | ss_cold | 11.60 | 11.77 |
+| modes.hv_vgs_max_v | ff_cold | 5.182 | 5.145 |
+| modes.lv_vmax_v | ff_cold | 2.078 | 2.078 |
+| modes.feedthrough_mv | ff_cold | 20.30 | 20.30 |
+| model.edge_err_pct | tt | 5.219 | 7.448 |
+| model.model_edge_max_ns | tt | 6.999 | 6.997 |
+
+Every row of these benches that was met stays met. The stretch row edge_match stays missed at
+ss_cold (24.05 % before, 24.48 % after). The model bench was run at tt only, and the modes, wake and
+sleep benches at the corner named.
+
+### OUT at the brown-out reset
+
+powerup_brownout_out_low is missed at tt (100.3 mV) and ff_hot (101.4 mV). The brown-out reaches the
+channel in receive after a burst, with RZN on. The reset puts the generator in its sleep state at
+once, and np_lslv pulls XN to HVSS in about 1 ns. RZN's gate falls with it, and its MIM drags the
+common node sn down while the pair still conducts, so OUT gives up about 1.7 pC into sn (tt,
+2.302 us, OUT -95 mV on the 18 pF element within that nanosecond). RZP is still on, but through its on-resistance it
+cannot return that charge within the nanosecond, and it turns off itself over the next few. The same
+dip follows the sleep entry from receive at the end of the burst bench (OUT at 3.07 us: -101 mV at
+tt, -87 mV at ss_cold and ss_hot, -102 mV at ff_cold, -106 mV at ff_hot in the runs after this
+change, and -121 mV at tt and -122 mV at ff_hot before it), where no row watches OUT. It comes with
+RZN's turn-off, not with the supply, and the brown-out bench shows it because the reset lands with
+VDD just below 1.62 V. A slower fall of XN when RZN turns off would let RZP, still on, return the
+charge as it leaves, but it would also move RZN's turn-off in every burst and the dead clock's
+margin. It was not tried, so the row stays open.
