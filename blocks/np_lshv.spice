@@ -42,13 +42,15 @@ xq a VGND VDD VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * output buffers
 xb1_n b a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ its gate load on a damps the kick from the mirror gate
 xb1_p b a HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet for a mid-rail threshold
-* Z falls no faster than the RZP driver's channel can empty the 3 pF on gp. The 12 um fall of the
+* Z falls no faster than the RZP driver's channel can empty gp. The 12 um fall of the
 * first cut left gp 1.2 V above DP and forward-biased the driver's p+ drain into its n-well, 6 pC
 * into the substrate at every RZP turn-off. The pfet carries the fall down to its threshold, where
 * the driver's channel gives out too, and the small nfet finishes the swing.
 xz_n Z b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow enough that gp stays below a diode drop over DP
 xz_fall VGND a Z HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ off while a is at HVDD, stops a threshold above GND
-xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ charges gp's 3 pF more gently than RZN's release, for the edge match
+* RZP's gate is small, so its return would be the fastest edge by far. The weak pull-up slows DP's
+* rise, and with it RZP's turn-on, which only widens the gap after the previous path.
+xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ brings RZP's return near RZN's, for the edge match
 xb2_n c b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of about 4 into the ZB stage
 xb2_p c b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 * MP turns on softly. The resistor under the pull-down sets a near-constant current, so PG falls at
