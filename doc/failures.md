@@ -389,8 +389,8 @@ With VDD absent and the HV rails up, nothing but leakage set node a of either HV
 operating point of the channel with VDD, IREF and the commands at 0 and the HV rails at +-5 V
 reproduced the design review's case R11 at tt: a at 3.50 V in np_lshv and -3.07 V in np_lslv, PG
 and NG at 0 V, OUT at 1.30 V and 17.4 mA from HVDD. That deck and the ramp deck below were written
-by hand for this work and are not committed; both run the extracted core with schematic shifters. Each shifter now holds its off state from
-its own rails, and comes up off as its rail ramps.
+by hand for this work and are not committed. Both run the extracted core with schematic shifters.
+Each shifter now holds its off state from its own rails, and comes up off as its rail ramps.
 
 | block | device | what it does |
 | --- | --- | --- |
@@ -409,9 +409,9 @@ that starts both kinds of shifter on, which is harsher than the bench.
 2. xq added to np_lshv: from the on start np_lshv settles off at every corner, so with VDD absent
    it has one DC state. For np_lslv we tried the switch's n-well on its source, a 20 um pfet from
    GND gated by VDD, and an off nfet across the mirror diode. None moved a at tt. The idle nfet
-   mirror sinks 29 pA from a there, because its diode carries about 9 pA of junction leakage from
-   the switch's drain junction (its channel passes 0.02 pA), and a pfet at zero VSG passes only
-   0.06 pA for 20 um.
+   mirror sinks 29 pA from a there, because its diode carries about 9 pA of leakage from the
+   switch's drain junction (the switch's channel passes 0.02 pA), and a pfet at zero VSG passes
+   only 0.06 pA for 20 um.
 3. np_lslv's first buffer skewed and its keeper at L 2 um: the plain operating point is off at
    every corner. From the on start np_lslv stays on at every corner, so it keeps a second DC state,
    held by the idle mirror's leakage. Only a VDD collapse while an HVSS shifter is on can reach it,
@@ -424,8 +424,8 @@ device. The MOS capacitors fix it. In the hand deck with the HV rails ramped ove
 1 um of np_lshv capacitor still came up on at ss_cold (OUT 4.47 V) and ff_cold (4.97 V), and 2 um
 came up off at all five corners. np_lshv has 3 um and np_lslv 2 um.
 
-The keeper, xq and the capacitor slow the shifters. Hand runs of benches/shifters.sp at ss_cold
-(schematic) before and after:
+The new devices slow the shifters. Hand runs of benches/shifters.sp at ss_cold (schematic), with
+the shifters of commit c04d987 and with the kept ones:
 
 | delay | before | after |
 | --- | --- | --- |
@@ -451,7 +451,7 @@ extracted core with schematic shifters:
 | powerup_hv.hv_current_ua | 0.0059 | 0.0050 | 0.0071 | 0.0053 | 0.0108 |
 | powerup_op.out_op_mv | 0.0003 | 0.0005 | 0.0072 | 0.0010 | 0.0496 |
 | powerup_vdd.out_low_mv | 0.062 | 0.066 | 0.044 | 0.069 | 0.050 |
-| powerup_brownout.out_low_mv | 100.3 | 87.3 | 87.8 | 98.0 | 101.4 |
+| powerup_brownout.out_low_mv | 100.3 | 87.3 | 87.8 | 81.1 | 93.5 |
 | powerup_brownout.hv_current_ua | 0.0009 | 0.0006 | 0.0014 | 0.0008 | 0.0051 |
 | largest lv_vmax_v of the three | 1.903 | 1.810 | 1.755 | 2.078 | 2.075 |
 | largest hv_vgs_max_v of the three | 5.130 | 4.637 | 4.627 | 5.131 | 5.123 |
@@ -495,8 +495,8 @@ sleep benches at the corner named.
 
 ### OUT at the brown-out reset
 
-powerup_brownout_out_low is missed at tt (100.3 mV) and ff_hot (101.4 mV). The brown-out reaches the
-channel in receive after a burst, with RZN on. The reset puts the generator in its sleep state at
+powerup_brownout_out_low is missed at tt (100.3 mV). The brown-out reaches the channel in receive
+after a burst, with RZN on. The reset puts the generator in its sleep state at
 once, and np_lslv pulls XN to HVSS in about 1 ns. RZN's gate falls with it, and its MIM drags the
 common node sn down while the pair still conducts, so OUT gives up about 1.7 pC into sn (tt,
 2.302 us, OUT -95 mV on the 18 pF element within that nanosecond). RZP is still on, but through its on-resistance it
@@ -505,6 +505,7 @@ dip follows the sleep entry from receive at the end of the burst bench (OUT at 3
 tt, -87 mV at ss_cold and ss_hot, -102 mV at ff_cold, -106 mV at ff_hot in the runs after this
 change, and -121 mV at tt and -122 mV at ff_hot before it), where no row watches OUT. It comes with
 RZN's turn-off, not with the supply, and the brown-out bench shows it because the reset lands with
-VDD just below 1.62 V. A slower fall of XN when RZN turns off would let RZP, still on, return the
+VDD at 1.62 V. At the fast corners the reset falls on the clock edge before VDD reaches 1.62 V, so
+only the tail of the dip counts there (81 and 94 mV). A slower fall of XN when RZN turns off would let RZP, still on, return the
 charge as it leaves, but it would also move RZN's turn-off in every burst and the dead clock's
 margin. It was not tried, so the row stays open.
