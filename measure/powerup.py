@@ -1,5 +1,4 @@
-"""Figures of the power-up benches: the output while VDD is low, the HV rails' current without VDD,
-and the operating point of the state without VDD."""
+"""Figures of the power-up benches and of the operating point without VDD."""
 
 import re
 

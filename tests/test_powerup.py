@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure import __main__ as command
 from measure import powerup
 from measure.channel import FigureError
 
@@ -134,3 +135,12 @@ def test_operating_point_that_fell_back_to_a_transient(tmp_path):
     assert "op-result out" in log
     with pytest.raises(FigureError):
         powerup.operating_point(log)
+
+
+def test_operating_point_bench_reads_its_log(tmp_path, capsys):
+    assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "run.log").write_text(CONVERGED)
+    assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 0
+    assert "out_op_mv = 0.0425" in capsys.readouterr().out
+    (tmp_path / "run.log").write_text(CONVERGED.replace("op-plot op1", "Note: Transient op started\nop-plot op1"))
+    assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 1
