@@ -51,6 +51,9 @@ xz_fall VGND a Z HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.
 * RZP's gate is small, so its return would be the fastest edge by far. The weak pull-up slows DP's
 * rise, and with it RZP's turn-on, which only widens the gap after the previous path.
 xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ brings RZP's return near RZN's, for the edge match
+* While HVDD ramps with VDD absent, b must rise with the rail before the keeper holds a. This gate
+* capacitor to HVDD carries b up, as the 16 um pull-up's gate did before it was narrowed.
+xcb HVDD b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=15.16 ps=15.16 $ the gate of the pull-up's removed 14 um
 xb2_n c b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of about 4 into the ZB stage
 xb2_p c b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 * MP turns on softly. The resistor under the pull-down sets a near-constant current, so PG falls at

@@ -19,7 +19,8 @@ from pathlib import Path
 # Nominal beta of the kit's npn_05v5 (bf of the 1 um by 1 um device card)
 NPN_BETA = 39
 
-CHANNEL_BENCHES = ("burst", "modes", "ron", "wake", "sleep", "power", "mismatch", "parasitic")
+CHANNEL_BENCHES = ("burst", "modes", "ron", "wake", "sleep", "power", "mismatch", "parasitic",
+                   "powerup_hv", "powerup_vdd", "powerup_brownout", "powerup_op")
 OTHER_SOURCES = {"model": "Verilog-A model", "logic": "RTL (Icarus, d_cosim)", "flow": "routed logic (OpenROAD)"}
 
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"

@@ -58,13 +58,13 @@ GND..HVDD and HVSS..GND domains.
 | np_timing port | width | meaning |
 | --- | --- | --- |
 | clk | 1 | 150 MHz |
-| rst_n | 1 | asynchronous reset, active low |
+| rst_n | 1 | reset, active low, asserted asynchronously and released through a two-flop synchronizer |
 | fire | 1 | starts one transmit period |
 | start | 12 | clocks to the first slot, counted after a fixed 12 clocks from the pairs turning off |
 | pw | 5 | clocks in each pulse slot, 2 to 31 |
 | rzw | 5 | clocks in each RZ slot, 2 to 31, or 0 for NRZ pulses |
 | ncyc | 6 | cycles in the burst, 1 to 63 |
-| sleep_req | 1 | power-down, taken between bursts |
+| sleep_req | 1 | power-down through a two-flop synchronizer, taken between bursts |
 | up, down, rzp, rzn, tx, sleep | 1 each | registered switch commands |
 
 A cycle is a positive slot, an RZ slot, a negative slot and an RZ slot, so pw = rzw = 5 gives 20

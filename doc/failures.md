@@ -601,3 +601,85 @@ VDD at 1.62 V. At the fast corners the reset falls on the clock edge before VDD 
 only the tail of the dip counts there (81 and 94 mV). A slower fall of XN when RZN turns off would let RZP, still on, return the
 charge as it leaves, but it would also move RZN's turn-off in every burst and the dead clock's
 margin. It was not tried, so the row stays open.
+
+## Substrate injection of RZP's driver, mended in the core
+
+The three attempts recorded under "RZP's driver drain forward-biased at every RZP turn-off" all
+worked on the HVDD shifter, and left 1.49 pC a cycle on the driver's p+ drain (burst bench,
+substrate_injection) and 3.48 pC into the substrate through the kit's PNP (parasitic bench,
+parasitic_substrate_charge) at ss_hot on the extracted core. Once DP has fallen, the driver's
+channel gives out with gp about a threshold above GND, and what is left on gp leaves through the
+driver's drain junction. That charge is the gate node's capacitance times the volt or so that the
+channel leaves, and 3 pF of the 3.2 pF on gp was RZP's MIM.
+
+RZP's MIM is not needed for holding its VGS. RZP's common node stays near GND through its own RZ
+slot and in receive, where the driver holds gp at DP, and in the negative phase the clamp ties gp
+to the common node. The MIM only has to keep gp following the common node against the
+gate-to-drain coupling of the pair. So the attempts cut the MIM, first in the run decks of the
+extracted core (the other MIMs' netlist lines removed, their wiring capacitance kept), then drawn.
+Figures are at ss_hot, the worst corner of both rows, from the burst and parasitic decks of
+`signoff sim signoff/notchpulser.toml BENCH --corner ss_hot` on the extracted core of c04d987:
+
+| attempt | RZP's MIM | injection_pc | pnp_charge_pc | pair_leak_ua | shoot_nc | edge_max_ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| before | three of 22 um, 2.96 pF | 1.490 | 3.476 | 11.5 | 0.0092 | 9.51 |
+| 1 | one of 22 um, 0.99 pF (deck edited) | 0.878 | 1.423 | 4.9 | 0.0018 | 9.50 |
+| 2 | one of 15 um, 0.46 pF (deck edited) | 0.538 | 0.825 | 3.5 | 0.0012 | 9.50 |
+| 2, drawn | one of 15 um, 0.46 pF (the layout of c04d987 redrawn) | 0.462 | 0.701 | 3.2 | 0.0010 | 9.50 |
+| 2, drawn | one of 15 um, 0.46 pF (the core with its wiring sized for current, f9f3a00) | 0.455 | 0.682 | 3.5 | 0.0012 | 9.74 |
+
+The first attempt met substrate_injection but not the substrate charge through the PNP, which
+conducts a hundred times more than the drain junction at the same forward voltage. The second met
+both. On the core with its wiring sized for current it gives 0.10 to 0.46 pC of injection at the
+five locked corners (`signoff sim signoff/notchpulser.toml burst --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
+on f9f3a00) and 0.50 and 0.68 pC into the substrate at tt and ss_hot (the parasitic bench, with the
+substrate and wells tied through the drawn rings). The pair's leak in the first
+positive phase and the crowbar at each fall dropped with the MIM, because the smaller gate empties
+faster through the clamp. A narrower driver was tried on top of the second attempt at ss_cold and
+made things worse, because its channel empties gp more slowly and leaves more to the junction: 12
+um gave 0.87 pC and 6 um gave 1.79 pC against 0.32 pC at 24 um. The driver stays at 24 um.
+
+The smaller gate charges faster, so RZP's return from HVDD became the fastest edge by far and the
+stretch row edge_match rose from 24.1 % to 54 % at ss_cold (5.42 ns against RZN's 8.36 ns on
+f9f3a00). The HVDD shifter's output pull-up on DP, which was sized to charge 3 pF gently, went from
+16 um to 2 um. In the ss_cold deck of the redrawn layout of c04d987 that brought RZP's return to
+7.15 ns and the spread to 22.9 %, with the injection unchanged (0.32 pC) and the residual at
+0.36 mV (4 um gave 34 %). RZP's turn-on delay from its command to DP at half swing grew from 2.05 to
+5.27 ns at ss_cold (shifters bench, schematic shifters). That is the slowest delay of either
+shifter and is past the plan's 3 ns budget, but a late turn-on only widens the gap after the
+previous path, and the dead clock guards the turn-off delays (2.09 ns for DP's fall).
+
+The 2 um pull-up broke the power-up hold. In the first CI run with it (e44d785), powerup_hv put OUT
+at 198 mV at ff_hot while HVDD ramped through 1.15 V with VDD absent: np_lshv's node a sat at
+0.43 V, the first buffer was half on and PG lagged HVDD by 0.77 V, so MP conducted. The 16 um
+pull-up's gate had carried b up with the rail, and the narrow one does not. A 14 um pfet capacitor
+from b to HVDD (xcb in np_lshv) puts that coupling back: 6.1 mV at ff_hot (hand run of
+`signoff sim signoff/notchpulser.toml powerup_hv --corner ff_hot`). The same CI run stopped the
+parasitic bench at ss_hot on "timestep too small" at the deep n-well tie, 1.0 us into the run. With
+xcb in, that run completes (0.67 pC through the PNP, edge 10.36 ns).
+
+The planted layout fault gp_under_out, which straps gp on metal1 under the whole OUT bus, is no
+longer caught. With the small gate MIM the driver's channel and the clamp empty the strap's kick
+from OUT's rising edge within a few nanoseconds, so core_pair_leak rises only from 4 to 10 uA to
+17 to 27 uA against its 50 uA (np_core fault run of the same CI run). The fault stays in as a listed
+miss in signoff/pending.
+
+## Brown-out dip of OUT
+
+The brown-out bench's reset lands while the channel sits in receive with both pairs on, and turns
+them off and raises tx at once. RZN's gate falls by about 7.7 V while the pair still conducts, and
+until RZN's VGS is below its threshold the MIM on its gate draws about C x (VGS - Vt), some 3 pC,
+through the pair, much of it from OUT through the wider OUT-side device. OUT dips by 100 mV or more
+and recovers through the element. The same dip follows every sleep entry from receive.
+
+1. The shifters' hold alone, on the core of c04d987: 100.3 mV at tt against the 100 mV row, 81 to
+   94 mV at the other corners.
+2. The same hold on the core with its wiring sized for current and the small RZP MIM: 145 mV at tt,
+   97 to 145 mV over the corners (CI run of e44d785), 143 mV with xcb.
+3. RZN's shifter pulling XN down through 6 um instead of 16 um, to slow the gate's fall: 131 mV at
+   tt (hand run of the brown-out bench). It would also slow RZN's turn-off in every burst, so it
+   was not kept.
+
+The row stays in signoff/pending. Fewer coulombs need RZN's VGS in receive lowered before its gate
+falls, or the turn-off drawn through the XR side while the shunt holds XR, which is generator and
+core work.
