@@ -237,13 +237,15 @@ Switch states in the burst at tt
 
 The burst and wake benches of a ``make check`` run on the commit "Shifters bench on the new MN
 output, parasitic margin rows at the bench's corners, open items brought up to date" were read as
-waveforms at tt (extracted core, schematic shifters), before RZP's gate clamp was widened. The gate
-drive of each switch was taken against its electrical source in every state of the plan's switch
-table, in receive and in sleep too. The burst of the CI run on the commit "README names the channel
-model" was read again at tt for OUT, XR, RXN, PG, the VGS of both pairs, the shunt and series gates
-and the six commands, and each of those switches holds the state below. The model's burst in the
-model bench of that run follows the transistors' OUT at tt, and its RXN carries none of the
-transistors' charge injection (up to 17 mV at the TX edges), which the model does not represent.
+waveforms at tt (extracted core, schematic shifters), and the gate drive of each switch was taken
+against its electrical source in every state of the plan's switch table, in receive and in sleep
+too. After the core was redrawn for its currents, RZP's gate MIM was cut and the shifters gained
+their power-up hold, the burst of ``make demo`` in a fresh clone of the commit "RZP's shifter keeps
+b with HVDD as the rail ramps" was read again at tt for OUT, XR, RXN, PG, NG, both pairs' VGS, the
+shunt and series gates and the six commands. The table gives that reading, and its last row the
+earlier wake-bench reading. The model's burst in the model bench follows the transistors' OUT at
+tt, and its RXN carries none of the transistors' charge injection (up to 17 mV at the TX edges),
+which the model does not represent.
 
 .. list-table::
    :header-rows: 1
@@ -260,49 +262,49 @@ transistors' charge injection (up to 17 mV at the TX edges), which the model doe
      - 0 V
      - 0 V
      - 0 V
-     - -5.0 V
+     - -5.00 V
      - 1.80 V
      - 0 V
    * - receive before the first burst (500 ns)
      - 0 V
      - 0 V
      - 5.00 V
-     - -0.44 V
+     - -0.96 V
      - 0 V
      - 1.80 V
    * - positive phase, first cycle (845 ns)
-     - 4.96 V
+     - 4.93 V
      - 0 V
-     - 0.71 V
-     - -2.25 V
+     - 0.59 V
+     - -2.34 V
      - 1.80 V
      - 0 V
    * - RZ after positive (880 ns)
      - 0 V
      - 0 V
-     - 4.98 V
-     - -2.22 V
+     - 4.88 V
+     - -2.28 V
      - 1.80 V
      - 0 V
    * - negative phase (915 ns)
      - 0 V
      - 5.00 V
-     - 0.51 V
-     - -0.03 V
+     - 0 V
+     - -0.68 V
      - 1.80 V
      - 0 V
    * - RZ after negative (950 ns)
      - 0 V
      - 0 V
      - 0 V
-     - 2.75 V
+     - 2.69 V
      - 1.80 V
      - 0 V
    * - receive after a burst (1700 ns)
      - 0 V
      - 0 V
      - 5.00 V
-     - 2.78 V
+     - 2.73 V
      - 0 V
      - 1.80 V
    * - sleep entered from receive (wake bench, 930 to 1295 ns)
@@ -314,16 +316,13 @@ transistors' charge injection (up to 17 mV at the TX edges), which the model doe
      - 0 V
 
 Every switch is in the table's state, with one reservation. RZP's "off" after it has been on is
-its driver's floor, 0.62 to 0.93 V above its common node, which is at the g5v0d10v5 nfet's
-threshold. It holds there in the first positive phase after receive (0.71 V, where RZP carries
-12.5 uA at tt and 15.4 uA at ff_hot, project row ``pair_leak``), through every arming hold, and
-through sleep entered from receive. From the second cycle on, the clamp has shorted RZP's gate to
-its common node in the negative phase, and RZP sits at 0 V in the positive phase. The same floor
-left RZP conducting for a few nanoseconds after MN turned on at each fall, which broke the crowbar
-row on the extracted core. RZP's gate clamp is now 8 um instead of 2 um and empties the gate in
-that time, so ``shoot_through`` is met. The floor's charge still leaves through the drain junction
-of RZP's driver, which is the open row ``substrate_injection``, and a driver that empties the gate
-completely would close it.
+its driver's floor, 0.6 to 0.9 V above its common node, which is at the g5v0d10v5 nfet's
+threshold. It holds there in the first positive phase after receive (0.59 V at tt) and through
+every arming hold. From the second cycle on, the clamp has shorted RZP's gate to its common node in
+the negative phase, and RZP sits at 0 V in the positive phase. With the gate MIM cut to 0.46 pF the
+floor's charge is small, and the driver's drain junction passes 0.26 pC a cycle at tt (project row
+``substrate_injection``). At the sleep entry that ends the burst bench OUT dips by 70 mV, finding P1
+below.
 
 Review of the model, the logic bench and the flow
 -------------------------------------------------
@@ -375,14 +374,142 @@ when they were added. Each finding names the run that showed it.
        direction OUT moves in, and the datasheet gives the least pw for a full pulse.
      - ``logic`` bench
    * - L2
-     - The routed generator keeps 0.031 ns of setup slack at the slow corner with the 5 % derate
-       (``flow`` bench, routed layout). The worst path runs from the ncyc pins through a 1.17 ns hold buffer,
-       which the flow adds because the input's least delay is 0, and eight logic levels into the
-       down register.
+     - The routed generator kept 0.031 ns of setup slack at the slow corner with the 5 % derate
+       (``flow`` bench, routed layout). The worst path ran from the ncyc pins through a 1.17 ns hold
+       buffer, which the flow added because the input's least delay was 0, and eight logic levels
+       into the down register.
      - medium
-     - None yet. Registering the configuration pins at fire, or a least input delay that the pins'
-       own drivers guarantee, would add margin.
-     - row ``flow_slack_slow``
+     - The synchronous pins now have a least input delay of 0.5 ns, the burst has a slot counter of
+       its own, and the adders are left to ABC. The slow corner's setup slack is 0.700 ns, and its
+       worst slack is the reset release's removal check, 0.309 ns (design failures record).
+     - rows ``flow_slack_slow`` and ``flow_slack_fast``
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landing with the drawn core, the model, the logic's sign-off and the datasheet was read as
+netlists, layout and waveforms, from a fresh clone's CI run, the GDS read through KLayout, one edited
+ff_cold burst deck and a DC operating point at the five corners. Each row names the run or test that
+now covers it. Figures marked CI come from the ``bash .ci/run`` of the commit named in the
+datasheet's results (extracted core, schematic shifters).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - Every high-current terminal of the core reached its net through one via1 and one via2 cut.
+       With only the shunt's computed wiring (about 36 Ohm) added, the ff_cold burst put 2.33 V
+       across the shunt and doubled RXN's excursion.
+     - high
+     - Via arrays on every level and straps and risers sized from the tech LEF's ratings for each
+       switch terminal's current in the burst's settled cycles. The shunt sits between the pairs on
+       a metal4 xr plate with its source on the VGND track. The layout script records what it draws,
+       and ``measure.wiring`` computes each path's resistance and each terminal's current against
+       its rating. The review's ff_cold case, rerun once with the computed wiring lumped into the
+       flattened deck (``python3 -m measure.wiring lumped``, outside CI), gives 2.0926 V on the
+       1.8 V devices (2.0927 V without), XR from -83.5 to +55.7 mV (-84.5 to +51.7 mV) and 19.87 mV
+       of feedthrough (19.87 mV).
+     - rows ``wiring_shunt``, ``wiring_paths`` and ``current_rating`` on the ``burst`` bench; the
+       planted fault ``shunt_single_via`` (one via2 cut on the shunt's source, caught by
+       ``current_rating``); ``tests/test_wiring.py`` counts the drawn cuts in the GDS
+   * - R11
+     - With VDD absent and the HV rails up, nothing held the HV shifters' state, and at tt MP and MN
+       conducted together (17.4 mA from HVDD, OUT at 1.3 V).
+     - high
+     - Each HV shifter holds its off state from its own rail: a keeper on node a, a device that
+       leaks a to its off level only while VDD is absent, and a MOS capacitor that keeps a at its
+       off level while the rail ramps. The chip's power-on reset puts the generator in its sleep
+       state before VDD collapses.
+     - ``powerup_hv``, ``powerup_vdd``, ``powerup_brownout`` and ``powerup_op`` benches at every
+       corner, with rows on OUT while VDD is low, the HV rails' current while VDD is 0, stress and
+       function
+   * - R12
+     - rst_n's release and sleep_req reached the next-state logic of many flops directly, so a
+       release near a clock edge could load the 32-clock hold instead of the 256-clock one, and a
+       sleep_req edge could start a burst with stale configuration.
+     - high
+     - A reset synchronizer (asserted at once, released on the clock) and a two-flop synchronizer on
+       sleep_req. fire and the configuration pins stay synchronous, and flow/constraint.sdc
+       constrains them; the datasheet gives their setup and hold times at the pins.
+     - Icarus cases releasing reset and moving sleep_req at 0.1 to 0.9 of the clock period and on
+       the edge (``tests/rtl/np_timing_tb.sv``); ``logic`` bench; ``flow`` bench figures
+       ``pin_setup_ns`` and ``pin_hold_ns``
+   * - R13
+     - Every tap ring reached metal through one contact on bare li, MN's ring was the core's only
+       substrate tie, and the parasitic bench tied the substrate PNP's collector straight to HVSS.
+     - medium
+     - Every ring strapped in metal1 along its length with contacts at minimum pitch and several
+       stacks to its rail, a double ring between MP's n-well and MN, and substrate taps around both
+       deep n-wells. Each ring's resistance to its rail is computed from the drawn geometry.
+     - ``burst`` bench ring figures; ``parasitic`` bench ties its wells and substrate through them
+       (benches/rings.inc, generated from the layout's record, with a test that it is current)
+   * - R14
+     - The 1.8 V stress figure of every channel bench came from the start of the run, when the
+       command pins take their first values, not from the burst.
+     - medium
+     - Each bench keeps its whole-run figures and also prints ``hv_vgs_max_burst_v`` and
+       ``lv_vmax_burst_v`` over its bursts alone. The power-up benches take the start-up event as a
+       chip meets it.
+     - ``burst``, ``modes``, ``wake`` and ``parasitic`` figures; ``tests/test_channel.py``
+   * - R15
+     - The README no longer opened with a table of results.
+     - medium
+     - The README opens with the IP, its block diagram and a table of every specification row,
+       generated with the datasheet from the last sign-off run.
+     - ``make datasheet``; ``tests/test_sheet.py``
+   * - R16
+     - ``make demo`` failed in a fresh clone, because it built the RTL but not the drawn core.
+     - medium
+     - ``make demo`` builds the RTL and the drawn core and installs the Python packages that it
+       imports (``make deps``), as ``make check`` does.
+     - ``make demo`` and ``bash .ci/run`` run in fresh clones with an empty HOME
+
+Findings while building the repairs
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Every turn-off of RZN from receive (sleep entry, a fire, a reset) dips OUT by about 100 mV
+       or more, because RZN's gate MIM draws about 3 pC through the pair while it still conducts.
+       In a brown-out the reset lands there with VDD below 1.62 V (143 mV at tt).
+     - medium
+     - None yet (three attempts in the design failures record).
+     - row ``powerup_brownout_out_low``, open
+   * - P2
+     - The series switch's drawn wiring is 8.4 % of its 9 Ohm channel at ff_cold, against 5 %. It
+       carries only the echo, so the 0.76 Ohm is a few millivolts at most.
+     - medium
+     - None yet (three attempts in the design failures record).
+     - row ``wiring_paths``, open
+   * - P3
+     - The 1.8 V stress at ff_cold, 2.093 V against the 2.1 V margin row, is set by the switch
+       control's ``receive`` node at the run's start. A compact core with less wiring capacitance on
+       that node read 2.108 V.
+     - medium
+     - The core keeps the longer layout. The burst-window figure ``lv_vmax_burst_v`` shows the
+       bursts' own stress beside it.
+     - row ``margin_lv_burst``
+   * - P4
+     - With RZP's gate MIM cut, the planted strap of gp under the OUT bus lifts the core's pair
+       leak only to 17 to 27 uA, short of the 50 uA row, so the fault is no longer caught.
+     - medium
+     - None yet. The design tolerates that slip; a layout slip that breaks a row of the core alone
+       and passes DRC and LVS is still to be found.
+     - fault ``gp_under_out``, listed miss
 
 Changes made during design
 --------------------------
@@ -421,6 +548,21 @@ These changes depart from the reviewed plan. They have not been through an indep
      - The package inductance of 2 nH rang the rails by 0.2 to 0.35 V when the shifters switched
        (shifters bench), and an NRZ edge rang HVDD to 5.58 V (``modes`` bench, ff_cold, schematic).
      - every stress row
+   * - RZP's gate MIM cut from 2.96 pF to 0.46 pF
+     - What sits on gp when its driver's channel gives out left through the driver's p+ drain into
+       the substrate (substrate_injection 1.49 pC and parasitic_substrate_charge 3.48 pC a cycle at
+       ss_hot). The driver holds gp while RZP is on and the clamp ties it to its common node in the
+       negative phase, so the MIM only keeps gp with sp (three attempts in the design failures
+       record).
+     - project rows ``substrate_injection`` and ``parasitic_substrate_charge``
+   * - RZP's shifter drives DP through a 2 um pull-up, with a 14 um gate capacitor from b to HVDD
+     - The small gate made RZP's return the fastest edge (edge spread 54 % at ss_cold). The
+       capacitor keeps the power-up hold, which the wide pull-up's gate had carried.
+     - stretch row ``edge_match``; ``powerup_*`` rows
+   * - Shunt and series switch in a p-well at VGND between the two pairs, on a metal4 XR plate
+     - The shunt's XR and VGND wiring came to 0.415 Ohm from the 1.8 V deep n-well, against
+       0.3 Ohm.
+     - project row ``wiring_shunt``
    * - Tub junction diodes left out of the schematics
      - The kit's models for them stall ngspice and add milliamps of numerical noise.
      - none; the leakage they would add is in the nanoamp range

@@ -277,6 +277,15 @@ class Run:
         return values[-1]
 
 
+def row_summary(row):
+    """(worst value with its unit, where, status) of a row, as the tables print them."""
+    status = row.status + (" (stretch)" if row.stretch else "")
+    if not row.values:
+        return "not measured", "", status
+    where, value = worst([(where, value) for where, value, _ in row.values], row.low, row.high)
+    return f"{number_text(value)} {row.unit}".strip(), where, status
+
+
 class Sheet:
     def __init__(self, runs, pending, commit, command):
         self.runs = runs
@@ -355,12 +364,7 @@ class Sheet:
                       "| row | what | limit | worst | at | status | source |",
                       "| --- | --- | --- | --- | --- | --- | --- |"]
             for row in run.rows.values():
-                status = row.status + (" (stretch)" if row.stretch else "")
-                if row.values:
-                    where, value = worst([(where, value) for where, value, _ in row.values], row.low, row.high)
-                    shown = f"{number_text(value)} {row.unit}".strip()
-                else:
-                    where, shown = "", "not measured"
+                shown, where, status = row_summary(row)
                 lines.append(f"| {row.name} | {cell(row.about)} | {row.limit()} | {shown} | {where} | {status} | {row.source} |")
                 if row.status in ("missed", "not measured"):
                     reason = self.reason(run, row)
@@ -389,12 +393,7 @@ class Sheet:
             for row in run.rows.values():
                 if not row.specified:
                     continue
-                status = row.status + (" (stretch)" if row.stretch else "")
-                if row.values:
-                    where, value = worst([(where, value) for where, value, _ in row.values], row.low, row.high)
-                    shown = f"{number_text(value)} {row.unit}".strip()
-                else:
-                    where, shown = "", "not measured"
+                shown, where, status = row_summary(row)
                 lines.append(f"| {row.name} | {row.limit()} | {shown} | {where} | {status} | {row.source} |")
         if len(lines) == 4:
             raise SheetError("the runs hold no row of the specification")
