@@ -8,6 +8,10 @@ shortest bench of each block also runs once at six crossed corners. They live in
 (`signoff run -j 2 corners/crossed.toml`), and the rows there hold the specification's limits
 plus the project's own bounds on the shifters.
 
+The figures below come from the design before the core was redrawn for its currents, RZP's gate
+MIM was cut to 0.46 pF and the shifters gained their power-up hold and RZP's shifter its 2 um
+pull-up. The crossings have not been rerun since, so they describe that earlier design only.
+
 | corner | process | res, cap | VDD | HVDD, HVSS | temperature |
 | --- | --- | --- | --- | --- | --- |
 | ss_cold_hisup | ss | high | 1.98 V | +-5.0 V | 0 C |
