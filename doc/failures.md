@@ -645,7 +645,7 @@ f9f3a00). The HVDD shifter's output pull-up on DP, which was sized to charge 3 p
 16 um to 2 um. In the ss_cold deck of the redrawn layout of c04d987 that brought RZP's return to
 7.15 ns and the spread to 22.9 %, with the injection unchanged (0.32 pC) and the residual at
 0.36 mV (4 um gave 34 %). RZP's turn-on delay from its command to DP at half swing grew from 2.05 to
-5.27 ns at ss_cold (shifters bench, schematic shifters). That is the slowest delay of either
+5.27 ns at ss_cold (benches/shifters.sp through `signoff sim` with a configuration of that bench alone at the locked corners, kept under build/ and not committed, schematic shifters). That is the slowest delay of either
 shifter and is past the plan's 3 ns budget, but a late turn-on only widens the gap after the
 previous path, and the dead clock guards the turn-off delays (2.09 ns for DP's fall).
 
