@@ -58,11 +58,12 @@ rdown down_src DOWN 50
 rrzn rzn_src RZN 50
 
 * blocks as np_channel wires them
-xbias IREF SLEEP BH1 BH2 BL1 BL2 VDD 0 HVDD HVSS np_bias
-xshup UP SLEEP BH1 up_z PG VDD 0 HVDD HVSS np_lshv
-xshrzp RZP SLEEP BH2 DP rzp_zb VDD 0 HVDD HVSS np_lshv
-xshdn DOWN SLEEP BL1 dn_z NG VDD 0 HVDD HVSS np_lslv
-xshrzn RZN SLEEP BL2 XN xn_zs VDD 0 HVDD HVSS np_lslv
+* TX stays high, as through a burst, so np_bias's pfet line is live throughout
+xbias IREF SLEEP VDD PB VDD 0 HVDD HVSS np_bias
+xshup UP SLEEP IREF up_z PG VDD 0 HVDD HVSS np_lshv
+xshrzp RZP SLEEP IREF DP rzp_zb VDD 0 HVDD HVSS np_lshv
+xshdn DOWN SLEEP PB dn_z NG VDD 0 HVDD HVSS np_lslv
+xshrzn RZN SLEEP PB XN xn_zs VDD 0 HVDD HVSS np_lslv
 
 * MP and MN gates
 cpg PG 0 0.15p
@@ -99,7 +100,7 @@ rlift lift_src lift 50
 .csparam t_rzn={t0+off4-3n}
 
 .control
-save v(UP) v(RZP) v(DOWN) v(RZN) v(PG) v(DP) v(NG) v(XN) v(BH1) v(BH2) v(BL1) v(BL2)
+save v(UP) v(RZP) v(DOWN) v(RZN) v(PG) v(DP) v(NG) v(XN) v(IREF) v(PB)
 + i(lvdd) i(lhvdd) i(lhvss)
 tran 0.1n 1300n
 
@@ -127,7 +128,7 @@ end
 
 * bias settling: last time any bias pin is more than 5 mV from its value at 290 ns
 let settle = 0
-foreach node BH1 BH2 BL1 BL2
+foreach node IREF PB
   let vfinal = 10
   meas tran vfinal find v($node) at=290n
   let outside = (abs(v($node) - vfinal) gt 5m) * (time lt 290n) * time

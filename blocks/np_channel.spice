@@ -12,15 +12,15 @@
 
 .subckt np_channel HVDD HVSS VDD VGND IREF UP DOWN RZP RZN TX SLEEP OUT RXN
 
-xbias IREF SLEEP bh1 bh2 bl1 bl2 VDD VGND HVDD HVSS np_bias
+xbias IREF SLEEP TX pbias VDD VGND HVDD HVSS np_bias
 
 * HVDD side: MP gate and RZP driver
-xshup UP SLEEP bh1 up_z PG VDD VGND HVDD HVSS np_lshv
-xshrzp RZP SLEEP bh2 DP dp_zb VDD VGND HVDD HVSS np_lshv
+xshup UP SLEEP IREF up_z PG VDD VGND HVDD HVSS np_lshv
+xshrzp RZP SLEEP IREF DP dp_zb VDD VGND HVDD HVSS np_lshv
 
 * HVSS side: MN gate and RZN driver
-xshdn DOWN SLEEP bl1 dn_z NG VDD VGND HVDD HVSS np_lslv
-xshrzn RZN SLEEP bl2 XN xn_zs VDD VGND HVDD HVSS np_lslv
+xshdn DOWN SLEEP pbias dn_z NG VDD VGND HVDD HVSS np_lslv
+xshrzn RZN SLEEP pbias XN xn_zs VDD VGND HVDD HVSS np_lslv
 
 xcore OUT RXN PG NG DP XN TX SLEEP HVDD HVSS VDD VGND np_core
 
@@ -37,9 +37,7 @@ cwire_rzp RZP VGND 8f
 cwire_rzn RZN VGND 8f
 cwire_tx TX VGND 8f
 cwire_sleep SLEEP VGND 8f
-cwire_bh1 bh1 VGND 8f
-cwire_bh2 bh2 VGND 8f
-cwire_bl1 bl1 VGND 8f
-cwire_bl2 bl2 VGND 8f
+cwire_iref IREF VGND 16f
+cwire_pbias pbias VGND 16f
 
 .ends np_channel

@@ -14,9 +14,8 @@ xna_p2 enb sleepb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xen_n en enb VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the switch gate, a few fF
 xen_p en enb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
 
-* tail current, five times the 10 uA from np_bias
-xbd BIAS BIAS VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, 1 um long for matching
-xbt tail BIAS VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 times the diode, 50 uA
+* tail current, five times the 10 uA reference, from np_bias's gate line
+xbt tail BIAS VGND VGND sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ 5 times the 4/2 um reference diode, 50 uA
 
 * switch and cascode, keeps HVDD off the 1.8 V tail
 xsw mirror en tail VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low VGS at 50 uA, so the tail keeps its headroom at vdd 1.62

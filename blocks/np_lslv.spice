@@ -14,9 +14,8 @@ xna_p2 enb sleepb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xen_n en enb VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pull-up gate, a few fF
 xen_p en enb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
 
-* tail current from VDD, five times the 10 uA that np_bias sinks
-xbd BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit diode, 1 um long for matching, wide for a low VSG
-xbt tail BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 5 times the diode, 50 uA
+* tail current from VDD, five times the 10 uA of np_bias's pfet diode, from its gate line
+xbt tail BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7 $ 5 times the 8/2 um diode, 50 uA
 
 * switch, keeps HVSS off the 1.8 V tail
 xsw mirror enb tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low VSG, so the tail keeps its headroom at vdd 1.62
