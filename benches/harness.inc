@@ -12,7 +12,7 @@
 * before its ramp.
 .param t_ramp=2u vdd_from=1 hv_from=1
 .param t_hv_up=1 t_vdd_up=1 t_vdd_down=2 t_vdd_back=3
-.param t_clk_on=0 clk_cycles=0 t_clk_back=4
+.param t_clk_on=0 clk_cycles=0 t_clk_back=4 clk_back_cycles=0 t_clk_again=5
 .param tclk={1/150meg}
 .func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
 
@@ -62,9 +62,11 @@ ciref iref 0 1p
 * The command pins sit at 0 V until the first clock edge under reset, about 4 ns into the run,
 * because the logic sees no reset edge at time zero.
 * The clock stops after clk_cycles when that is set, and starts again at t_clk_back, so a phase
-* without VDD costs few time steps.
+* without VDD or a long quiet receive costs few time steps. clk_back_cycles and t_clk_again give a
+* second pause. Restart times that are multiples of 20 ns keep every edge on the same grid.
 vclk clk_run 0 pulse(0 {vdd} {t_clk_on+tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk} {clk_cycles})
-vclk_back clk_source clk_run pulse(0 {vdd} {t_clk_back+tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk})
+vclk_back clk_back clk_run pulse(0 {vdd} {t_clk_back+tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk} {clk_back_cycles})
+vclk_again clk_source clk_back pulse(0 {vdd} {t_clk_again+tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rclk clk_source clk 50
 rrst_n rst_n_drv rst_n 50
 rfire fire_drv fire 50

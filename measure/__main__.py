@@ -65,6 +65,9 @@ def figures(bench, vectors, devices, params):
         found.update(channel.burst(vectors, params))
         found.update(channel.receive_vgs(vectors, params))
         found.update(channel.hazards(vectors, devices, params, notes))
+        found.update(channel.pair_peak_figures(vectors, devices, params, notes))
+        found.update(channel.shifter_delays(vectors, params, channel.burst_spans(vectors, params["vdd"])))
+        found.update(channel.pulse_widths(vectors, params))
         found.update(parasitic.injection(vectors, devices, params["vdd"]))
         if bench == "burst":
             found.update(wiring.figures(vectors, devices, params["vdd"], notes=notes))
@@ -77,8 +80,20 @@ def figures(bench, vectors, devices, params):
         found["ron_ohm"] = channel.ron(vectors, params["ron_from"], params["ron_to"])
         found["ron_wake_ohm"] = channel.ron(vectors, params["ron_wake_from"], params["ron_wake_to"])
         found["rx_power_uw"] = channel.rail_power(vectors, supplies, params["ron_from"], params["ron_to"]) * 1e6
+        found["rx_power_wake_uw"] = channel.rail_power(vectors, supplies, params["ron_wake_from"], params["ron_wake_to"]) * 1e6
+    elif bench == "receive":
+        for name, (value, _) in channel.stress(vectors, devices).items():
+            found[name] = value
+        burst = channel.burst(vectors, params)
+        found.update({name: burst[name] for name in ("swing_pct", "edge_max_ns") if name in burst})
+        found.update(channel.long_receive(vectors, devices, params))
     elif bench == "power":
         found.update(channel.power(vectors, supplies, params["hvdd"]))
+        # An RZ cycle holds each rail for one pulse slot of its four.
+        share = 2 * params["pw"] / (2 * params["pw"] + 2 * params["rzw"])
+        floor = channel.power_floor(params["hvdd"], found["burst_mhz"] * 1e6, share)
+        found["power_floor_mw"] = floor * 1e3
+        found["power_floor_ratio"] = found["power_mw"] / found["power_floor_mw"]
     elif plain not in ("modes",):
         raise ValueError(f"no figures are defined for bench {bench}")
     return found, notes

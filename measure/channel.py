@@ -190,7 +190,7 @@ def burst(vectors, params):
     figures["s_min_v"] = float(min(np.min(voltage(vectors, CORE + "sp")), np.min(voltage(vectors, CORE + "sn"))))
 
     rises = waves.crossings(time, out, hvdd / 2, +1)
-    if len(rises) >= 2:
+    if len(rises) >= 2 and params["ncyc"] >= 2:
         figures["burst_mhz"] = 1e-6 / float(np.median(np.diff(rises[:int(params["ncyc"])])))
     return figures
 
@@ -321,6 +321,141 @@ def hazards(vectors, devices, params, notes=None):
     return {"pair_leak_ua": leak * UA, "shoot_nc": shoot / cycles * 1e9, "well_charge_pc": junction / cycles * 1e12}
 
 
+# Shifters and pairs inside the burst
+
+# Each shifter's command pin and output net in the channel, and the way the output moves when the
+# command rises. The output is judged at half of its domain.
+SHIFTERS = {"up": ("pg", -1, "hvdd"), "down": ("ng", +1, "hvss"), "rzp": ("dp", +1, "hvdd"), "rzn": ("xn", +1, "hvss")}
+
+
+def shifter_delays(vectors, params, spans, limit=20e-9):
+    """Worst delay from each command edge inside spans to its shifter's output crossing half its domain.
+
+    Gives delay_CMD_on_ns and delay_CMD_off_ns for the command's rising and falling edges, and
+    delay_CMD_ns, the larger of the two. An edge whose output does not follow within `limit` has no
+    delay, and the figure fails.
+    """
+    time, vdd = vectors["time"], params["vdd"]
+    found = {}
+    for command, (output, sense, rail) in SHIFTERS.items():
+        pin = voltage(vectors, command)
+        out = voltage(vectors, CHANNEL + output)
+        middle = params[rail] / 2
+        worst = {}
+        for edge, direction in (("on", +1), ("off", -1)):
+            edges = [when for when in waves.crossings(time, pin, vdd / 2, direction)
+                     if any(start <= when <= stop for start, stop in spans)]
+            if not edges:
+                raise FigureError(f"no {edge} edge of {command} inside the bursts")
+            follows = waves.crossings(time, out, middle, sense * direction)
+            delays = []
+            for when in edges:
+                later = follows[(follows > when) & (follows < when + limit)]
+                if not later.size:
+                    raise FigureError(f"{output} does not follow {command} at {when * NS:.2f} ns within {limit * NS:g} ns")
+                delays.append(later[0] - when)
+            worst[edge] = max(delays)
+            found[f"delay_{command}_{edge}_ns"] = worst[edge] * NS
+        found[f"delay_{command}_ns"] = max(worst.values()) * NS
+    return found
+
+
+def xr_paths(devices):
+    """Each pair's devices on xr, by its gate, found by their nets as output_paths finds those on out."""
+    on_xr = [device for device in devices if device.is_hv and device.is_nmos and device.name.startswith(CORE)
+             and CORE + "xr" in (device.nodes[0], device.nodes[2])]
+    pairs = {gate: [device for device in on_xr if device.nodes[1] == CORE + gate] for gate in ("gp", "gn")}
+    if not pairs["gp"] or not pairs["gn"]:
+        raise FigureError("the deck lacks an RZ pair device on xr")
+    return pairs
+
+
+def pair_peaks(vectors, devices, params):
+    """Peak current of each pair's xr-side channel over each pulse slot after its dead clock.
+
+    A pair that still conducts when the opposite output device turns on passes its current from xr,
+    held at GND by the shunt, to the output. Returns a list of (start, pair, kind, amperes), one for
+    each pair in each up and down command, in time order.
+    """
+    time, vdd = vectors["time"], params["vdd"]
+    peaks = []
+    for gate, found in xr_paths(devices).items():
+        flow = sum(np.abs(current(vectors, device, "id")) for device in found)
+        for kind in ("up", "down"):
+            for start, stop in command_pulses(vectors, kind, vdd):
+                peaks.append((start, gate, kind, float(np.max(flow[waves.window(time, start, stop)]))))
+    if not peaks:
+        raise FigureError("the run has no up or down command")
+    return sorted(peaks)
+
+
+def pair_peak_figures(vectors, devices, params, notes=None):
+    peaks = pair_peaks(vectors, devices, params)
+    start, gate, kind, worst = max(peaks, key=lambda peak: peak[3])
+    if notes is not None:
+        notes.append(f"pair_peak_ua in the {gate} pair during the {kind} slot at {start * NS:.1f} ns")
+    found = {"pair_peak_ua": worst * UA}
+    for name in ("gp", "gn"):
+        found[f"pair_peak_{name}_ua"] = max(peak[3] for peak in peaks if peak[1] == name) * UA
+    return found
+
+
+def pulse_widths(vectors, params):
+    """Mean width at half rail of the positive and of the negative pulses, and their difference."""
+    time, out = vectors["time"], voltage(vectors, "out")
+    positive = [stop - start for start, stop in waves.pulses(time, out, params["hvdd"] / 2)]
+    negative = [stop - start for start, stop in waves.pulses(time, -out, -params["hvss"] / 2)]
+    if not positive or not negative:
+        raise FigureError(f"the run has {len(positive)} positive and {len(negative)} negative pulses")
+    found = {"width_positive_ns": float(np.mean(positive)) * NS, "width_negative_ns": float(np.mean(negative)) * NS}
+    found["width_difference_ns"] = found["width_positive_ns"] - found["width_negative_ns"]
+    return found
+
+
+def fire_delays(vectors, params):
+    """Delay from each rise of the fire pin to the output's first rise through half of HVDD."""
+    time, vdd = vectors["time"], params["vdd"]
+    fires = waves.crossings(time, voltage(vectors, "fire"), vdd / 2, +1)
+    rises = waves.crossings(time, voltage(vectors, "out"), params["hvdd"] / 2, +1)
+    delays = []
+    for when in fires:
+        later = rises[rises > when]
+        if not later.size:
+            raise FigureError(f"no output pulse follows the fire at {when * NS:.1f} ns")
+        delays.append((when, float(later[0] - when)))
+    if not delays:
+        raise FigureError("the fire pin never rises")
+    return delays
+
+
+def long_receive(vectors, devices, params):
+    """Bursts fired at the end of a long receive against the same start counts from a settled bias.
+
+    The deck fires a first burst, then a and c at start 0 and b and d at start 7, with c and d at
+    the end of the long receives. Gives the larger change of delay, the pair current over the first
+    up slot of c and d, and the on-resistance and rail power at the end of the first long receive.
+    """
+    fires = fire_delays(vectors, params)
+    if len(fires) != 5:
+        raise FigureError(f"{len(fires)} fires in the run, 5 expected")
+    _, (_, a), (fire_c, c), (_, b), (fire_d, d) = fires
+    found = {"delay_settled_ns": a * NS, "delay_long_ns": c * NS, "delay_settled_start7_ns": b * NS,
+             "delay_long_start7_ns": d * NS, "delay_shift_ps": max(abs(c - a), abs(d - b)) * 1e12}
+    peaks = pair_peaks(vectors, devices, params)
+    first = []
+    for fire in (fire_c, fire_d):
+        ups = [peak for peak in peaks if peak[2] == "up" and peak[0] > fire]
+        if not ups:
+            raise FigureError(f"no up command follows the fire at {fire * NS:.1f} ns")
+        start = min(peak[0] for peak in ups)
+        first += [peak[3] for peak in ups if peak[0] == start]
+    found["first_up_pair_peak_ua"] = max(first) * UA
+    found["ron_long_ohm"] = ron(vectors, params["ron_long_from"], params["ron_long_to"])
+    supplies = {"vhvdd": params["hvdd"], "vhvss": params["hvss"], "vvdd": params["vdd"]}
+    found["rx_power_long_uw"] = rail_power(vectors, supplies, params["rx_from"], params["rx_to"]) * 1e6
+    return found
+
+
 # Other benches
 
 def wake(vectors, params):
@@ -380,4 +515,14 @@ def power(vectors, supplies, hvdd, skip=4, average=8):
     stop = start + average * period
     if stop > time[-1]:
         raise FigureError("the run ends before the averaging window")
-    return {"power_mw": rail_power(vectors, supplies, start, stop) * 1e3, "burst_mhz": 1e-6 / period}
+    found = {"power_mw": rail_power(vectors, supplies, start, stop) * 1e3, "burst_mhz": 1e-6 / period}
+    return found
+
+
+# the element that the channel drives
+ELEMENT_FARAD, ELEMENT_OHM = 18e-12, 17e3
+
+
+def power_floor(hvdd, frequency, share_at_rail):
+    """Least power that the element takes: 2 C V^2 f for its charge and V^2 / R while at a rail."""
+    return 2 * ELEMENT_FARAD * hvdd ** 2 * frequency + share_at_rail * hvdd ** 2 / ELEMENT_OHM

@@ -21,7 +21,8 @@ def vectors(devices):
             nodes += [node for node in device.nodes if node != "0"]
     saved = [f"v({node})" for node in dict.fromkeys(nodes)]
     pull_up, pull_down, pairs = channel.output_paths(devices)
-    for device in pull_up + pull_down + pairs["gp"] + pairs["gn"]:
+    on_xr = channel.xr_paths(devices)
+    for device in pull_up + pull_down + pairs["gp"] + pairs["gn"] + on_xr["gp"] + on_xr["gn"]:
         saved.append(f"@m.{device.name}.m{device.model}[id]")
     for device in channel.isolated_nfets(devices):
         saved += [f"@m.{device.name}.m{device.model}[{quantity}]" for quantity in ("ibd", "ibs")]

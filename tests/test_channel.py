@@ -381,3 +381,143 @@ def test_receive_vgs_after_each_burst():
     vectors["v(tx)"] = np.where(time > 50e-9, vdd, 0.0)
     with pytest.raises(channel.FigureError):
         channel.receive_vgs(vectors, {"vdd": vdd})
+
+
+# Shifters, pairs and pulse widths inside the burst
+
+def shifter_case(delay_up, delay_rzp):
+    """The synthetic burst's commands with each shifter output following its command after a delay."""
+    vectors, params = synthetic_burst([10e-9, 12e-9, 9e-9, 15e-9], [0.02, -0.03], [0.99] * 4)
+    time = vectors["time"]
+    delays = {"up": delay_up, "down": 2e-9, "rzp": delay_rzp, "rzn": 1e-9}
+    for command, (output, sense, rail) in channel.SHIFTERS.items():
+        high = np.interp(time - delays[command], time, vectors[f"v({command})"]) > params["vdd"] / 2
+        if sense < 0:
+            high = ~high
+        low, top = (0.0, params["hvdd"]) if rail == "hvdd" else (params["hvss"], 0.0)
+        vectors[f"v(xdut.{output})"] = np.where(high, top, low)
+    spans = [(time[0], time[-1])]
+    return vectors, params, spans
+
+
+@pytest.mark.parametrize("up, rzp", [(3.2e-9, 1.5e-9), (1.5e-9, 3.2e-9)])
+def test_shifter_delays_per_command(up, rzp):
+    vectors, params, spans = shifter_case(up, rzp)
+    found = channel.shifter_delays(vectors, params, spans)
+    step = 0.01
+    assert found["delay_up_ns"] == pytest.approx(up * 1e9, abs=step)
+    assert found["delay_rzp_ns"] == pytest.approx(rzp * 1e9, abs=step)
+    assert found["delay_down_on_ns"] == pytest.approx(2.0, abs=step)
+    assert found["delay_rzn_off_ns"] == pytest.approx(1.0, abs=step)
+
+
+def test_shifter_delay_takes_the_slower_edge():
+    vectors, params, spans = shifter_case(2e-9, 2e-9)
+    time = vectors["time"]
+    # PG falls 4 ns late on the second up command only, so MP turns on late but off in time
+    second = channel.command_pulses(vectors, "up", params["vdd"])[1]
+    late = (time > second[0]) & (time < second[0] + 4e-9)
+    vectors["v(xdut.pg)"] = np.where(late, params["hvdd"], vectors["v(xdut.pg)"])
+    found = channel.shifter_delays(vectors, params, spans)
+    assert found["delay_up_on_ns"] == pytest.approx(4.0, abs=0.02)
+    assert found["delay_up_off_ns"] == pytest.approx(2.0, abs=0.02)
+    assert found["delay_up_ns"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_shifter_delay_fails_without_an_output_edge():
+    vectors, params, spans = shifter_case(2e-9, 2e-9)
+    vectors["v(xdut.dp)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(channel.FigureError):
+        channel.shifter_delays(vectors, params, spans)
+    del vectors["v(xdut.dp)"]
+    with pytest.raises(ValueError):
+        channel.shifter_delays(vectors, params, spans)
+
+
+def pair_case():
+    vectors, params, devices = hazard_case()
+    devices += [Device("xdut.xcore.xp2", NFET, ["xdut.xcore.xr", "xdut.xcore.gp", "xdut.xcore.sp", "xdut.xcore.sp"]),
+                Device("xdut.xcore.xn2", NFET, ["xdut.xcore.sn", "xdut.xcore.gn", "xdut.xcore.xr", "xdut.xcore.sn"])]
+    for device in devices[-2:]:
+        vectors[current_name(device, "id")] = np.zeros_like(vectors["time"])
+    return vectors, params, devices
+
+
+def early_in(vectors, name, index, length=3e-9):
+    """The first `length` of the index-th command pulse, where the pair_leak figure never looks."""
+    start, _ = channel.command_pulses(vectors, name, 1.8)[index]
+    time = vectors["time"]
+    return (time > start) & (time < start + length)
+
+
+@pytest.mark.parametrize("rzp_ua, rzn_ua", [(338, 40), (40, 338)])
+def test_pair_peak_over_the_whole_slot(rzp_ua, rzn_ua):
+    vectors, params, devices = pair_case()
+    vectors[current_name(devices[4], "id")] = np.where(early_in(vectors, "down", 1), rzp_ua * 1e-6, 0.0)
+    vectors[current_name(devices[5], "id")] = np.where(early_in(vectors, "up", 0), rzn_ua * 1e-6, 0.0)
+    # a current outside every pulse slot does not count
+    vectors[current_name(devices[4], "id")][vectors["time"] < 40e-9] = 5e-3
+    notes = []
+    found = channel.pair_peak_figures(vectors, devices, params, notes)
+    assert found["pair_peak_ua"] == pytest.approx(338, rel=1e-3)
+    assert found["pair_peak_gp_ua"] == pytest.approx(rzp_ua, rel=1e-3)
+    assert found["pair_peak_gn_ua"] == pytest.approx(rzn_ua, rel=1e-3)
+    assert ("gp pair during the down slot" if rzp_ua > rzn_ua else "gn pair during the up slot") in notes[0]
+
+
+def test_pair_peak_needs_both_pairs_on_xr():
+    vectors, params, devices = pair_case()
+    with pytest.raises(channel.FigureError):
+        channel.pair_peak_figures(vectors, devices[:-1], params)
+    del vectors[current_name(devices[4], "id")]
+    with pytest.raises(channel.FigureError):
+        channel.pair_peak_figures(vectors, devices, params)
+
+
+def test_pulse_widths_and_their_difference():
+    vectors, params = synthetic_burst([10e-9, 12e-9, 9e-9, 15e-9], [0.02, -0.03], [0.99] * 4)
+    found = channel.pulse_widths(vectors, params)
+    # Each linear edge crosses half rail at its share of the way from its start level to its end level.
+    slot = 5 * CLOCK - CLOCK
+    positive = slot - 2.5 / 4.95 * 10e-9 + (4.95 - 2.5) / (4.95 - 0.02) * 12e-9
+    negative = slot - 2.5 / 4.95 * 9e-9 + (4.95 - 2.5) / (4.95 - 0.03) * 15e-9
+    assert found["width_positive_ns"] == pytest.approx(positive * 1e9, abs=0.02)
+    assert found["width_negative_ns"] == pytest.approx(negative * 1e9, abs=0.02)
+    assert found["width_difference_ns"] == pytest.approx((positive - negative) * 1e9, abs=0.02)
+    assert found["width_difference_ns"] < -1.4
+    vectors["v(out)"] = np.maximum(vectors["v(out)"], 0)
+    with pytest.raises(channel.FigureError):
+        channel.pulse_widths(vectors, params)
+
+
+def test_power_floor_of_the_element():
+    # 2 x 18 pF x 25 V^2 x 7.5 MHz and half the time at 5 V across 17 kOhm
+    assert channel.power_floor(5.0, 7.5e6, 0.5) == pytest.approx(6.75e-3 + 0.7353e-3, rel=1e-3)
+    assert channel.power_floor(4.5, 7.5e6, 0.0) == pytest.approx(2 * 18e-12 * 20.25 * 7.5e6, rel=1e-9)
+
+
+def receive_case(shift_c, shift_d):
+    """Four fires with the output's first rise 100 ns later, c and d late by their shifts."""
+    time = np.linspace(0, 2e-6, 200001)
+    fires = [0.2e-6, 0.6e-6, 1.0e-6, 1.4e-6]
+    delays = [100e-9, 100e-9 + shift_c, 110e-9, 110e-9 + shift_d]
+    fire = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for when, delay in zip(fires, delays):
+        fire[(time >= when) & (time < when + 20e-9)] = 1.8
+        out += np.interp(time, [when + delay - 1e-9, when + delay + 1e-9, when + delay + 20e-9, when + delay + 22e-9], [0, 5, 5, 0], left=0, right=0)
+    return {"time": time, "v(fire)": fire, "v(out)": out}, {"vdd": 1.8, "hvdd": 5.0}
+
+
+@pytest.mark.parametrize("shift_c, shift_d", [(30e-12, -80e-12), (-80e-12, 30e-12)])
+def test_fire_delays_and_their_shift(shift_c, shift_d):
+    vectors, params = receive_case(shift_c, shift_d)
+    delays = [delay for _, delay in channel.fire_delays(vectors, params)]
+    assert delays == pytest.approx([100e-9, 100e-9 + shift_c, 110e-9, 110e-9 + shift_d], abs=6e-12)
+
+
+def test_fire_delay_fails_without_a_pulse():
+    vectors, params = receive_case(0, 0)
+    vectors["v(out)"][vectors["time"] > 1.4e-6] = 0
+    with pytest.raises(channel.FigureError):
+        channel.fire_delays(vectors, params)
