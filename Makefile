@@ -14,19 +14,30 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 # logic for d_cosim
+# The clock gate is the kit's cell, simulated from the kit's own functional model.
 rtl: build/rtl/np_timing.vvp
 
+CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS = $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+IVERILOG = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
+CHECK_MODELS = @for model in $(CELL_MODELS); do \
+	  test -s "$$model" || { echo "missing the kit's cell model $$model (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }; \
+	done
+
 build/rtl/np_timing.vvp: rtl/np_timing.sv
+	$(CHECK_MODELS)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	$(IVERILOG) -s np_timing -o $@ $(CELL_MODELS) $<
 
 build/rtl/np_timing_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_tb.sv
+	$(CHECK_MODELS)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	$(IVERILOG) -s np_timing_tb -o $@ $(CELL_MODELS) $^
 
 build/rtl/np_timing_reset_tb.vvp: rtl/np_timing.sv tests/rtl/np_timing_reset_tb.sv
+	$(CHECK_MODELS)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	$(IVERILOG) -s np_timing_reset_tb -o $@ $(CELL_MODELS) $^
 
 # channel model for ngspice, through OpenVAF
 model: build/model/np_channel.osdi

@@ -4,11 +4,14 @@
 // Pulse timing generator of one transmit channel, clocked at 150 MHz.
 // A fire in receive raises tx, turns the RZ pairs off, waits a fixed 12 clocks for RZP's floating
 // gate to fall and then start clocks, and plays ncyc cycles of four slots (positive, RZ, negative,
-// RZ), each command starting one dead clock into its slot. Every entry into receive runs a fixed
-// return with tx high (rzn for 5 clocks, then both pairs for 7), and reset, power-down and wake-up
-// pass through holds where tx is high and every HV switch is off. rst_n's release and sleep_req
-// reach the state registers through two-flop synchronizers, while fire and the configuration pins
-// are taken straight on the clock, so that the delay from fire to the burst is exact.
+// RZ), each command starting one dead clock into its slot, and every entry into receive runs a
+// fixed return with tx high (rzn for 5 clocks, then both pairs for 7).
+// Reset, power-down and wake-up pass through holds where tx is high and every HV switch is off,
+// with rst_n's release and sleep_req taken through two-flop synchronizers, while fire and the
+// configuration pins are taken straight on the clock so that the delay from fire to the burst is
+// exact.
+// While the generator waits in receive or sleep, the kit's clock gate stops the clock of every
+// register but the synchronizers, and fire opens the gate for the very edge that takes it.
 module np_timing (
     input  wire        clk,
     input  wire        rst_n,
@@ -90,6 +93,23 @@ module np_timing (
     logic [5:0]  cycles, cycles_next;
     logic        cold, cold_next;
     logic        pending, pending_next;
+
+    // clock gate
+    // The gate closes only in receive with no sleep request and in sleep with no wake, where no
+    // gated register would change. cold keeps it open for the first clock after a reset release,
+    // which clears cold, so a reset released in sleep still wakes through the 32-clock hold.
+    logic idle;
+    logic enable;
+    logic gated_clk;
+
+    assign idle = (state == RECEIVE && !sleep_request) || (state == SLEEPING && sleep_request && !cold);
+    assign enable = fire || !idle;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .GATE(enable),
+        .CLK (clk),
+        .GCLK(gated_clk)
+    );
 
     logic [11:0] start_q, start_next;
     logic [4:0]  pw_q, pw_next;
@@ -286,7 +306,7 @@ module np_timing (
         endcase
     end
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
             state   <= SLEEPING;
             phase   <= POSITIVE;
