@@ -94,6 +94,23 @@ module np_timing_tb;
         end
     end
 
+    // gated clock
+    // The gate may stay closed only on a clock at which no gated register would change.
+    int gated_edges = 0;
+    int held_changes = 0;
+
+    always @(posedge dut.gated_clk) gated_edges++;
+
+    always @(posedge clk) begin
+        if (rst_n === 1'b1 && dut.reset_n === 1'b1 && dut.enable === 1'b0
+            && {dut.state_next, dut.phase_next, dut.count_next, dut.slot_next, dut.cycles_next,
+                dut.cold_next, dut.pending_next, dut.start_next, dut.pw_next, dut.rzw_next,
+                dut.ncyc_next, dut.commands}
+               !== {dut.state, dut.phase, dut.count, dut.slot, dut.cycles, dut.cold, dut.pending,
+                    dut.start_q, dut.pw_q, dut.rzw_q, dut.ncyc_q, outputs})
+            held_changes++;
+    end
+
     // Expected commands i clocks after the pairs are commanded off.
     function automatic logic [5:0] burst_expect(input int i, input int first, input int width,
                                                 input int rz, input int count);
@@ -123,7 +140,7 @@ module np_timing_tb;
     endfunction
 
     // trace of the commands, one sample per clock
-    logic [5:0] trace [0:4095];
+    logic [5:0] trace [0:8191];
 
     // A fire raised before the call is dropped after the first clock. fire_on pulses it again
     // for the clock after that sample.
@@ -170,6 +187,21 @@ module np_timing_tb;
         end
         return found == pulses;
     endfunction
+
+    function automatic int first_up(input int samples);
+        for (int k = 0; k < samples; k++)
+            if (trace[k] === UP) return k;
+        return -1;
+    endfunction
+
+    // clocks with the gate settled closed, as a count of gated clock edges
+    task automatic quiet(input int clocks, output int edges);
+        int settled;
+        capture(20);
+        settled = gated_edges;
+        capture(clocks);
+        edges = gated_edges - settled;
+    endtask
 
     // points of the clock period at which the asynchronous pins move
     real shares [6] = '{0.0, 0.1, 0.3, 0.5, 0.7, 0.9};
@@ -301,8 +333,12 @@ module np_timing_tb;
               {name, ": command trace"});
     endtask
 
+    // start counts of the gated-clock cases
+    int starts [2] = '{0, 4095};
+
     initial begin
         int length;
+        int edges;
 
         // reset and release
         #0.5;
@@ -463,6 +499,55 @@ module np_timing_tb;
         foreach (shares[i]) reset_case(shares[i], 1'b0);
         foreach (shares[i]) reset_case(shares[i], 1'b1);
         foreach (shares[i]) sleep_case(shares[i]);
+
+        // gated clock: a long receive and a long sleep take no gated edge, and fire after either
+        // starts the burst on the same clock as with the clock running
+        pw = 5;
+        rzw = 5;
+        ncyc = 1;
+        quiet(2000, edges);
+        check(edges == 0 && all_equal(0, 2000, LISTEN), "long receive: no gated clock edge in 2000 clocks");
+        foreach (starts[i]) begin
+            start = starts[i];
+            length = burst_length(start + SETTLE, 5, 5, 1);
+            quiet(1000, edges);
+            check(edges == 0, $sformatf("receive before fire %0d: no gated clock edge in 1000 clocks", i));
+            fire_from_receive(length + 8);
+            check(trace[0] === BOTH && first_up(length) == start + SETTLE + 2
+                  && mismatch(1, length + 7, 1, start + SETTLE, 5, 5, 1) == 0,
+                  $sformatf("fire from a long receive, start %0d: first up on the %0dth clock after fire", start,
+                            start + SETTLE + 2));
+        end
+        foreach (starts[i]) begin
+            start = starts[i];
+            length = burst_length(start + SETTLE, 5, 5, 1);
+            @(negedge clk);
+            sleep_req = 1'b1;
+            quiet(1000, edges);
+            check(edges == 0 && all_equal(0, 1000, ASLEEP), $sformatf("long sleep %0d: no gated clock edge in 1000 clocks", i));
+            @(negedge clk);
+            sleep_req = 1'b0;
+            capture(SYNC + 32 + length + 8, SYNC - 1);
+            check(all_equal(0, SYNC, ASLEEP) && all_equal(SYNC, 32, OFF) && first_up(SYNC + 32 + length) == SYNC + 32 + start + SETTLE + 1
+                  && mismatch(SYNC + 32, length + 7, SYNC + 32, start + SETTLE, 5, 5, 1) == 0,
+                  $sformatf("fire as a long sleep ends, start %0d: first up on the %0dth clock after fire", start,
+                            32 + start + SETTLE + 1));
+        end
+
+        // A chip that comes out of reset asleep must still wake through the 32-clock hold.
+        @(negedge clk);
+        rst_n = 1'b0;
+        sleep_req = 1'b1;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        quiet(1000, edges);
+        check(edges == 0 && all_equal(0, 1000, ASLEEP) && dut.cold === 1'b0,
+              "reset released with sleep_req high: asleep, no gated clock edge in 1000 clocks");
+        @(negedge clk);
+        sleep_req = 1'b0;
+        capture(70);
+        check(wakes_through(70, 32), "reset released with sleep_req high, then a wake: 32-clock hold, return, receive");
+        check(held_changes == 0, "gate closed only on clocks where no gated register changes");
 
         check(unknowns == 0, "no unknown output after reset");
         check(overlaps == 0, "never two rails at once");
