@@ -189,6 +189,20 @@ class Script:
         self.set(sleep_req=0)
         self.expect(f"{name}: wake hold and return", [ASLEEP] * SYNC + [OFF] * WAKE_HOLD + RETURN)
 
+    def reset_asleep(self, name, asleep, **config):
+        """Reset with sleep_req high, then a wake with a one-clock fire on the clock that leaves sleep."""
+        self.configure(**config)
+        self.set(rst_n=0, fire=0, sleep_req=1)
+        self.expect(f"{name}: held in reset", [ASLEEP] * 4)
+        self.set(rst_n=1)
+        self.expect(f"{name}: asleep after the release", [ASLEEP] * asleep)
+        self.set(sleep_req=0)
+        self.set(at=self.clock + SYNC, fire=1)
+        self.set(at=self.clock + SYNC + 1, fire=0)
+        start = self.clock + SYNC + WAKE_HOLD
+        self.expect(f"{name}: burst after the wake hold", [ASLEEP] * SYNC + [OFF] * WAKE_HOLD + burst_commands(**self.config),
+                    [(start, dict(self.config))])
+
     def reset_in_burst(self, name, after, **config):
         """Reset a quarter clock into clock after of the burst, then a fire in the hold."""
         self.fire_from_receive(name, config)
@@ -225,6 +239,11 @@ def scripts():
     main.listen("receive after the mid-burst reset", 30)
     main.sleep_and_wake("sleep released 0.4 of the period after a rising edge", asleep=20, fire_asleep=False, release=0.9)
     main.listen("receive after that wake", 20)
+    main.listen("long receive with the clock gated", 1000)
+    main.fire("rz burst after the long receive, start 0", start=0, pw=5, rzw=5, ncyc=1)
+    main.listen("receive after that burst", 30)
+    main.reset_asleep("reset released asleep, 1000 clocks of sleep", asleep=1000, start=0, pw=5, rzw=5, ncyc=2)
+    main.listen("receive after the first wake", 30)
     main.reset("reset released 0.4 of the period after a rising edge", release=0.9)
     main.end()
 
@@ -501,13 +520,27 @@ def judge(script, vectors, vdd, hvdd, hvss):
 
 # runs
 
+def cell_models(pdk_root=None):
+    """The kit's Verilog files that model the clock gate in Icarus."""
+    pdk_root = os.environ.get("PDK_ROOT") if pdk_root is None else pdk_root
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set, so the clock gate has no model")
+    folder = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    missing = [str(model) for model in models if not model.is_file()]
+    if missing:
+        raise BenchError(f"missing the kit's cell models {', '.join(missing)}")
+    return models
+
+
 def reset_test(folder):
     """Compile and run the Icarus reset test; return the unknown-output count."""
     build = folder / "np_timing_reset_tb.vvp"
     log = folder / "reset_test.log"
-    sources = [ROOT / "rtl/np_timing.sv", ROOT / "tests/rtl/np_timing_reset_tb.sv"]
+    sources = cell_models() + [ROOT / "rtl/np_timing.sv", ROOT / "tests/rtl/np_timing_reset_tb.sv"]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "np_timing_reset_tb", "-o", str(build)]
     with open(log, "w") as stream:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(build), *map(str, sources)],
+        compiled = subprocess.run(command + [str(source) for source in sources],
                                   stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
         if compiled.returncode:
             raise BenchError(f"iverilog failed on the reset test, see {log}")

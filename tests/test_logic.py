@@ -216,3 +216,33 @@ def test_a_generator_without_synchronizers_fails():
     codes += [logic.LISTEN] * 2
     report = logic.judge(script, synthetic(codes), VDD, HVDD, HVSS)
     assert any("reset release: hold and return: commands" in line for line in report.failed)
+
+
+def test_reset_in_sleep_wakes_through_the_short_hold():
+    script = logic.Script("asleep")
+    script.reset_asleep("asleep", asleep=50, start=0, pw=5, rzw=5, ncyc=1)
+    held, asleep, wake = script.segments
+    assert held.expected == [logic.ASLEEP] * 4 and asleep.expected == [logic.ASLEEP] * 50
+    assert wake.expected[:2] == [logic.ASLEEP] * 2 and wake.expected[2:34] == [logic.OFF] * 32
+    assert wake.expected[34:] == logic.burst_commands(start=0, pw=5, rzw=5, ncyc=1)
+    assert wake.bursts == [(wake.first + 34, dict(start=0, pw=5, rzw=5, ncyc=1))]
+    fires = [clock for clock, name, value in script.events if name == "fire" and value == 1]
+    assert fires == [wake.first + 2]
+
+
+def test_a_first_wake_through_the_reset_hold_fails():
+    script = logic.Script("asleep")
+    script.reset_asleep("asleep", asleep=50, start=0, pw=5, rzw=5, ncyc=1)
+    script.end(40)
+    wake = script.segments[2]
+    codes = list(script.expected)
+    codes[wake.first + 34:wake.first + 34] = [logic.OFF] * 224
+    report = logic.judge(script, synthetic(codes[:len(script.expected)]), VDD, HVDD, HVSS)
+    assert any("asleep: burst after the wake hold: commands" in line for line in report.failed)
+
+
+def test_cell_models_fail_without_the_kit(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.cell_models("")
+    with pytest.raises(logic.BenchError):
+        logic.cell_models(str(tmp_path))
