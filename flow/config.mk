@@ -33,4 +33,10 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.5
 export SKIP_CTS_REPAIR_TIMING = 1
+
+# The free clock reaches only the four synchronizer flops and the clock gate, so the tree is built
+# from the gate's output alone. Left to itself, CTS also buffers the free clock and balances it
+# against the gated tree with delay buffers, about 0.3 mW of clock buffers at the fast corner that
+# never stop.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clk
 export POST_CTS_TCL = $(NP_FLOW_DIR)post_cts.tcl

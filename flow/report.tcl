@@ -1,4 +1,4 @@
-# One corner of the routed np_timing, read afresh: slack with the derate, cell area, antennas
+# One corner of the routed np_timing, read afresh: slack with the derate, area, antennas, clock gate, idle power
 set results $::env(NP_RESULTS)
 set corner $::env(NP_CORNER)
 
@@ -43,6 +43,74 @@ foreach {check delay} {recovery max removal min} {
     } else {
         puts "reset_$check slack [format %.4f [get_property $path slack]]"
     }
+}
+
+# clock gate, its enable's setup and hold, and the registers behind it
+# Each register's clock is followed back through the tree's buffers to the gate or to the port.
+proc clock_source {pin} {
+    set iterm [sta::sta_to_db_pin $pin]
+    while {$iterm ne "NULL" && [$iterm getNet] ne "NULL"} {
+        set driver NULL
+        foreach term [[$iterm getNet] getITerms] {
+            if {[$term isOutputSignal]} {
+                set driver $term
+            }
+        }
+        if {$driver eq "NULL"} {
+            return port
+        }
+        set master [[[$driver getInst] getMaster] getName]
+        if {[string match sky130_fd_sc_hd__dlclkp_* $master]} {
+            return gate
+        }
+        if {![regexp {^sky130_fd_sc_hd__(clk)?buf_} $master]} {
+            return $master
+        }
+        set iterm [[$driver getInst] findITerm A]
+    }
+    return open
+}
+
+set gates [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*" *]
+puts "clock_gates [llength $gates]"
+if {[llength $gates] == 1} {
+    set enable [get_pins "[get_full_name $gates]/GATE"]
+    report_checks -to $enable -path_delay max -format full_clock_expanded -digits 3
+    report_checks -to $enable -path_delay min -format full_clock_expanded -digits 3
+    foreach {check delay} {setup max hold min} {
+        set path [lindex [find_timing_paths -to $enable -path_delay $delay -group_path_count 1] 0]
+        if {$path eq ""} {
+            puts "gate_$check unconstrained"
+        } else {
+            puts "gate_$check slack [format %.4f [get_property $path slack]]"
+        }
+    }
+    set sources [dict create gate 0 port 0]
+    foreach pin [all_registers -edge_triggered -clock_pins] {
+        dict incr sources [clock_source $pin]
+    }
+    puts "registers gated [dict get $sources gate] free [dict get $sources port]"
+    if {[dict size $sources] > 2} {
+        puts "registers clocked from elsewhere: $sources"
+    }
+}
+
+# idle power: rst_n released, every other input static, the clock running at its period
+# The gate stays closed in receive and sleep (the Icarus testbench counts no gated clock edge
+# there), so its enable is given no activity and the registers behind it see no clock.
+if {[llength $gates] == 1} {
+    set_power_activity -input -activity 0 -duty 0
+    set_power_activity -input_ports rst_n -activity 0 -duty 1
+    set_power_activity -pins $enable -activity 0 -duty 0
+    puts "idle_power begin"
+    report_power -digits 4
+    puts "idle_power end"
+}
+
+# The clock port's own net is charged by the driver outside the block, so report_power leaves it out.
+with_output_to_variable clock_net {report_net -digits 5 clk}
+if {[regexp {Total capacitance: ([0-9.eE+-]+)-([0-9.eE+-]+)} $clock_net -> least most]} {
+    puts "clock_input_load_pf [format %.5f $most]"
 }
 
 # cell area without fill, taps and decaps
