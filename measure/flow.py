@@ -4,11 +4,14 @@ python3 -m measure.flow WORK, where WORK is the flow's WORK_HOME with sta_CORNER
 """
 
 import json
+import math
 import re
 import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
+# supply of each corner's Liberty, for the power of the clock port's net
+VOLTS = {"slow": 1.60, "fast": 1.95}
 POWER_CORNER = "fast"
 NUMBER = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
@@ -79,6 +82,44 @@ def reset_release(text):
             for check in ("recovery", "removal")}
 
 
+def clock_gate(text):
+    """Setup and hold slack in ns at the clock gate's enable, and the registers behind the gate and on the free clock."""
+    gates = int(one(r"^clock_gates (\d+)\s*$", text, "clock gate count"))
+    if gates != 1:
+        raise FlowError(f"the routed block has {gates} clock gates, expected one")
+    found = {check: float(one(rf"^gate_{check} slack {NUMBER}\s*$", text, f"gate enable {check} slack"))
+             for check in ("setup", "hold")}
+    if re.search(r"(?m)^registers clocked from elsewhere", text):
+        raise FlowError("some registers are clocked neither from the gate nor from the clock port")
+    gated, free = one(r"^registers gated (\d+) free (\d+)\s*$", text, "gated and free registers")
+    found["gated"], found["free"] = int(gated), int(free)
+    return found
+
+
+def idle_power(text):
+    """Total power in uW of one session with every input static and the clock running."""
+    sections = re.findall(r"(?ms)^idle_power begin\s*$(.*?)^idle_power end\s*$", text)
+    if len(sections) != 1:
+        raise FlowError(f"{len(sections)} idle power sections, expected one")
+    total = one(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s", sections[0], "idle total power")
+    try:
+        value = float(total) * 1e6
+    except ValueError:
+        raise FlowError(f"idle total power reads {total}") from None
+    if not math.isfinite(value) or value < 0:
+        raise FlowError(f"idle total power reads {total}")
+    return value
+
+
+def clock_input(text, corner):
+    """Power in uW that the driver outside the block spends on the clock port's net, C V^2 / T."""
+    load = float(one(rf"^clock_input_load_pf {NUMBER}\s*$", text, "clock port load"))
+    period = float(one(rf"^clock_period {NUMBER}\s*$", text, "clock period"))
+    if load <= 0 or period <= 0:
+        raise FlowError(f"clock port load {load} pF or period {period} ns is not positive")
+    return load * 1e-12 * VOLTS[corner] ** 2 / (period * 1e-9) * 1e6
+
+
 def worst_corner(entries):
     """The largest of (time, pin, corner) entries, which is the worst pin time."""
     if not entries:
@@ -131,7 +172,7 @@ def figures(work):
     if missing:
         raise FlowError(f"missing: {', '.join(missing)}")
 
-    found, antennas, areas, setups, holds = {}, [], [], [], []
+    found, antennas, areas, setups, holds, registers = {}, [], [], [], [], []
     for corner in CORNERS:
         text = (work / f"sta_{corner}.log").read_text(errors="replace")
         session = timing(text)
@@ -141,6 +182,12 @@ def figures(work):
         found[f"hold_{corner}_ns"] = session["hold"]
         for name, value in reset_release(text).items():
             found[f"reset_{name}_{corner}_ns"] = value
+        gate = clock_gate(text)
+        found[f"gate_setup_{corner}_ns"] = gate["setup"]
+        found[f"gate_hold_{corner}_ns"] = gate["hold"]
+        registers.append((gate["gated"], gate["free"]))
+        found[f"idle_power_{corner}_uw"] = idle_power(text)
+        found[f"clock_input_{corner}_uw"] = clock_input(text, corner)
         (setup, setup_pin), (hold, hold_pin) = pin_times(*pin_paths(text))
         setups.append((setup, setup_pin, corner))
         holds.append((hold, hold_pin, corner))
@@ -152,6 +199,9 @@ def figures(work):
              f"pin_hold_ns is set by {hold_pin} at the {hold_corner} corner"]
     if len(set(areas)) != 1:
         raise FlowError(f"the sessions read different cell areas {areas}")
+    if len(set(registers)) != 1:
+        raise FlowError(f"the sessions count different gated and free registers {registers}")
+    found["gated_registers"], found["free_registers"] = registers[0]
     drc = route_drc((reports / "5_route_drc.rpt").read_text(errors="replace"), (logs / "5_2_route.json").read_text())
     found["violations"] = drc + max(antennas)
     found["area_um2"] = areas[0]

@@ -145,3 +145,44 @@ def test_reset_release_known_answer_and_missing():
     assert flow.reset_release(pin_session()) == {"recovery": 5.1, "removal": 0.25}
     with pytest.raises(flow.FlowError):
         flow.reset_release(pin_session().replace("reset_removal slack 0.2500\n", ""))
+
+
+def test_idle_power_known_answer():
+    session = (CASES / "flow_idle_session.log").read_text()
+    assert flow.idle_power(session) == pytest.approx(33.045)
+    assert flow.clock_gate(session) == {"setup": 4.8904, "hold": 0.6546, "gated": 71, "free": 4}
+    assert flow.clock_input(session, "fast") == pytest.approx(0.02312e-12 * 1.95 ** 2 / 6.667e-9 * 1e6)
+
+
+def test_idle_power_garbled_fails():
+    with pytest.raises(flow.FlowError):
+        flow.idle_power((CASES / "flow_idle_garbled.log").read_text())
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("idle_power end\n", ""),
+    lambda text: text.split("idle_power begin")[0],
+    lambda text: text + text[text.index("idle_power begin"):],
+    lambda text: text.replace("Total  ", "Sum    "),
+])
+def test_idle_power_missing_or_twice_fails(edit):
+    with pytest.raises(flow.FlowError):
+        flow.idle_power(edit((CASES / "flow_idle_session.log").read_text()))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("clock_gates 1", "clock_gates 0"),
+    lambda text: text.replace("clock_gates 1", "clock_gates 2"),
+    lambda text: text.replace("gate_hold slack 0.6546", "gate_hold unconstrained"),
+    lambda text: text.replace("registers gated 71 free 4\n", ""),
+    lambda text: text + "registers clocked from elsewhere: gate 71 port 3 sky130_fd_sc_hd__inv_1 1\n",
+])
+def test_clock_gate_missing_untimed_or_bypassed_fails(edit):
+    with pytest.raises(flow.FlowError):
+        flow.clock_gate(edit((CASES / "flow_idle_session.log").read_text()))
+
+
+def test_clock_input_missing_fails():
+    session = (CASES / "flow_idle_session.log").read_text()
+    with pytest.raises(flow.FlowError):
+        flow.clock_input(session.replace("clock_input_load_pf 0.02312\n", ""), "fast")
