@@ -128,6 +128,7 @@ SHEET_COMMAND ?= make check
 
 datasheet:
 	$(PYTHON) -m measure.sheet $(SHEET_RUN) $(SHEET_CORE_RUN) --readme README.md --command "$(SHEET_COMMAND)" \
+	  --readme-row rx_power --readme-row ron_long \
 	  --commit "$$(git log -1 --format='%h, "%s"' $(SHEET_REV))"
 
 # plots of the datasheet: bursts and edges from the same sign-off run, on-resistance against

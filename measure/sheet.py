@@ -19,8 +19,9 @@ from pathlib import Path
 # Nominal beta of the kit's npn_05v5 (bf of the 1 um by 1 um device card)
 NPN_BETA = 39
 
-CHANNEL_BENCHES = ("burst", "modes", "ron", "wake", "sleep", "power", "mismatch", "parasitic",
+CHANNEL_BENCHES = ("burst", "modes", "ron", "receive", "wake", "sleep", "power", "mismatch", "parasitic",
                    "powerup_hv", "powerup_vdd", "powerup_brownout", "powerup_op")
+
 OTHER_SOURCES = {"model": "Verilog-A model", "logic": "RTL (Icarus, d_cosim)", "flow": "routed logic (OpenROAD)"}
 
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -287,11 +288,12 @@ def row_summary(row):
 
 
 class Sheet:
-    def __init__(self, runs, pending, commit, command):
+    def __init__(self, runs, pending, commit, command, readme_rows=()):
         self.runs = runs
         self.pending = pending
         self.commit = commit
         self.command = command
+        self.readme_rows = readme_rows
 
     def run_with(self, bench):
         return next((run for run in self.runs if run.has_bench(bench)), None)
@@ -397,6 +399,12 @@ class Sheet:
                 lines.append(f"| {row.name} | {row.limit()} | {shown} | {where} | {status} | {row.source} |")
         if len(lines) == 4:
             raise SheetError("the runs hold no row of the specification")
+        for name in self.readme_rows:
+            _, row = self.row(name)
+            if row is None:
+                raise SheetError(f"the runs hold no row {name}")
+            shown, where, status = row_summary(row)
+            lines.append(f"| {row.name} (project) | {row.limit()} | {shown} | {where} | {status} | {row.source} |")
         return "\n".join(lines) + "\n"
 
     def section_edges(self):
@@ -411,11 +419,29 @@ class Sheet:
         ])
 
     def section_receive(self):
-        return self.corner_table("ron", [
-            ("on-resistance after a burst (Ohm)", lambda f: f("ron_ohm")),
-            ("on-resistance after wake-up (Ohm)", lambda f: f("ron_wake_ohm")),
-            ("receive power (uW)", lambda f: f("rx_power_uw")),
-        ])
+        ron, receive = self.run_with("ron"), self.run_with("receive")
+        if ron is None:
+            return self.not_run("ron")
+        if receive is None:
+            return self.not_run("receive")
+        columns = [("ron", "rx_power_uw"), ("ron", "rx_power_wake_uw"), ("receive", "rx_power_long_uw"),
+                   ("ron", "ron_ohm"), ("ron", "ron_wake_ohm"), ("receive", "ron_long_ohm")]
+        lines = ["| corner | analog power after a burst (uW) | after wake-up (uW) | at the end of 200 us (uW) "
+                 "| on-resistance after a burst (Ohm) | after wake-up (Ohm) | at the end of 200 us (Ohm) |",
+                 "| --- |" + " --- |" * len(columns)]
+        corners = ron.bench_corners("ron")
+        if not corners:
+            raise SheetError(f"{ron.folder} holds no run of bench ron")
+        for corner in corners:
+            found = [(ron if bench == "ron" else receive).figure(bench, corner, name) for bench, name in columns]
+            lines.append(f"| {corner} | " + " | ".join(number_text(value) for value in found) + " |")
+        if self.run_with("flow") is None:
+            lines += ["", "The flow bench is not part of these runs, so the logic's idle power is not measured."]
+        else:
+            slow, fast = self.flow_figure("idle_power_slow_uw"), self.flow_figure("idle_power_fast_uw")
+            lines += ["", "| logic idle at 150 MHz | slow corner | fast corner | source |", "| --- | --- | --- | --- |",
+                      f"| np_timing, every input still | {number_text(slow)} uW | {number_text(fast)} uW | {OTHER_SOURCES['flow']} |"]
+        return "\n".join(lines) + "\n"
 
     def section_wake(self):
         text = self.corner_table("wake", [("wake-up (ns)", lambda f: f("wake_ns"))])
@@ -431,9 +457,10 @@ class Sheet:
             burst_mw = power.figure("power", "tt", "power_mw")
             lines.append(f"| continuous 7.5 MHz burst, all rails | {number_text(burst_mw)} mW | tt | {power.core_view()} |")
         ron = self.run_with("ron")
+        receive_uw = None
         if ron is not None:
-            receive = ron.figure("ron", "tt", "rx_power_uw")
-            lines.append(f"| receive state, all rails | {number_text(receive / 1e3)} mW | tt | {ron.core_view()} |")
+            receive_uw = ron.figure("ron", "tt", "rx_power_uw")
+            lines.append(f"| receive state, all rails | {number_text(receive_uw)} uW | tt | {ron.core_view()} |")
         logic_mw = None
         if self.run_with("flow") is None:
             lines.append("| np_timing at 150 MHz | not measured, the flow bench is not part of these runs | | |")
@@ -444,6 +471,13 @@ class Sheet:
             lines.append(f"| burst and logic together | {number_text(burst_mw + logic_mw)} mW | tt | sum of the two |")
         else:
             lines.append("| burst and logic together | not measured | | |")
+        if power is not None:
+            lines.append(f"| burst against the element's floor | {number_text(power.figure('power', 'tt', 'power_floor_ratio'))} times "
+                         f"{number_text(power.figure('power', 'tt', 'power_floor_mw'))} mW | tt | {power.core_view()} |")
+        if receive_uw is not None and logic_mw is not None:
+            idle_uw = self.flow_figure("idle_power_fast_uw")
+            lines.append(f"| np_timing idle at 150 MHz | {number_text(idle_uw)} uW | flow, fast corner | {OTHER_SOURCES['flow']} |")
+            lines.append(f"| receive state and idle logic together | {number_text(receive_uw + idle_uw)} uW | tt and the flow's fast corner | sum of the two |")
         return "\n".join(lines) + "\n"
 
     def section_pins(self):
@@ -603,12 +637,13 @@ def replace_file(path, text):
         raise
 
 
-def generate(folders, sheet_path, pending_path, commit, command, config_dir="signoff", root=".", readme_path=None):
+def generate(folders, sheet_path, pending_path, commit, command, config_dir="signoff", root=".", readme_path=None,
+             readme_rows=()):
     runs = [Run(folder, config_dir, root) for folder in folders]
     names = [run.name for run in runs]
     if len(set(names)) != len(names):
         raise SheetError(f"two runs of one configuration: {names}")
-    sheet = Sheet(runs, read_pending(pending_path), commit, command)
+    sheet = Sheet(runs, read_pending(pending_path), commit, command, readme_rows)
     built = {name: build() for name, build in sheet.sections().items()}
     sections = {name: text for name, text in built.items() if name not in README_SECTIONS}
     text = rewrite(read_text(sheet_path), sections)
@@ -630,9 +665,12 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--configs", default="signoff", help="folder of NAME.toml for each run's NAME")
     parser.add_argument("--root", default=".", help="folder that configuration paths start from")
+    parser.add_argument("--readme-row", action="append", default=[], metavar="ROW",
+                        help="a project row that the README's table shows after the specification's")
     args = parser.parse_args(argv)
     try:
-        generate(args.runs, args.sheet, args.pending, args.commit, args.command, args.configs, args.root, args.readme)
+        generate(args.runs, args.sheet, args.pending, args.commit, args.command, args.configs, args.root, args.readme,
+                 tuple(args.readme_row))
     except SheetError as error:
         print(f"measure.sheet: error: {error}", file=sys.stderr)
         return 1

@@ -521,3 +521,47 @@ def test_fire_delay_fails_without_a_pulse():
     vectors["v(out)"][vectors["time"] > 1.4e-6] = 0
     with pytest.raises(channel.FigureError):
         channel.fire_delays(vectors, params)
+
+
+def long_receive_case(peak_c_ua, peak_d_ua):
+    """Five fires, each followed 90 ns later by an up command whose first slot holds a pair current."""
+    time = np.linspace(0, 2.2e-6, 220001)
+    fires = [0.2e-6, 0.6e-6, 1.0e-6, 1.4e-6, 1.8e-6]
+    delays = [100e-9, 100e-9, 100e-9 + 20e-12, 110e-9, 110e-9 - 45e-12]
+    fire, out, up, flow = (np.zeros_like(time) for _ in range(4))
+    for index, (when, delay) in enumerate(zip(fires, delays)):
+        fire[(time >= when) & (time < when + 20e-9)] = 1.8
+        out += np.interp(time, [when + delay - 1e-9, when + delay + 1e-9, when + delay + 20e-9, when + delay + 22e-9],
+                         [0, 5, 5, 0], left=0, right=0)
+        slot = (time >= when + 90e-9) & (time < when + 120e-9)
+        up[slot] = 1.8
+        flow[slot & (time < when + 95e-9)] = {2: peak_c_ua, 4: peak_d_ua}.get(index, 5) * 1e-6
+    devices = [Device("xdut.xcore.xp2", NFET, ["xdut.xcore.xr", "xdut.xcore.gp", "xdut.xcore.sp", "xdut.xcore.sp"]),
+               Device("xdut.xcore.xn2", NFET, ["xdut.xcore.sn", "xdut.xcore.gn", "xdut.xcore.xr", "xdut.xcore.sn"])]
+    admittance = 1 / 10e3 + 2j * np.pi * 7.5e6 * 5e-12
+    probe = 0.004 * np.sin(2 * np.pi * 7.5e6 * time)
+    vectors = {"time": time, "v(fire)": fire, "v(out)": out + probe * abs(1 + 90 * admittance), "v(rxn)": probe,
+               "v(up)": up, "v(down)": np.zeros_like(time), current_name(devices[0], "id"): flow,
+               current_name(devices[1], "id"): np.zeros_like(time),
+               "vhvdd#branch": np.full_like(time, -2e-6), "vhvss#branch": np.full_like(time, 1e-6),
+               "vvdd#branch": np.full_like(time, -1e-6)}
+    params = {"vdd": 1.8, "hvdd": 5.0, "hvss": -5.0, "ron_long_from": 0.3e-6, "ron_long_to": 0.55e-6,
+              "rx_from": 0.3e-6, "rx_to": 0.55e-6}
+    return vectors, params, devices
+
+
+@pytest.mark.parametrize("peak_c, peak_d", [(60, 20), (20, 60)])
+def test_long_receive_compares_each_start_with_its_settled_burst(peak_c, peak_d):
+    vectors, params, devices = long_receive_case(peak_c, peak_d)
+    found = channel.long_receive(vectors, devices, params)
+    assert found["delay_shift_ps"] == pytest.approx(45, abs=6)
+    assert found["first_up_pair_peak_ua"] == pytest.approx(60, rel=1e-3)
+    # 2 uA from HVDD at 5 V, 1 uA into HVSS at -5 V and 1 uA from VDD at 1.8 V
+    assert found["rx_power_long_uw"] == pytest.approx(16.8, rel=1e-3)
+
+
+def test_long_receive_needs_five_fires():
+    vectors, params, devices = long_receive_case(20, 20)
+    vectors["v(fire)"][vectors["time"] > 1.7e-6] = 0
+    with pytest.raises(channel.FigureError, match="4 fires"):
+        channel.long_receive(vectors, devices, params)

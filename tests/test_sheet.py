@@ -72,6 +72,18 @@ def test_the_readme_gets_the_specification_rows_alone(case):
     assert "| burst_rate |" in (case / "datasheet.md").read_text()
 
 
+def test_the_readme_shows_chosen_project_rows_after_the_specification(case):
+    sheet.generate([case / "run"], case / "datasheet.md", case / "pending", "abc1234", "make check",
+                   config_dir=case / "signoff", root=case, readme_path=case / "README.md", readme_rows=("burst_rate",))
+    text = (case / "README.md").read_text()
+    assert line_of(text, "| burst_rate (project) |").startswith("| burst_rate (project) | 7.45 to 7.55 MHz |")
+    assert text.index("| edge_time |") < text.index("| burst_rate (project) |")
+    assert "| well_charge" not in text
+    with pytest.raises(sheet.SheetError, match="no row ron_long"):
+        sheet.generate([case / "run"], case / "datasheet.md", case / "pending", "abc1234", "make check",
+                       config_dir=case / "signoff", root=case, readme_path=case / "README.md", readme_rows=("ron_long",))
+
+
 def test_a_readme_without_its_section_is_refused_and_nothing_is_written(case):
     (case / "README.md").write_text("# tiny\n")
     before = (case / "datasheet.md").read_text()
