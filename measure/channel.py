@@ -413,37 +413,52 @@ def pulse_widths(vectors, params):
 
 
 def fire_delays(vectors, params):
-    """Delay from each rise of the fire pin to the output's first rise through half of HVDD."""
+    """(fire, up, out) for each rise of the fire pin: its time, the first up command after it and the
+    output's first rise through half of HVDD after that command."""
     time, vdd = vectors["time"], params["vdd"]
     fires = waves.crossings(time, voltage(vectors, "fire"), vdd / 2, +1)
+    ups = waves.crossings(time, voltage(vectors, "up"), vdd / 2, +1)
     rises = waves.crossings(time, voltage(vectors, "out"), params["hvdd"] / 2, +1)
-    delays = []
+    found = []
     for when in fires:
-        later = rises[rises > when]
-        if not later.size:
-            raise FigureError(f"no output pulse follows the fire at {when * NS:.1f} ns")
-        delays.append((when, float(later[0] - when)))
-    if not delays:
+        up = ups[ups > when]
+        if not up.size:
+            raise FigureError(f"no up command follows the fire at {when * NS:.1f} ns")
+        out = rises[rises > up[0]]
+        if not out.size:
+            raise FigureError(f"no output pulse follows the up command at {up[0] * NS:.1f} ns")
+        found.append((float(when), float(up[0]), float(out[0])))
+    if not found:
         raise FigureError("the fire pin never rises")
-    return delays
+    return found
 
 
 def long_receive(vectors, devices, params):
     """Bursts fired at the end of a long receive against the same start counts from a settled bias.
 
     The deck fires a first burst, then a and c at start 0 and b and d at start 7, with c and d at
-    the end of the long receives. Gives the larger change of delay, the pair current over the first
-    up slot of c and d, and the on-resistance and rail power at the end of the first long receive.
+    the end of the long receives. The generator sends the up command a fixed number of clocks after
+    fire, so the delay is compared from the up command at the channel's pin to the output's rise,
+    and a difference in whole clocks between fire and the up command is given apart. The simulator
+    places the logic's events within a time step of the clock's edge, which moves the up command by
+    up to about 60 ps against fire from one burst to the next. Also gives the pair current over the
+    first up slot of c and d, and the on-resistance and rail power at the end of the first long
+    receive.
     """
     fires = fire_delays(vectors, params)
     if len(fires) != 5:
         raise FigureError(f"{len(fires)} fires in the run, 5 expected")
-    _, (_, a), (fire_c, c), (_, b), (fire_d, d) = fires
-    found = {"delay_settled_ns": a * NS, "delay_long_ns": c * NS, "delay_settled_start7_ns": b * NS,
-             "delay_long_start7_ns": d * NS, "delay_shift_ps": max(abs(c - a), abs(d - b)) * 1e12}
+    _, a, c, b, d = fires
+    found = {}
+    for name, burst in (("settled", a), ("long", c), ("settled_start7", b), ("long_start7", d)):
+        found[f"delay_{name}_ns"] = (burst[2] - burst[0]) * NS
+        found[f"channel_delay_{name}_ns"] = (burst[2] - burst[1]) * NS
+    found["delay_shift_ps"] = max(abs((c[2] - c[1]) - (a[2] - a[1])), abs((d[2] - d[1]) - (b[2] - b[1]))) * 1e12
+    found["clock_slip"] = max(abs(round(((c[1] - c[0]) - (a[1] - a[0])) * CLOCK_HZ)),
+                              abs(round(((d[1] - d[0]) - (b[1] - b[0])) * CLOCK_HZ)))
     peaks = pair_peaks(vectors, devices, params)
     first = []
-    for fire in (fire_c, fire_d):
+    for fire in (c[0], d[0]):
         ups = [peak for peak in peaks if peak[2] == "up" and peak[0] > fire]
         if not ups:
             raise FigureError(f"no up command follows the fire at {fire * NS:.1f} ns")

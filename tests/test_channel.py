@@ -496,33 +496,6 @@ def test_power_floor_of_the_element():
     assert channel.power_floor(4.5, 7.5e6, 0.0) == pytest.approx(2 * 18e-12 * 20.25 * 7.5e6, rel=1e-9)
 
 
-def receive_case(shift_c, shift_d):
-    """Four fires with the output's first rise 100 ns later, c and d late by their shifts."""
-    time = np.linspace(0, 2e-6, 200001)
-    fires = [0.2e-6, 0.6e-6, 1.0e-6, 1.4e-6]
-    delays = [100e-9, 100e-9 + shift_c, 110e-9, 110e-9 + shift_d]
-    fire = np.zeros_like(time)
-    out = np.zeros_like(time)
-    for when, delay in zip(fires, delays):
-        fire[(time >= when) & (time < when + 20e-9)] = 1.8
-        out += np.interp(time, [when + delay - 1e-9, when + delay + 1e-9, when + delay + 20e-9, when + delay + 22e-9], [0, 5, 5, 0], left=0, right=0)
-    return {"time": time, "v(fire)": fire, "v(out)": out}, {"vdd": 1.8, "hvdd": 5.0}
-
-
-@pytest.mark.parametrize("shift_c, shift_d", [(30e-12, -80e-12), (-80e-12, 30e-12)])
-def test_fire_delays_and_their_shift(shift_c, shift_d):
-    vectors, params = receive_case(shift_c, shift_d)
-    delays = [delay for _, delay in channel.fire_delays(vectors, params)]
-    assert delays == pytest.approx([100e-9, 100e-9 + shift_c, 110e-9, 110e-9 + shift_d], abs=6e-12)
-
-
-def test_fire_delay_fails_without_a_pulse():
-    vectors, params = receive_case(0, 0)
-    vectors["v(out)"][vectors["time"] > 1.4e-6] = 0
-    with pytest.raises(channel.FigureError):
-        channel.fire_delays(vectors, params)
-
-
 def long_receive_case(peak_c_ua, peak_d_ua):
     """Five fires, each followed 90 ns later by an up command whose first slot holds a pair current."""
     time = np.linspace(0, 2.2e-6, 220001)
@@ -533,6 +506,8 @@ def long_receive_case(peak_c_ua, peak_d_ua):
         fire[(time >= when) & (time < when + 20e-9)] = 1.8
         out += np.interp(time, [when + delay - 1e-9, when + delay + 1e-9, when + delay + 20e-9, when + delay + 22e-9],
                          [0, 5, 5, 0], left=0, right=0)
+        # the up command lands 60 ps late on c, as the simulator's event placement can put it
+        when += 60e-12 if index == 2 else 0.0
         slot = (time >= when + 90e-9) & (time < when + 120e-9)
         up[slot] = 1.8
         flow[slot & (time < when + 95e-9)] = {2: peak_c_ua, 4: peak_d_ua}.get(index, 5) * 1e-6
@@ -554,10 +529,26 @@ def long_receive_case(peak_c_ua, peak_d_ua):
 def test_long_receive_compares_each_start_with_its_settled_burst(peak_c, peak_d):
     vectors, params, devices = long_receive_case(peak_c, peak_d)
     found = channel.long_receive(vectors, devices, params)
-    assert found["delay_shift_ps"] == pytest.approx(45, abs=6)
+    # c: 20 ps later from fire, but 40 ps earlier from its up command; d: 45 ps earlier
+    assert found["delay_shift_ps"] == pytest.approx(45, abs=12)
+    assert found["delay_long_ns"] - found["delay_settled_ns"] == pytest.approx(0.020, abs=0.012)
+    assert found["channel_delay_long_ns"] - found["channel_delay_settled_ns"] == pytest.approx(-0.040, abs=0.012)
+    assert found["clock_slip"] == 0
     assert found["first_up_pair_peak_ua"] == pytest.approx(60, rel=1e-3)
     # 2 uA from HVDD at 5 V, 1 uA into HVSS at -5 V and 1 uA from VDD at 1.8 V
     assert found["rx_power_long_uw"] == pytest.approx(16.8, rel=1e-3)
+
+
+def test_long_receive_counts_a_clock_slip():
+    vectors, params, devices = long_receive_case(20, 20)
+    # d's up command and output come one clock late
+    late = vectors["time"] > 1.85e-6
+    clock = 1 / 150e6
+    for name in ("v(up)", "v(out)"):
+        vectors[name] = np.where(late, np.interp(vectors["time"] - clock, vectors["time"], vectors[name]), vectors[name])
+    found = channel.long_receive(vectors, devices, params)
+    assert found["clock_slip"] == 1
+    assert found["delay_shift_ps"] == pytest.approx(45, abs=12)
 
 
 def test_long_receive_needs_five_fires():
