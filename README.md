@@ -168,6 +168,16 @@ hold follows. A reset that may find OUT charged should be released with sleep_re
 sleep_req held high for 256 clocks afterwards. A fire counts from the edge at which the generator
 leaves sleep, so one that comes with the fall of sleep_req is ignored.
 
+While the generator waits in receive, or sleeps with no wake pending, the kit's integrated clock
+gate (sky130_fd_sc_hd__dlclkp) stops the clock of its state, counter, configuration and command
+registers. Only the two reset and two sleep_req synchronizer flops and the gate itself see the free
+clock. fire goes straight into the gate's enable, so the edge that takes fire is the first gated
+edge, and the delay from fire to the first up is the same number of clocks as with a free clock
+(the Icarus testbench counts it at start 0 and 4095, after a long receive and at a wake). After a reset the flag that picks the 256-clock hold keeps the gate open until a
+clock has cleared it, so a chip that comes out of reset asleep wakes through the 32-clock hold. The
+Icarus simulations take the gate's functional model from the PDK at build time
+($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog), so `make rtl` needs PDK_ROOT.
+
 The Icarus testbench of `make test-rtl` checks every sequence clock by clock. It also releases reset
 (with sleep_req low and high) and moves sleep_req, on a clock edge and at 0.1, 0.3, 0.5, 0.7 and 0.9
 of the period after it. Each time it counts the clock edges from the pin to the first change of the
@@ -216,7 +226,11 @@ and tap cells, and the antenna check. From the pin paths measure.flow takes each
 slack), and prints the worst over the pins and both corners (pin_setup_ns and pin_hold_ns). The
 routing DRC count comes from the detailed router's report and metrics. The power figure is the
 flow's own final report at the fast corner, with OpenSTA's default activity (every input toggling on
-a tenth of the clocks).
+a tenth of the clocks). The idle figures (idle_power_slow_uw and idle_power_fast_uw, at most 50 uW
+each) come from report_power at each corner with every input still, rst_n high and the clock
+running at 150 MHz. They leave out the clock port's own net (about 23 fF), which the chip's clock
+driver charges. The clock tree is built from the gate's output alone (CTS_ARGS in flow/config.mk),
+because a tree on the free clock spent more than the flops behind it.
 
 A slot of fewer than four clocks drives its path for less time than the shifter's delay and the
 output edge take, so OUT makes only a partial pulse there (about 2.5 V at pw = 2 on the model
