@@ -50,5 +50,7 @@ op
 echo "op-plot $curplot"
 let op_out = v(out)
 echo "op-result out $&op_out"
+let op_rxn = v(rxn)
+echo "op-result rxn $&op_rxn"
 .endc
 .end

@@ -1,4 +1,4 @@
-* np_lslv: current-mirror level shifter, 1.8 V logic to HVSS..GND
+* np_lslv: latched current-mirror level shifter, 1.8 V logic to HVSS..GND
 
 .subckt np_lslv IN SLEEP BIAS Z ZS VDD VGND HVDD HVSS
 
@@ -14,43 +14,68 @@ xna_p2 enb sleepb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xen_n en enb VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pull-up gate, a few fF
 xen_p en enb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
 
-* tail current from VDD, five times the 10 uA of np_bias's pfet diode, from its gate line
+* set: tail current from VDD, five times the 10 uA of np_bias's pfet diode, from its gate line
 xbt tail BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7 $ 5 times the 8/2 um diode, 50 uA
+xsw feed enb tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low VSG, so the tail keeps its headroom at vdd 1.62
+* The tail runs only until the latch flips. c then falls and opens the cut, so a command that
+* stays high draws nothing.
+xcut mirror c feed HVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 V of gate drive at 50 uA, small drop
+xmd mirror mirror HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate area so the 50 uA slews it in under 1 ns
+* The discharge empties the mirror's gate while the latch is off. The charge left on feed when the
+* cut closes again would otherwise keep the output nfet drawing a few hundred nA for microseconds.
+* Its gate is the timer node, which sits at GND while the latch is off and loads nothing fast.
+xdis mirror t HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steals about 8 uA of the tail at the start of a set
+xmo a mirror HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ratio 4, 200 uA out of node a
 
-* switch, keeps HVSS off the 1.8 V tail
-xsw mirror enb tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low VSG, so the tail keeps its headroom at vdd 1.62
-
-* nfet mirror to the HVSS rail
-xmd mirror mirror HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate area so the 50 uA slews it in under 1 ns
-xmo a mirror HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ratio 3, 150 uA out of node a
-
-* pull-up of a through a clamp
-* The clamp nfet has its gate at GND, so node a rises only to about -1 V and the keeper below
-* finishes the swing. This keeps every gate within 5 V of its source without a HVSS-domain signal.
-xpu pull en VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 uA at vdd 1.62, beats the decaying mirror
+* reset: pull-up of a through a clamp
+* The clamp nfet has its gate at GND, so node a rises only to about -1 V and the off keeper finishes
+* the swing. Its drain follows a down to HVSS while the latch is on. While en is low the clamp also
+* holds a above -1 V, which keeps it clear of the mirror's kick as the cut closes again.
+xpu pull en VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 100 uA at vdd 1.62, well over the on keeper
 xcl pull VGND a HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the pull-up current with 4 V of gate drive
-* The keeper also holds the off state while VDD is absent, when neither the mirror nor the pull-up
-* works. b's inverter switches near HVSS, so the keeper stays on over most of a's swing and the idle
-* mirror's leakage cannot pull a down through it.
-xkp a b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, still well below the 150 uA mirror
-* a couples towards HVSS as HVSS ramps with VDD absent. The MOS capacitor holds it near GND until
-* b has followed HVSS and the keeper is on.
-xca VGND a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ accumulation cap to GND
 
-* output buffers
-xb1_n b a HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the pfet, threshold low in the domain
-xb1_p b a VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only b's load once a is down
-xb2_n c b HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of about 4
-xb2_p c b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet
+* latch on the HVSS..GND rails: a low is on
+xb1_n b a HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet's width for a mid-rail threshold
+xb1_p b a VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the nfet
+xkp a b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off keeper, about 20 uA against the mirror's 200 uA
+xkn a b HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on keeper, well under the pull-up
+* a couples towards HVSS as HVSS ramps with VDD absent. The MOS capacitor holds it near GND until
+* b has followed HVSS and the off keeper is on.
+xca VGND a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ accumulation cap to GND
+xb2_n c b HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both output stages, the cut and the timer
+xb2_p c b VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
+
+* latched output for RZN's driver
 xz_n Z c HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pulls the RZN gate from +4 V to HVSS through its driver
 xz_p Z c VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ supplies the gate release through the driver's body diode
 
-* soft output for MN's gate
+* timer of the soft output
+* MN is never on for more than 207 ns, so ZS holds it only while the timer runs. The latch keeps
+* its state with VDD gone, and the timer is what lets go of MN then. Its capacitor hangs from VDD,
+* so a falling VDD kicks t most of the way to the threshold at once. In DC the timer has always run
+* out, so ZS is low in every operating point.
+xd_n d c HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the timer's long gates off b
+xd_p d c VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+* The reset pfet also holds t at GND against VDD's steps, which reach t in full through the
+* capacitor. A 20 ns return of VDD put 200 uA into t and lifted it 0.8 V over GND through a 1 um pfet.
+xt_p t d VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 0.1 V over GND at that current
+xt_n t d HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the longest the model takes, about 10 uA
+xt_c t VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pF, so MN keeps 248 ns at ff, 0 C against its longest pulse of 207 ns
+xe1_n e1 t HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, t passes its threshold slowly
+xe1_p e1 t VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xe1_c e1 c HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds e1 low while the latch is off, so the clamp cannot hold t against the reset
+* Once the timer has run out, this clamp ties t to HVSS, which snaps the timeout and keeps a falling
+* VDD from kicking t below HVSS, where the detector's pfet would see more than 5.5 V.
+xt_k t e1 HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ several times the sink
+
+* soft output for MN's gate, on while the latch is on and the timer runs
 * MN turns on softly, as MP does, through a pull-up whose resistor sets its current. Z keeps its
 * full strength because RZN's return, the slowest edge, waits on the release of gn through XN.
+xzs_pe zs_top e1 VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide, so it adds little to the resistor
+xzs_r zs_top zs_tail HVSS sky130_fd_pr__res_high_po w=0.35 l=7.6 $ about 8 kOhm, short enough that MN's fall at ss, 85 C stays inside RZN's return
+xzs_p ZS c zs_tail VGND sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide, so the resistor and not the channel sets the current
 xzs_n ZS c HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MN off in about 1 ns, well inside the dead clock
-xzs_p ZS c zs_tail VGND sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor and not the channel sets the current
-xzs_r VGND zs_tail HVSS sky130_fd_pr__res_high_po w=0.35 l=7.6 $ about 8 kOhm, short enough that MN's fall at ss, 85 C stays inside RZN's return
+xzs_ne ZS e1 HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MN off at the timeout, no hurry
 
 * local decoupling for the output stages
 xdech VGND HVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, carries the RZN gate's discharge peak
@@ -67,5 +92,10 @@ cw4 b HVSS 3f
 cw5 c HVSS 5f
 cw6 Z HVSS 10f
 cw7 ZS HVSS 10f
+cw8 feed HVSS 3f
+cw9 t HVSS 2f
+cw10 e1 HVSS 2f
+cw11 zs_top HVSS 3f
+cw12 d HVSS 2f
 
 .ends np_lslv

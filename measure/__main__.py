@@ -94,10 +94,10 @@ def main(argv=None):
         parser.error("give --dir or set SIGNOFF_DIR")
     deck = args.deck or os.path.join(args.dir, "run.sp")
     try:
-        if args.bench == "powerup_op":
+        if args.bench.startswith("powerup_op"):
             # an operating point leaves no raw file, and its log says whether it converged
             with open(os.path.join(args.dir, "run.log"), errors="replace") as stream:
-                found, notes = {"out_op_mv": abs(powerup.operating_point(stream.read())) * 1e3}, []
+                found, notes = powerup.operating_figures(stream.read()), []
         else:
             params = deck_params(deck)
             devices = netlist.devices(deck)

@@ -43,8 +43,60 @@ def hv_current_ua(vectors, start, stop):
     return max(abs(waves.mean(time, rail_current(vectors, pin), start, stop)) for pin in ("lhvdd", "lhvss")) * UA
 
 
-def operating_point(log):
-    """OUT in volts from the operating point that follows the marker in the run's log.
+def vdd_low_span(vectors, vdd_low):
+    """(fall, back): where the VDD supply first drops below vdd_low and where it next returns above it.
+
+    back is the end of the run when VDD stays low. The millivolt of margin is out_low_mv's.
+    """
+    time = vectors["time"]
+    supply = voltage(vectors, "vdd_source") - (vdd_low - 1e-3)
+    falls = waves.crossings(time, supply, 0.0, -1)
+    if not falls.size:
+        raise FigureError(f"VDD never falls below {vdd_low} V in the run")
+    rises = waves.crossings(time, supply, 0.0, +1)
+    later = rises[rises > falls[0]]
+    return float(falls[0]), float(later[0]) if later.size else float(time[-1])
+
+
+def release_us(vectors, vdd_low, limit=0.1):
+    """Time from the VDD supply dropping below vdd_low to |OUT| settling below limit volts for good.
+
+    For good means until VDD is back above vdd_low. OUT that is still above the limit when VDD returns
+    has no release time.
+    """
+    fall, back = vdd_low_span(vectors, vdd_low)
+    time = vectors["time"]
+    level = np.abs(voltage(vectors, "out")) - limit
+    if waves.at(time, level, back) >= 0:
+        raise FigureError(f"|OUT| is still above {limit * MV:g} mV when VDD returns at {back:g} s")
+    inside = (time > fall) & (time < back)
+    above = np.nonzero(inside & (level >= 0))[0]
+    if not above.size:
+        return 0.0
+    last = above[-1]
+    # the crossing between the last sample above the limit and the next one
+    share = level[last] / (level[last] - level[last + 1])
+    settled = time[last] + share * (time[last + 1] - time[last])
+    return (settled - fall) * 1e6
+
+
+def out_late_mv(vectors, start, stop):
+    """Largest |OUT| over [start, stop], where VDD must be 0."""
+    time = vectors["time"]
+    supply = voltage(vectors, "vdd") - voltage(vectors, "vgnd")
+    mask = waves.window(time, start, stop)
+    if float(np.max(np.abs(supply[mask]))) > 0.05:
+        raise FigureError(f"VDD is not 0 between {start:g} and {stop:g} s")
+    return float(np.max(np.abs(voltage(vectors, "out")[mask]))) * MV
+
+
+def rxn_mv(vectors):
+    """Largest |RXN| over the whole run."""
+    return float(np.max(np.abs(voltage(vectors, "rxn")))) * MV
+
+
+def operating_point(log, node="out"):
+    """A node voltage in volts from the operating point that follows the marker in the run's log.
 
     A run whose operating point fell back to a transient, failed or left no result has no figure.
     """
@@ -58,9 +110,9 @@ def operating_point(log):
     plot = re.search(r"^op-plot (\S+)", section, re.M)
     if not plot or not plot[1].startswith("op"):
         raise FigureError("the operating point left no op plot")
-    result = re.search(r"^op-result out (\S+)\s*$", section, re.M)
+    result = re.search(rf"^op-result {node} (\S+)\s*$", section, re.M)
     if not result:
-        raise FigureError("the log has no operating point result")
+        raise FigureError(f"the log has no operating point result for {node}")
     try:
         value = float(result[1])
     except ValueError:
@@ -70,12 +122,32 @@ def operating_point(log):
     return value
 
 
+def operating_figures(log):
+    return {"out_op_mv": abs(operating_point(log, "out")) * MV, "rxn_op_mv": abs(operating_point(log, "rxn")) * MV}
+
+
 def figures(vectors, devices, params):
+    """Stress, OUT and the HV rails without VDD, RXN and the burst after VDD's return.
+
+    A deck that sets release_limit drops VDD inside a pulse, so OUT is at a rail when VDD goes and
+    the figures are the release time and OUT over the last window without VDD instead of OUT over
+    the whole time without it.
+    """
     found = {}
     for name, (value, _) in channel.stress(vectors, devices).items():
         found[name] = value
-    found["out_low_mv"] = out_low_mv(vectors, params["vdd_low"])
+    if "release_limit" in params:
+        found["release_us"] = release_us(vectors, params["vdd_low"], params["release_limit"])
+        found["out_late_mv"] = out_late_mv(vectors, params["iwin_from"], params["iwin_to"])
+    else:
+        found["out_low_mv"] = out_low_mv(vectors, params["vdd_low"])
     if "iwin_from" in params:
         found["hv_current_ua"] = hv_current_ua(vectors, params["iwin_from"], params["iwin_to"])
-    found["swing_pct"] = channel.burst(vectors, params)["swing_pct"]
+    found["rxn_max_mv"] = rxn_mv(vectors)
+    burst = vectors
+    if "release_limit" in params:
+        # The burst that VDD's loss cut short is no burst to judge, so only the one after the return counts.
+        _, back = vdd_low_span(vectors, params["vdd_low"])
+        burst = {name: values[vectors["time"] >= back] for name, values in vectors.items()}
+    found["swing_pct"] = channel.burst(burst, params)["swing_pct"]
     return found

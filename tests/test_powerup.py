@@ -82,12 +82,24 @@ Note: True gmin stepping completed
 Note: vvdd: dc value used for op instead of transient time=0 value.
 op-plot op1
 op-result out -4.25e-05
+op-result rxn 1.3e-06
 Note: Simulation executed from .control section
 """
 
 
 def test_operating_point_reads_out():
     assert powerup.operating_point(CONVERGED) == pytest.approx(-4.25e-05)
+
+
+def test_operating_point_reads_rxn_apart_from_out():
+    assert powerup.operating_point(CONVERGED, "rxn") == pytest.approx(1.3e-06)
+    log = CONVERGED.replace("op-result rxn 1.3e-06", "op-result rxn -0.21")
+    assert powerup.operating_figures(log) == pytest.approx({"out_op_mv": 0.0425, "rxn_op_mv": 210})
+
+
+def test_operating_point_without_rxn_has_no_rxn_figure():
+    with pytest.raises(FigureError):
+        powerup.operating_figures(CONVERGED.replace("op-result rxn 1.3e-06\n", ""))
 
 
 def test_operating_point_ignores_the_transient_before_the_marker():
@@ -141,6 +153,91 @@ def test_operating_point_bench_reads_its_log(tmp_path, capsys):
     assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 1
     (tmp_path / "run.log").write_text(CONVERGED)
     assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 0
-    assert "out_op_mv = 0.0425" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "out_op_mv = 0.0425" in printed and "rxn_op_mv = 0.0013" in printed
     (tmp_path / "run.log").write_text(CONVERGED.replace("op-plot op1", "Note: Transient op started\nop-plot op1"))
     assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 1
+
+
+# Release of OUT after VDD is lost in a pulse
+
+def loss_vectors(out):
+    # VDD falls from 1.8 V to 0 between 2.00 and 2.02 us, passing 1.62 V at 2.002 us, and is back at 8 us
+    vdd = np.interp(TIME, [0, 2e-6, 2.02e-6, 8e-6, 8.02e-6, 10e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    return {"time": TIME, "v(vdd_source)": vdd, "v(vdd)": vdd, "v(vgnd)": np.zeros_like(TIME), "v(out)": out,
+            "v(rxn)": np.zeros_like(TIME)}
+
+
+def decay(rail, let_go):
+    # OUT held at the rail until let_go, then decaying with 0.3 us through the element
+    return np.where(TIME < let_go, rail, rail * np.exp(-(TIME - let_go) / 0.3e-6))
+
+
+def test_vdd_low_span_runs_from_the_fall_to_the_return():
+    # 1.619 V is passed at 2.002011 us on the way down and at 8.017989 us on the way back up
+    fall, back = powerup.vdd_low_span(loss_vectors(np.zeros_like(TIME)), 1.62)
+    assert fall == pytest.approx(2.002011e-6, abs=1e-11) and back == pytest.approx(8.017989e-6, abs=1e-11)
+    vectors = loss_vectors(np.zeros_like(TIME))
+    vectors["v(vdd_source)"] = np.interp(TIME, [0, 2e-6, 2.02e-6, 10e-6], [1.8, 1.8, 0, 0])
+    assert powerup.vdd_low_span(vectors, 1.62)[1] == TIME[-1]
+
+
+@pytest.mark.parametrize("rail", [5.0, -5.0])
+def test_release_runs_from_vdd_at_1v62_to_out_within_100mv(rail):
+    # OUT reaches 100 mV 0.3 us x ln 50 = 1.1736 us after 2.3 us, 1.4716 us after VDD passes 1.62 V
+    assert powerup.release_us(loss_vectors(decay(rail, 2.3e-6)), 1.62) == pytest.approx(1.4716, abs=2e-3)
+
+
+def test_release_waits_for_out_to_stay_low():
+    # a second excursion of 0.2 V from 5.0 to 5.2 us pushes the release out to 5.2 us
+    out = decay(-5.0, 2.3e-6) + np.where((TIME > 5e-6) & (TIME < 5.2e-6), 0.2, 0.0)
+    assert powerup.release_us(loss_vectors(out), 1.62) == pytest.approx(3.198, abs=2e-3)
+
+
+def test_release_is_zero_when_out_is_already_low():
+    assert powerup.release_us(loss_vectors(np.full_like(TIME, 0.05)), 1.62) == 0.0
+
+
+@pytest.mark.parametrize("vectors", [
+    loss_vectors(np.full_like(TIME, -5.0)),
+    {**loss_vectors(decay(5.0, 2.3e-6)), "v(vdd_source)": np.full_like(TIME, 1.8)},
+], ids=["OUT never lets go", "VDD never falls"])
+def test_release_without_a_release_has_no_figure(vectors):
+    with pytest.raises(FigureError):
+        powerup.release_us(vectors, 1.62)
+
+
+def test_release_needs_the_supply_and_out():
+    vectors = loss_vectors(decay(5.0, 2.3e-6))
+    del vectors["v(out)"]
+    with pytest.raises(ValueError):
+        powerup.release_us(vectors, 1.62)
+
+
+def test_out_late_takes_the_largest_magnitude_in_the_window():
+    out = np.zeros_like(TIME)
+    out[5000], out[6000], out[9000] = 0.03, -0.07, 4.0
+    assert powerup.out_late_mv(loss_vectors(out), 4e-6, 7e-6) == pytest.approx(70)
+    out[5000], out[6000] = 0.07, -0.03
+    assert powerup.out_late_mv(loss_vectors(out), 4e-6, 7e-6) == pytest.approx(70)
+
+
+def test_out_late_fails_where_vdd_is_up():
+    with pytest.raises(FigureError):
+        powerup.out_late_mv(loss_vectors(np.zeros_like(TIME)), 7e-6, 9e-6)
+
+
+# RXN
+
+@pytest.mark.parametrize("high, low", [(0.08, -0.12), (0.12, -0.08)])
+def test_rxn_takes_the_larger_excursion_of_either_sign(high, low):
+    vectors = loss_vectors(np.zeros_like(TIME))
+    vectors["v(rxn)"][3000], vectors["v(rxn)"][7000] = high, low
+    assert powerup.rxn_mv(vectors) == pytest.approx(120)
+
+
+def test_rxn_needs_its_vector():
+    vectors = loss_vectors(np.zeros_like(TIME))
+    del vectors["v(rxn)"]
+    with pytest.raises(ValueError):
+        powerup.rxn_mv(vectors)
