@@ -43,13 +43,19 @@ def hv_current_ua(vectors, start, stop):
     return max(abs(waves.mean(time, rail_current(vectors, pin), start, stop)) for pin in ("lhvdd", "lhvss")) * UA
 
 
+def finite(values, name):
+    if not np.all(np.isfinite(values)):
+        raise FigureError(f"{name} holds samples that are not numbers")
+    return values
+
+
 def vdd_low_span(vectors, vdd_low):
     """(fall, back): where the VDD supply first drops below vdd_low and where it next returns above it.
 
     back is the end of the run when VDD stays low. The millivolt of margin is out_low_mv's.
     """
     time = vectors["time"]
-    supply = voltage(vectors, "vdd_source") - (vdd_low - 1e-3)
+    supply = finite(voltage(vectors, "vdd_source"), "the VDD supply") - (vdd_low - 1e-3)
     falls = waves.crossings(time, supply, 0.0, -1)
     if not falls.size:
         raise FigureError(f"VDD never falls below {vdd_low} V in the run")
@@ -66,7 +72,7 @@ def release_us(vectors, vdd_low, limit=0.1):
     """
     fall, back = vdd_low_span(vectors, vdd_low)
     time = vectors["time"]
-    level = np.abs(voltage(vectors, "out")) - limit
+    level = np.abs(finite(voltage(vectors, "out"), "OUT")) - limit
     if waves.at(time, level, back) >= 0:
         raise FigureError(f"|OUT| is still above {limit * MV:g} mV when VDD returns at {back:g} s")
     inside = (time > fall) & (time < back)
@@ -87,12 +93,12 @@ def out_late_mv(vectors, start, stop):
     mask = waves.window(time, start, stop)
     if float(np.max(np.abs(supply[mask]))) > 0.05:
         raise FigureError(f"VDD is not 0 between {start:g} and {stop:g} s")
-    return float(np.max(np.abs(voltage(vectors, "out")[mask]))) * MV
+    return float(np.max(np.abs(finite(voltage(vectors, "out")[mask], "OUT")))) * MV
 
 
 def rxn_mv(vectors):
     """Largest |RXN| over the whole run."""
-    return float(np.max(np.abs(voltage(vectors, "rxn")))) * MV
+    return float(np.max(np.abs(finite(voltage(vectors, "rxn"), "RXN")))) * MV
 
 
 def operating_point(log, node="out"):

@@ -209,6 +209,9 @@ def test_release_without_a_release_has_no_figure(vectors):
 
 def test_release_needs_the_supply_and_out():
     vectors = loss_vectors(decay(5.0, 2.3e-6))
+    vectors["v(out)"][3000] = np.nan
+    with pytest.raises(FigureError):
+        powerup.release_us(vectors, 1.62)
     del vectors["v(out)"]
     with pytest.raises(ValueError):
         powerup.release_us(vectors, 1.62)
@@ -238,6 +241,9 @@ def test_rxn_takes_the_larger_excursion_of_either_sign(high, low):
 
 def test_rxn_needs_its_vector():
     vectors = loss_vectors(np.zeros_like(TIME))
+    vectors["v(rxn)"][4000] = np.nan
+    with pytest.raises(FigureError):
+        powerup.rxn_mv(vectors)
     del vectors["v(rxn)"]
     with pytest.raises(ValueError):
         powerup.rxn_mv(vectors)
