@@ -79,8 +79,8 @@ def figures(bench, vectors, devices, params):
     elif bench == "ron":
         found["ron_ohm"] = channel.ron(vectors, params["ron_from"], params["ron_to"])
         found["ron_wake_ohm"] = channel.ron(vectors, params["ron_wake_from"], params["ron_wake_to"])
-        found["rx_power_uw"] = channel.rail_power(vectors, supplies, params["ron_from"], params["ron_to"]) * 1e6
-        found["rx_power_wake_uw"] = channel.rail_power(vectors, supplies, params["ron_wake_from"], params["ron_wake_to"]) * 1e6
+        found["rx_power_uw"] = channel.rail_power(vectors, supplies, params["rx_from"], params["rx_to"]) * 1e6
+        found["rx_power_wake_uw"] = channel.rail_power(vectors, supplies, params["rx_wake_from"], params["rx_wake_to"]) * 1e6
     elif bench == "receive":
         for name, (value, _) in channel.stress(vectors, devices).items():
             found[name] = value
