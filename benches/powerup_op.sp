@@ -52,5 +52,10 @@ let op_out = v(out)
 echo "op-result out $&op_out"
 let op_rxn = v(rxn)
 echo "op-result rxn $&op_rxn"
+* node a of each HVSS shifter above HVSS, its off level
+let op_down_a = v(xdut.xshdn.a) - v(hvss)
+echo "op-result lslv_down_a $&op_down_a"
+let op_rzn_a = v(xdut.xshrzn.a) - v(hvss)
+echo "op-result lslv_rzn_a $&op_rzn_a"
 .endc
 .end

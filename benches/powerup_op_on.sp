@@ -44,12 +44,17 @@ xbuf_sleep sleep_in vgnd vgnd vdd vdd sleep sky130_fd_sc_hd__buf_2
 
 * every shifter on as the search starts
 * An operating point finds the state that its initial guess leads to, and a latch held by its own
-* output is invisible from zero. The guess puts each latch on, with MP and MN on, the RZN driver
-* releasing gn and np_lslv's timers still running.
-.nodeset v(xdut.xshup.a)={hvdd} v(xdut.xshup.b)=0 v(xdut.pg)=0
-.nodeset v(xdut.xshrzp.a)={hvdd} v(xdut.xshrzp.b)=0 v(xdut.dp)={hvdd}
-.nodeset v(xdut.xshdn.a)={hvss} v(xdut.xshdn.b)=0 v(xdut.xshdn.c)={hvss} v(xdut.xshdn.t)=0 v(xdut.ng)=0
-.nodeset v(xdut.xshrzn.a)={hvss} v(xdut.xshrzn.b)=0 v(xdut.xshrzn.c)={hvss} v(xdut.xshrzn.t)=0 v(xdut.xn)=0
+* output is invisible from zero. The guess puts each shifter's own nodes on, with np_lslv's node a
+* near GND, where only VDD can hold it, and its timer still running. The switch gates are left to
+* the solver. With PG and DP held at their on levels too, the first Newton solve failed at tt and
+* the gmin stepping that ngspice falls back to lost every guess. A keeper from GND added to np_lslv's
+* node a, a latch that does hold without VDD, then came out off at tt. With this guess it comes out
+* on at tt, ss_cold and ff_hot, 2.1 V above HVSS at ss_hot, and off at ff_cold, so the bench can
+* miss a latch at some corners.
+.nodeset v(xdut.xshup.a)={hvdd} v(xdut.xshup.b)=0
+.nodeset v(xdut.xshrzp.a)={hvdd} v(xdut.xshrzp.b)=0
+.nodeset v(xdut.xshdn.a)=0 v(xdut.xshdn.pull)=0 v(xdut.xshdn.b)={hvss} v(xdut.xshdn.c)=0 v(xdut.xshdn.t)=0
+.nodeset v(xdut.xshrzn.a)=0 v(xdut.xshrzn.pull)=0 v(xdut.xshrzn.b)={hvss} v(xdut.xshrzn.c)=0 v(xdut.xshrzn.t)=0
 
 .control
 * ngspice can fall back to a transient without saying so, so measure.powerup reads this part of
@@ -61,5 +66,10 @@ let op_out = v(out)
 echo "op-result out $&op_out"
 let op_rxn = v(rxn)
 echo "op-result rxn $&op_rxn"
+* node a of each HVSS shifter above HVSS, its off level
+let op_down_a = v(xdut.xshdn.a) - v(hvss)
+echo "op-result lslv_down_a $&op_down_a"
+let op_rzn_a = v(xdut.xshrzn.a) - v(hvss)
+echo "op-result lslv_rzn_a $&op_rzn_a"
 .endc
 .end

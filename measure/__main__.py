@@ -118,7 +118,8 @@ def main(argv=None):
             devices = netlist.devices(deck)
             vectors = rawfile.read(os.path.join(args.dir, f"{args.bench}.raw"))
             if args.bench.startswith("powerup"):
-                found, notes = powerup.figures(vectors, devices, params), []
+                notes = []
+                found = powerup.figures(vectors, devices, params, notes)
             else:
                 found, notes = figures(args.bench, vectors, devices, params)
     except (ValueError, KeyError, OSError) as error:

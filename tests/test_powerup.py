@@ -83,6 +83,8 @@ Note: vvdd: dc value used for op instead of transient time=0 value.
 op-plot op1
 op-result out -4.25e-05
 op-result rxn 1.3e-06
+op-result lslv_down_a 8.55e-07
+op-result lslv_rzn_a 8.56e-07
 Note: Simulation executed from .control section
 """
 
@@ -94,12 +96,25 @@ def test_operating_point_reads_out():
 def test_operating_point_reads_rxn_apart_from_out():
     assert powerup.operating_point(CONVERGED, "rxn") == pytest.approx(1.3e-06)
     log = CONVERGED.replace("op-result rxn 1.3e-06", "op-result rxn -0.21")
-    assert powerup.operating_figures(log) == pytest.approx({"out_op_mv": 0.0425, "rxn_op_mv": 210})
+    assert powerup.operating_figures(log) == pytest.approx({"out_op_mv": 0.0425, "rxn_op_mv": 210,
+                                                            "lslv_latch_v": 8.56e-07})
 
 
 def test_operating_point_without_rxn_has_no_rxn_figure():
     with pytest.raises(FigureError):
         powerup.operating_figures(CONVERGED.replace("op-result rxn 1.3e-06\n", ""))
+
+
+@pytest.mark.parametrize("down, rzn", [("0.2", "-3.1"), ("-3.1", "0.2")])
+def test_operating_point_takes_the_latch_furthest_from_hvss_in_either_order(down, rzn):
+    log = CONVERGED.replace("lslv_down_a 8.55e-07", f"lslv_down_a {down}").replace("lslv_rzn_a 8.56e-07", f"lslv_rzn_a {rzn}")
+    assert powerup.operating_figures(log)["lslv_latch_v"] == pytest.approx(3.1)
+
+
+@pytest.mark.parametrize("line", ["op-result lslv_down_a 8.55e-07\n", "op-result lslv_rzn_a 8.56e-07\n"])
+def test_operating_point_without_a_latch_has_no_figures(line):
+    with pytest.raises(FigureError):
+        powerup.operating_figures(CONVERGED.replace(line, ""))
 
 
 def test_operating_point_ignores_the_transient_before_the_marker():
@@ -154,7 +169,7 @@ def test_operating_point_bench_reads_its_log(tmp_path, capsys):
     (tmp_path / "run.log").write_text(CONVERGED)
     assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "out_op_mv = 0.0425" in printed and "rxn_op_mv = 0.0013" in printed
+    assert "out_op_mv = 0.0425" in printed and "rxn_op_mv = 0.0013" in printed and "lslv_latch_v = 8.56e-07" in printed
     (tmp_path / "run.log").write_text(CONVERGED.replace("op-plot op1", "Note: Transient op started\nop-plot op1"))
     assert command.main(["powerup_op", "--dir", str(tmp_path)]) == 1
 
@@ -247,3 +262,109 @@ def test_rxn_needs_its_vector():
     del vectors["v(rxn)"]
     with pytest.raises(ValueError):
         powerup.rxn_mv(vectors)
+
+
+# Several drops of VDD, the last one without a return
+
+LATE = np.linspace(0, 14e-6, 14001)
+
+
+def late_vectors(let_go=(1.3e-6, 8.8e-6)):
+    """VDD falls at 1 us and 8 us in 20 ns and returns at 6 us, also in 20 ns, but not after 8 us.
+
+    OUT sits at +5 V until the first let_go and at -5 V from 8 us until the second, and decays with
+    0.3 us through the element after each. Every switch is off at both ends, PG 0.4 V short of HVDD
+    at the first and DP 0.3 V above GND and RZN's node a 0.45 V above HVSS at the second.
+    """
+    vdd = np.interp(LATE, [0, 1e-6, 1.02e-6, 6e-6, 6.02e-6, 8e-6, 8.02e-6, 14e-6], [1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0])
+    out = np.where(LATE < let_go[0], 5.0, 5.0 * np.exp(-(LATE - let_go[0]) / 0.3e-6))
+    out = np.where(LATE > 6.02e-6, 5.0, out)
+    out = np.where(LATE >= 8e-6, np.where(LATE < let_go[1], -5.0, -5.0 * np.exp(-(LATE - let_go[1]) / 0.3e-6)), out)
+
+    def level(rest, first=None, second=None):
+        value = np.full_like(LATE, rest)
+        if first is not None:
+            value[(LATE > 5.5e-6) & (LATE < 6.01e-6)] = first
+        if second is not None:
+            value[LATE > 13.5e-6] = second
+        return value
+
+    return {"time": LATE, "v(vdd_source)": vdd, "v(vdd)": vdd, "v(vgnd)": np.zeros_like(LATE), "v(out)": out,
+            "v(hvdd)": level(5.0), "v(hvss)": level(-5.0), "i(lhvdd)": level(0.5e-6), "lhvss#branch": level(-0.3e-6),
+            "v(xdut.pg)": level(5.0, first=4.6), "v(xdut.ng)": level(-5.0), "v(xdut.dp)": level(0.0, second=0.3),
+            "v(xdut.xn)": level(-5.0), "v(xdut.xshdn.a)": level(-5.0, first=-4.8),
+            "v(xdut.xshrzn.a)": level(-5.0, second=-4.55)}
+
+
+LATE_PARAMS = {"vdd_low": 1.62, "release_limit": 0.1, "iwin_length": 3e-6, "drops": 2}
+
+
+def test_spans_take_every_drop_and_end_the_last_with_the_run():
+    # 1.619 V is passed 20 ns x 0.181/1.8 into each fall and 20 ns x 1.619/1.8 into the return
+    spans = powerup.vdd_low_spans(late_vectors(), 1.62)
+    assert np.array(spans) == pytest.approx(np.array([[1.0020111e-6, 6.0179889e-6], [8.0020111e-6, 14e-6]]), abs=1e-11)
+
+
+def test_absent_end_is_the_last_sample_with_vdd_at_zero():
+    # VDD passes 50 mV 0.56 ns into its return at 6 us, so the last sample within it is at 6 us
+    vectors = late_vectors()
+    spans = powerup.vdd_low_spans(vectors, 1.62)
+    assert powerup.absent_end(vectors, spans[0]) == pytest.approx(6e-6)
+    assert powerup.absent_end(vectors, spans[1]) == pytest.approx(14e-6)
+    vectors["v(vdd)"] = np.full_like(LATE, 1.8)
+    with pytest.raises(FigureError):
+        powerup.absent_end(vectors, spans[0])
+
+
+def test_switch_state_gives_each_distance_from_its_off_level():
+    state = powerup.switch_state_v(late_vectors(), 6e-6)
+    assert state == pytest.approx({"pg_off_v": 0.4, "ng_off_v": 0.0, "dp_off_v": 0.0, "xn_off_v": 0.0, "lslv_latch_v": 0.2})
+    state = powerup.switch_state_v(late_vectors(), 14e-6)
+    assert state == pytest.approx({"pg_off_v": 0.0, "ng_off_v": 0.0, "dp_off_v": 0.3, "xn_off_v": 0.0, "lslv_latch_v": 0.45})
+
+
+def test_switch_state_needs_every_switch():
+    vectors = late_vectors()
+    del vectors["v(xdut.xn)"]
+    with pytest.raises(ValueError):
+        powerup.switch_state_v(vectors, 6e-6)
+    vectors = late_vectors()
+    vectors["v(xdut.xshrzn.a)"][13990] = np.nan
+    with pytest.raises(FigureError):
+        powerup.switch_state_v(vectors, 14e-6)
+
+
+@pytest.mark.parametrize("let_go, release", [((1.3e-6, 8.8e-6), 1.9716), ((1.8e-6, 8.3e-6), 1.9716)])
+def test_absent_windows_take_the_worst_drop_in_either_order(let_go, release):
+    # the later let-go of each pair is 0.798 us after its fall, and 100 mV is 0.3 us x ln 50 after that
+    found = powerup.absent_windows(late_vectors(let_go), LATE_PARAMS)
+    assert found["release_us"] == pytest.approx(release, abs=2e-3)
+    assert found["hv_current_ua"] == pytest.approx(0.5)
+    assert found["pg_off_v"] == pytest.approx(0.4) and found["dp_off_v"] == pytest.approx(0.3)
+    assert found["lslv_latch_v"] == pytest.approx(0.45)
+    # OUT over the last 3 us of each window: 5 V x exp(-(3 - 1.3) / 0.3) at 3 us is 17.3 mV
+    assert found["out_late_mv"] == pytest.approx(5e3 * np.exp(-(3e-6 - min(let_go[0], 3e-6)) / 0.3e-6), rel=0.01)
+
+
+def test_absent_windows_leave_out_a_release_that_never_comes():
+    notes = []
+    found = powerup.absent_windows(late_vectors((1.3e-6, 20e-6)), LATE_PARAMS, notes)
+    assert "release_us" not in found and len(notes) == 1 and "8.00201e-06" in notes[0]
+    assert found["out_late_mv"] == pytest.approx(5000)
+
+
+@pytest.mark.parametrize("params", [{**LATE_PARAMS, "drops": 3}, {**LATE_PARAMS, "iwin_length": 6e-6}],
+                         ids=["a drop too few", "window longer than the drop"])
+def test_absent_windows_refuse_a_run_that_does_not_fit(params):
+    with pytest.raises(FigureError):
+        powerup.absent_windows(late_vectors(), params)
+
+
+def test_after_last_return_runs_to_the_next_drop():
+    part = powerup.after_last_return(late_vectors(), LATE_PARAMS)
+    assert part["time"][0] >= 6.0179889e-6 and part["time"][-1] <= 8.0020111e-6
+    assert part["time"][-1] > 8.0e-6 - 2e-9 and len(part["v(out)"]) == len(part["time"])
+    vectors = late_vectors()
+    vectors["v(vdd_source)"] = np.where(LATE < 1e-6, 1.8, 0.0)
+    with pytest.raises(FigureError):
+        powerup.after_last_return(vectors, LATE_PARAMS)
