@@ -161,6 +161,9 @@ let itotal = abs(i(lvdd)) + abs(i(lhvdd)) + abs(i(lhvss))
 meas tran idle avg itotal from=250n to=300n
 meas tran active avg itotal from=820n to=850n
 meas tran asleep avg itotal from=1200n to=1300n
+* HVDD rail alone while both HVDD shifters hold their outputs on
+let ihvdd = abs(i(lhvdd))
+meas tran lshv_hold avg ihvdd from=820n to=850n
 * burst power over cycles two and three, load charge included
 let power = $&pvdd * i(lvdd) + $&phvdd * i(lhvdd) + $&phvss * i(lhvss)
 meas tran burst avg power from=433.333n to=700n
@@ -171,6 +174,7 @@ let settle_ns = settle * 1e9
 let idle_ua = idle * 1e6
 let active_ua = active * 1e6
 let sleep_ua = asleep * 1e6
+let lshv_hold_ua = lshv_hold * 1e6
 let burst_mw = burst * 1e3
 echo "lshv_delay_ns = $&lshv_ns"
 echo "lslv_delay_ns = $&lslv_ns"
@@ -180,6 +184,7 @@ echo "bias_settle_ns = $&settle_ns"
 echo "idle_ua = $&idle_ua"
 echo "active_ua = $&active_ua"
 echo "sleep_ua = $&sleep_ua"
+echo "lshv_hold_ua = $&lshv_hold_ua"
 echo "burst_mw = $&burst_mw"
 .endc
 

@@ -1,4 +1,4 @@
-* np_lshv: current-mirror level shifter, 1.8 V logic to GND..HVDD
+* np_lshv: latched current-mirror level shifter, 1.8 V logic to GND..HVDD
 
 .subckt np_lshv IN SLEEP BIAS Z ZB VDD VGND HVDD HVSS
 
@@ -14,47 +14,63 @@ xna_p2 enb sleepb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xen_n en enb VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the switch gate, a few fF
 xen_p en enb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
 
-* tail current, five times the 10 uA reference, from np_bias's gate line
-xbt tail BIAS VGND VGND sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ 5 times the 4/2 um reference diode, 50 uA
+* set path
+* The mirror pulls node a up until the latch flips, and b then opens xcut, so the set current
+* flows for about a nanosecond and the latch holds the state without it.
+xbt tail BIAS VGND VGND sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=34.35 ps=68.7 $ about 120 uA off the 4/2 um reference diode, on three quarters of the gate area of a 20/2 um copy
+xsw cut en tail VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low VGS at 120 uA, so the tail keeps its headroom at vdd 1.62
+xcut mirror b cut VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as the switch, so the stack costs little headroom
+xmd mirror mirror HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small gate area so the tail slews it in about 0.5 ns
+xmo a mirror HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ ratio 3, about 360 uA into node a
 
-* switch and cascode, keeps HVDD off the 1.8 V tail
-xsw mirror en tail VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low VGS at 50 uA, so the tail keeps its headroom at vdd 1.62
+* reset, also holds a in sleep
+xpd a enb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 150 uA at ss, far above the keeper, small to limit the kick onto a
 
-* pfet mirror to the HVDD rail
-xmd mirror mirror HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small gate area so the 50 uA slews it in under 1 ns
-xmo a mirror HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ratio 2, 100 uA into node a
+* latch
+xb1_n b a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on a
+xb1_p b a HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for a mid-rail threshold
+xkn a b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off keeper, a few uA against the set current
+* The on keeper's gate k is pulled down only through xk_v, whose gate is VDD. Without VDD nothing
+* holds k low and its leakage lifts it. The diode xkd in series makes the keeper need about two
+* thresholds, so it is already off at the level that leakage brings k to, and the on state has no
+* DC solution with VDD absent. A single keeper held a at HVDD from that level.
+xk_p k a HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xk_v k VDD kv VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it leaks a twentieth of what k's pfets leak
+xk_n kv a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds k against the kick of a's fall at reset
+xkl k HVDD HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always off, its leakage lifts k while VDD is absent
+xkd ks ks HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a held 0.1 to 0.35 V below HVDD
+xkp a k ks HVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the reset and the release overpower it
+* While HVDD ramps with VDD absent, b must rise with the rail before the off keeper holds a.
+xcb HVDD b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate capacitor to HVDD, without it OUT came up to 78 mV at tt
 
-* pull-down of a, also holds it in sleep
-xpd a enb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 160 uA at ss beats the decaying mirror, small to limit the kick onto a
-
-* hold of the off state without VDD
-* The keeper holds a at GND from b once the shifter is off, and draws nothing in either state. xq
-* leaks from a into the VDD pin while VDD is absent and is cut off by at least 1.62 V of negative
-* VGS once VDD is up. It outweighs the idle mirror's leakage into a, so with VDD absent a settles
-* off in DC even from a start at HVDD. When HVDD ramps with VDD absent, a's gate loads couple it
-* to about half of HVDD, which flips the first buffer before the keeper is on. The MOS capacitor
-* keeps a low enough for b to follow HVDD, and the keeper then takes over.
-xca VGND a VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap to GND, half again the narrowest (2 um) that came up off at every corner
-xkn a b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it slows the mirror's lift of a little
-xq a VGND VDD VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an nfet's off current, which beats the idle pfet mirror's
+* release when VDD is lost
+* store charges to within about 0.35 V of VDD. Once VDD has fallen a threshold below store, xrp
+* shares store with release and xrel resets the latch from the shifter's own rail. While VDD is up,
+* xrn holds release at VGND. A junction diode charged store only to 0.64 V at ss, 0 C.
+xrd VDD VDD store VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, store at 1.26 V at ss, 0 C
+xcs VGND store VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.13 pF, eight times release's load
+xrp release VDD store store sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own n-well on store, which would otherwise empty into the VDD well
+xrn release VDD VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrel a release VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 1.1 V of gate at ss, 0 C, some 50 uA against the keeper's few
+xq a VGND VDD VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaks a into the VDD pin while VDD is absent, cut off by VDD once it is up
 
 * output buffers
-xb1_n b a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ its gate load on a damps the kick from the mirror gate
-xb1_p b a HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet for a mid-rail threshold
+xb2_n c b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of about 4 into the output stages
+xb2_p c b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet
 * Z falls no faster than the RZP driver's channel can empty gp. The 12 um fall of the
 * first cut left gp 1.2 V above DP and forward-biased the driver's p+ drain into its n-well, 6 pC
 * into the substrate at every RZP turn-off. The pfet carries the fall down to its threshold, where
 * the driver's channel gives out too, and the small nfet finishes the swing.
 xz_n Z b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow enough that gp stays below a diode drop over DP
-xz_fall VGND a Z HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ off while a is at HVDD, stops a threshold above GND
-* RZP's gate is small, so its return would be the fastest edge by far. The weak pull-up slows DP's
-* rise, and with it RZP's turn-on, which only widens the gap after the previous path.
-xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ brings RZP's return near RZN's, for the edge match
-* While HVDD ramps with VDD absent, b must rise with the rail before the keeper holds a. This gate
-* capacitor to HVDD carries b up, as the 16 um pull-up's gate did before it was narrowed.
-xcb HVDD b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=15.16 ps=15.16 $ the gate of the pull-up's removed 14 um
-xb2_n c b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of about 4 into the ZB stage
-xb2_p c b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+xz_fall VGND c Z HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ gated from c, off the latch node, stops a threshold above GND
+* At each RZP turn-on DP first lifts RZP's common node from below GND, which held DP near 1.6 V for
+* 2 ns at ss, 0 C through the weak pull-up alone. The follower carries that part and fades about a
+* threshold below HVDD, and the weak pull-up still sets the rest of RZP's gate ramp.
+xz_f HVDD c Z VGND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the lift takes under a nanosecond at ss
+* RZP's gate is small, so its return would be the fastest edge by far. The weak pull-up slows the
+* top of DP's rise, and with it RZP's turn-on. At 2 um, with the follower, RZP's return became
+* the fastest edge at ss, 0 C (6.71 ns against MN's fall at 6.80 ns).
+xz_p Z b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ brings RZP's return near RZN's, for the edge match
 * MP turns on softly. The resistor under the pull-down sets a near-constant current, so PG falls at
 * about 4 V/ns at ff, 0 C instead of 27 V/ns, and MP's current ramps over 2 to 3 ns. The hard turn-on
 * rang the rails against the package on every NRZ edge. MP still turns off at full strength.
@@ -66,7 +82,7 @@ xzb_p ZB c HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.4
 xdech HVDD VGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, carries the 2 pF load's charging peak
 xdecl VDD VGND sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF under the enable logic
 
-* wells: GND p-well and VDD n-well in a deep n-well at VDD,
+* wells: GND p-well and VDD n-well in a deep n-well at VDD, xrp in an n-well of its own on store,
 * HV pfets in an n-well over deep n-well at HVDD
 
 * wire loads
@@ -76,5 +92,11 @@ cw3 b VGND 5f
 cw4 c VGND 3f
 cw5 Z VGND 10f
 cw6 ZB VGND 10f
+cw7 cut VGND 2f
+cw8 k VGND 5f
+cw9 kv VGND 1f
+cw10 ks VGND 1f
+cw11 store VGND 2f
+cw12 release VGND 2f
 
 .ends np_lshv
