@@ -41,7 +41,7 @@ xkl k HVDD HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xkd ks ks HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a held 0.1 to 0.35 V below HVDD
 xkp a k ks HVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the reset and the release overpower it
 * While HVDD ramps with VDD absent, b must rise with the rail before the off keeper holds a.
-xcb HVDD b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate capacitor to HVDD, without it OUT came up to 78 mV at tt
+xcb HVDD b HVDD HVDD sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gate capacitor to HVDD, 8 um let OUT come up to 166 mV at tt
 
 * release when VDD is lost
 * store charges to within about 0.35 V of VDD. Once VDD has fallen a threshold below store, xrp
@@ -51,7 +51,7 @@ xrd VDD VDD store VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 xcs VGND store VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.13 pF, eight times release's load
 xrp release VDD store store sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own n-well on store, which would otherwise empty into the VDD well
 xrn release VDD VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xrel a release VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 1.1 V of gate at ss, 0 C, some 50 uA against the keeper's few
+xrel a release VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 1.1 V of gate at ss, 0 C, some 100 uA against the keeper's few
 xq a VGND VDD VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaks a into the VDD pin while VDD is absent, cut off by VDD once it is up
 
 * output buffers
