@@ -47,14 +47,16 @@ xbuf_sleep sleep_in vgnd vgnd vdd vdd sleep sky130_fd_sc_hd__buf_2
 * output is invisible from zero. The guess puts each shifter's own nodes on, with np_lslv's node a
 * near GND, where only VDD can hold it, and its timer still running. The switch gates are left to
 * the solver. With PG and DP held at their on levels too, the first Newton solve failed at tt and
-* the gmin stepping that ngspice falls back to lost every guess. A keeper from GND added to np_lslv's
-* node a, a latch that does hold without VDD, then came out off at tt. With this guess it comes out
-* on at tt, ss_cold and ff_hot, 2.1 V above HVSS at ss_hot, and off at ff_cold, so the bench can
-* miss a latch at some corners.
+* the gmin stepping that ngspice falls back to lost every guess. A trial np_lslv with a keeper from
+* GND on node a, a latch that holds without VDD, came out on from this guess at tt, ss_cold and ff_hot.
 .nodeset v(xdut.xshup.a)={hvdd} v(xdut.xshup.b)=0
 .nodeset v(xdut.xshrzp.a)={hvdd} v(xdut.xshrzp.b)=0
 .nodeset v(xdut.xshdn.a)=0 v(xdut.xshdn.pull)=0 v(xdut.xshdn.b)={hvss} v(xdut.xshdn.c)=0 v(xdut.xshdn.t)=0
 .nodeset v(xdut.xshrzn.a)=0 v(xdut.xshrzn.pull)=0 v(xdut.xshrzn.b)={hvss} v(xdut.xshrzn.c)=0 v(xdut.xshrzn.t)=0
+* With the HVDD shifters latched, the default 100 Newton iterations ran out at ss_cold and the
+* gmin and source stepping that followed failed, so ngspice fell back to a transient. 500
+* iterations reach the operating point from the guess itself.
+.options itl1=500
 
 .control
 * ngspice can fall back to a transient without saying so, so measure.powerup reads this part of

@@ -470,6 +470,114 @@ datasheet's results (extracted core, schematic shifters).
        imports (``make deps``), as ``make check`` does.
      - ``make demo`` and ``bash .ci/run`` run in fresh clones with an empty HOME
 
+Review of receive power and the shifters
+----------------------------------------
+
+The landing with the reworked shifters, the power-up benches and the datasheet was read as netlists
+and waveforms from a fresh clone's CI run, and the plan's receive budget and timing section were
+worked against it. Each row names the run or test that now covers it. The figures of the fixes come
+from ``signoff sim signoff/notchpulser.toml BENCH --corner CORNER`` runs during the work (extracted
+core, schematic shifters and bias); the datasheet holds the sign-off run's figures. R18, the wiring
+of each path up to its pin, comes with the drawing of the shifters and the bias and is not built
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - np_lslv's on state latched with VDD absent: VDD lost in 20 ns inside a negative slot left MN
+       on, OUT at -4.98 V and 293 uA from HVSS until VDD returned (tt), and an operating point
+       started from zero could not see it.
+     - high
+     - np_lslv holds its on state only from VDD, through its command and a clamped pull-up, and
+       latches only its off state, so without VDD it has no on state. A MIM kick from a falling VDD
+       feeds its mirror from GND and turns it off, and MN's soft output also runs out on a timer
+       counted from HVSS. np_lshv is latched on its own rails, and a reservoir charged from VDD
+       resets its latch once VDD has fallen below it.
+     - benches ``powerup_loss_positive``, ``powerup_loss_negative`` (rst_n pulled low as VDD
+       passes 1.62 V) and ``powerup_loss_late`` (rst_n high through three drops) at every corner,
+       with rows on the release time, OUT and the HV currents over the last 3 us without VDD,
+       stress, RXN, the switches' state and the burst after the return; ``powerup_op_on``, the
+       operating point started from every shifter's on state, with the rows of ``powerup_op``
+   * - R19
+     - At ss_cold MN turned on while RZP still conducted (0.338 mA in RZP's XR-side device), and
+       RZP's command reached DP 6.39 ns after it inside the burst.
+     - high
+     - The latched shifters set and reset through short mirror pulses, and RZP's shifter lifts DP
+       through a follower, so every command reaches its output within about 2.5 ns inside the burst
+       at ss_cold (burst bench, ``delay_*_ns``). The pair current when MN turns on is not mended:
+       RZP's driver leaves gp about 0.9 V above sp in the dead clock, and the clamp acts only once
+       sp falls below about -0.9 V, so 0.34 to 0.57 mA still flows for a few nanoseconds. Three
+       recorded attempts are in the design failures record; the core's gp off level is the fix.
+     - rows ``shifter_delay_up``, ``shifter_delay_down``, ``shifter_delay_rzp``,
+       ``shifter_delay_rzn`` (3 ns) and ``pair_peak`` (50 uA, open in signoff/pending) on the
+       ``burst`` bench at every corner
+   * - R20
+     - A brown-out's reset dipped RXN to -118 mV, and no power-up row watched RXN.
+     - medium
+     - np_lslv's first stage has a 2 um pfet, so at a reset from receive the series switch is off
+       before XN falls, and RXN stays within 100 mV in the brown-out bench (81.6 mV at tt, 95.0 mV
+       at ss_cold). VDD lost in receive with rst_n still high, outside the datasheet's conditions,
+       releases RZN while the series switch's gate still sits near 0.6 V, and RXN follows OUT's dip
+       to -255 mV at tt; that row and OUT's own dip at a reset from receive
+       (``powerup_brownout_out_low``) are open, with three attempts each in the design failures
+       record.
+     - an RXN row (150 mV) on every power-up bench at every corner
+   * - R21
+     - The generator's clock ran through receive and sleep, 1.09 mW at the flow's fast corner with
+       every input idle.
+     - high
+     - np_timing's state, counter and configuration registers run from the kit's integrated clock
+       gate (sky130_fd_sc_hd__dlclkp_1), enabled by fire or by any state but receive and sleep;
+       the synchronizers, fire's capture and the gate stay on the free clock. The delay from fire
+       to the first edge stays a fixed number of clocks.
+     - ``flow`` bench rows ``flow_idle_power_slow`` and ``flow_idle_power_fast`` (50 uW at
+       150 MHz); Icarus cases through the gated paths (``tests/rtl/np_timing_tb.sv``); ``logic``
+       bench
+   * - R22
+     - The positive pulse had grown 2.9 to 4.1 ns wider than the negative, against 1.3 ns when the
+       model's records were made, because RZP's slow turn-on ended every positive pulse late.
+     - medium
+     - RZP's command reaches DP within the 3 ns of R19, and the burst prints the half-rail width
+       difference at every corner (0.73 ns at tt and 0.66 ns at ss_cold in the work's runs).
+     - ``burst`` bench figure ``width_difference_ns``; ``make records`` (outside CI)
+   * - W5
+     - With the bias off in receive, a fire from receive could find the shifters without current,
+       and the first edge's delay would depend on the start count.
+     - high
+     - np_bias's IREF diode line runs whenever the reference flows and costs the channel nothing;
+       the HVSS shifters' pfet line runs only while TX is high and keeps its voltage on a hold
+       capacitor in receive, so the first command after a fire finds the tails ready.
+     - ``receive`` bench at every corner: a burst at the end of a 200 us receive with the clock
+       held, at start 0 and start 7, against bursts fired from a settled bias, with rows on the
+       delay shift (50 ps at ss_cold), a clock slip, the pair current at the first up (50 uA), and
+       the first burst's edges and function
+   * - W7
+     - A gated clock in sleep would have turned the first wake after a reset into a 256-clock hold.
+     - high
+     - The clock gate stays open while ``cold`` is set, so a reset released in sleep clears it on
+       the gated clock before the first wake.
+     - Icarus cases in ``tests/rtl/np_timing_tb.sv``: reset released with sleep_req high at
+       several points of the clock period, then a wake, with a 32-clock hold
+   * - W8
+     - A leak device cannot release an HV switch within microseconds.
+     - high
+     - Active releases from each shifter's own rail, as in R17: a reservoir charged from VDD in
+       np_lshv and a MIM kick from VDD into np_lslv's mirror; MN's soft output also times out.
+     - rows ``powerup_loss_*_release`` (2 us) at every corner
+   * - W9
+     - Free-running flops put a microwatt logic budget out of reach.
+     - medium
+     - Fire goes straight into the clock gate's enable, so only the synchronizers, fire's capture and
+       the gate run on the free clock.
+     - ``flow`` bench rows on the idle power at its slow and fast corners (50 uW)
+
 Findings while building the repairs
 -----------------------------------
 
@@ -510,6 +618,20 @@ Findings while building the repairs
      - None yet. The design tolerates that slip; a layout slip that breaks a row of the core alone
        and passes DRC and LVS is still to be found.
      - fault ``gp_under_out``, listed miss
+
+   * - P5
+     - VDD that falls slowly while RZN is on in receive, with rst_n still high, leaves np_lslv's
+       node a at its on level with VDD gone. The kick from VDD is an edge detector: a 10 us fall
+       kicks k by only 35 to 41 mV, and node a then has no pull-down but leakage. In a scratch
+       copy of the late bench (VDD from 1.8 V to 0 over 10 us at 2.4 us, tt and ss_cold) RZN kept
+       its gate 2.7 V (2.4 V) above sp to the end of the run, 3.6 us after VDD reached 0, while
+       np_lshv released RZP at VDD near 0.4 V from its reservoir. No current flows and OUT stays
+       at 0 (the series switch and the shunt are off without VDD), and MN's drive has its timer,
+       but RZN is an HV switch held on without VDD beyond 2 us.
+     - medium
+     - None yet. A release that senses VDD's level, as np_lshv's reservoir does, needs a signal
+       referred to HVSS; listed in signoff/pending.
+     - scratch run only, outside CI; no bench yet
 
 Changes made during design
 --------------------------

@@ -683,3 +683,141 @@ and recovers through the element. The same dip follows every sleep entry from re
 The row stays in signoff/pending. Fewer coulombs need RZN's VGS in receive lowered before its gate
 falls, or the turn-off drawn through the XR side while the shunt holds XR, which is generator and
 core work.
+
+## Receive power, latched shifters and VDD loss
+
+In receive the channel drew 664 uW at tt on its analog rails, almost all of it in the RZ shifters'
+50 uA tails and the bias, and the generator's clock ran on. The shifters now latch, the bias's
+pfet line runs only while TX is high, and the generator's registers run from a gated clock. Each
+failure met on the way is below. Figures name their run: `signoff sim signoff/notchpulser.toml
+BENCH --corner CORNER` on the extracted core with schematic shifters and bias, or a scratch copy of
+a bench's run folder edited by hand (not committed).
+
+### Receive power windows
+
+The first ron bench with latched shifters read 79 uW after wake-up at tt. The HVSS shifters' timer
+draws about 10 uA from HVSS for up to 600 ns after each set, and the wake-up window began 600 to
+800 ns after RZN's command rose. The fire moved to 2 us and both power windows now start once every
+transition has settled (rx_power_wake_uw 0.21 uW, rx_power_uw 0.28 uW at tt).
+
+### np_bias's pfet line in sleep
+
+A switch in the drain of the pfet line's copy, opened in receive, left the copy's drain floating in
+sleep, and it rang to 2.13 V at ff_hot (margin_lv_wake). The copy is now cut at its gate, through a
+mux that ties the gate to VDD when TX is low, and the figure is 2.083 V.
+
+### The receive bench
+
+1. With the shifters before the latches, the burst fired after 200 us of receive came 62 to 64 ps
+   later than one fired from a settled bias: the HVDD shifters' mirror node kept a memory of the
+   last edge.
+2. The delay was first taken from fire. ngspice places the d_cosim logic's events within its time
+   step, so the same fire gave up to 56 ps of spread at the up pin, and the figure is now taken from
+   the up command to OUT, with a count of clock slips beside it.
+3. Without a burst before the settled reference, the reference started with RZN off and the long
+   one with RZN on, a 42 ps difference of state, not of bias. The bench fires a prelude burst first.
+
+With the latched shifters the shift is 40.5 ps at tt and 43.7 ps at ss_cold, against 50 ps.
+
+### The gated clock in the flow
+
+1. The first route with the clock gate drew 249 uW (slow) and 352 uW (fast) idle: clock tree
+   synthesis buffered the free clock all the way to the gated flops. CTS_ARGS now names the gated
+   net (-clk_nets gated_clk), and the idle figures are 26.1 and 33.0 uW.
+2. The report script used all_fanin, which OpenROAD lacks, and a get_pins pattern that caught the
+   gate's GATE and CLK pins together; both were rewritten.
+
+### The HVDD shifter, np_lshv
+
+1. A single keeper from k held a at HVDD with VDD absent. A diode in series makes the keeper need
+   two thresholds, so leakage turns it off first.
+2. A junction diode charged the release reservoir only to 0.64 V at ss, 0 C. A low-Vt nfet diode
+   charges it to 1.26 V.
+3. An 8 um gate capacitor on b let OUT come up to 166 mV at tt while HVDD ramped with VDD absent;
+   14 um holds it.
+4. A 12 um first cut of Z's fall left gp 1.2 V above DP and drove the driver's p+ drain into its
+   n-well at every RZP turn-off. Z now falls through a pfet that stops a threshold above GND and a
+   small nfet.
+5. DP's lift of RZP's common node from below GND held DP near 1.6 V for 2 ns at ss, 0 C through
+   the weak pull-up. A follower carries it. Without a resistor in its drain, and with 1, 1.5 and
+   2 kOhm, the parasitic bench stopped on a too small time step at an RZP turn-on at tt or ss_hot;
+   3 kOhm held DP's rise to 3.4 ns at ss_hot. 1.75 kOhm runs at both.
+
+### The HVSS shifter, np_lslv
+
+1. The first latched np_lslv latched its on state too. Every loss bench met its rows (release 1.13
+   to 1.21 us), but the plain operating point left its latches on or undecided, RZN's latch was
+   not released when VDD was lost in receive, and the brown-out dip was 103 to 127 mV.
+2. A keeper from GND on node a, a latch that holds without VDD, came out on from the on guess of
+   powerup_op_on at tt, ss_cold and ff_hot. np_lslv now holds its on state only from VDD, through
+   its command, and latches only its off state. A MIM kick from a falling VDD feeds the mirror from
+   GND.
+3. With an 8 um pfet in the first stage, XN fell before the series switch was off at a reset from
+   receive, and RXN followed OUT to -156 mV at tt in the brown-out bench (-36 mV with 2 um).
+4. A 1 um pfet resetting the timer let a 20 ns return of VDD lift t 0.8 V over GND through its
+   capacitor; 8 um holds it near 0.1 V.
+
+### VDD lost in receive with rst_n high
+
+powerup_loss_late drops VDD a third time in receive, with RZN on. The kick releases np_lslv within
+25 ns, while the series switch's gate, which no device pulls down once VDD is gone, still sits near
+0.6 V and decays over microseconds. RZN's gate falling draws its MIM's charge from OUT and XR, and
+RXN follows through the half-on series switch to -255 mV at tt (row 150 mV). A scratch deck with
+only that drop (VDD falls at 2.4 us after one burst) and hand edits of np_lslv:
+
+| np_lslv release | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| 1. kick through a 4/0.5 um pfet, 430 kOhm (kept): RXN | -264 mV | not run | not run | not run | not run |
+| 2. XN's pull-down 6 um instead of 16 um: RXN | -273 mV | not run | not run | not run | not run |
+| 3. kick through a 0.42/8 um pfet, 1.7 MOhm: RXN | -107 mV | -70 mV | -52 mV | -135 mV | -83 mV |
+| 3. the same: RZN's gate below GND after the drop | 108 ns | 168 ns | 157 ns | 66 ns | 70 ns |
+
+The third attempt met the RXN row in the whole powerup_loss_late bench at every corner (83, 46, 38,
+132 and 80 mV), but it failed as a release. At ss_cold and ss_hot the second drop, 1.2 us after VDD's
+return, found k still kicked 0.3 to 0.5 V above GND by that return, through the slower resistor, and
+the kick reached only -1.04 V: the long pfet barely conducted, node a of the DOWN shifter stopped
+2.46 V above HVSS, and its first stage drew 116 uA (ss_cold) and 72 uA (ss_hot) from HVSS to the end
+of the run (rows powerup_loss_late_hv_current and powerup_loss_late_lslv_latch). A release that can
+stall part-way is worse than a fast one, so the fast kick is kept and the RXN row of
+powerup_loss_late stays in signoff/pending. With rst_n low as VDD passes 1.62 V, as the datasheet
+asks, the reset turns the series switch off first and RXN stays within 20 mV (powerup_loss_positive
+and powerup_loss_negative). A fix needs the series switch's gate pulled to GND without VDD, or RZN's
+gate lowered slowly only when VDD is gone, both in the core.
+
+### A slow VDD fall in receive
+
+The kick that releases np_lslv is an edge detector with a 200 ns time constant. In a scratch copy of
+the late bench with VDD falling from 1.8 V to 0 over 10 us in receive, rst_n high, k moved by only
+35 mV at tt and 41 mV at ss_cold, and RZN's shifter stayed on: node a at its on level and RZN's
+gate 2.7 V above sp at tt 3.6 us after VDD reached 0. np_lshv released RZP from its reservoir once
+VDD was near 0.4 V (OUT -87 mV, RXN -11 mV at tt). Not mended; listed in signoff/pending.
+
+### Newton iterations from the on state
+
+With both latched shifters, powerup_op_on at ss_cold ran out of the default 100 Newton iterations,
+gmin and source stepping failed, and ngspice fell back to a transient, which the figures refuse.
+The bench sets itl1=500 and converges from the guess at all five corners, with both HVSS shifters
+off.
+
+### Pair current when MN turns on
+
+pair_peak (50 uA) reads 353 uA at tt and 336 uA at ss_cold in the burst bench: when MN turns on,
+RZP's XR-side device still carries current for a few nanoseconds. RZP's driver is a pfet with its
+gate at GND, so it stops emptying gp a threshold above DP's low level and leaves gp 0.85 to 0.93 V
+above sp; the clamp nfet, gate at GND, acts only once sp is about 0.9 V below GND.
+
+1. The latched np_lshv, whose DP falls within about 1.2 ns of RZP's command: 330 uA at tt, 348 to
+   565 uA over the corners (the shifter's own runs).
+2. A 0.25 pF and a 0.46 pF MIM from DP to gp, to pull gp down with DP (scratch deck at tt): 1750
+   and 2870 uA. The MIM holds gp up as sp falls.
+3. The clamp widened to 16 and 40 um by a device added beside it (scratch deck at tt): 320 and
+   322 uA. The clamp cannot act before sp falls.
+
+The row stays in signoff/pending. The fix is in the core: gp's off level about 0.3 V lower, from a
+driver or clamp that pulls gp to sp while DP is low.
+
+### Brown-out dip of OUT with the latched shifters
+
+With the latched np_lshv, the brown-out's reset turns RZP off within 1.5 ns, together with RZN, and
+both pairs' gate charge comes from OUT: 158 mV at tt, 120 to 158 mV over the corners. The row stays
+in signoff/pending with the records of the earlier section.
