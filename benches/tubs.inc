@@ -26,48 +26,72 @@ rtie_mp_sub mp_sub hvss {r_ring_mp_sub}
 * Tub diode models
 * The kit's cards for these junctions (diode_pw2dn, diode_ps2dn, and the n-well card diode_pd2nw)
 * put rs = 900e-12 Ohm over the area in series, a near-short inner node whose rounding noise
-* stalls ngspice on this circuit. These three models copy the kit's cards without rs. Every other
+* stalls ngspice on this circuit. These models copy the kit's cards without rs. Every other
 * parameter, with its corner parameter, is the kit's, and a picoohm resistance moves no figure.
+* Each junction is two diodes, its area on the first card and its perimeter on the second (_sw),
+* which carries the kit's sidewall values (cjsw, mjsw, php, ctp, tphp, jsw) as an area. In forward
+* bias past fc times the sidewall's potential, ngspice 45 builds the sidewall charge from the
+* area's coefficient, a step of a few femtocoulombs that no time step can follow. The parasitic
+* bench stopped on it at RZP's p-well near 0.29 V, 0 C. Below that point the pair of diodes
+* is the kit's diode term for term.
 .model np_pw2dn d level=3 tlevc=1 area=1e12
-+ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-+ js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cta=0.0016157 tpb=0.0025003
++ js=1.4693e-017 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
++ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
+.model np_pw2dn_sw d level=3 tlevc=1 area=1e12
++ cj={3.743e-010*1e-6*sw_func_pw_dnw_cj} mj=0.23357 pb=0.5348 cta=0.0008 tpb=0.001675
++ js=7.41e-018 n=1.0791 ik={2.08e-009/1e-12} ikr=0
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
 + tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
 .model np_ps2dn d level=3 tlevc=1 area=1e12
-+ cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
-+ cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-+ js=6.1049e-017 jsw=8.1115e-016 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348 cta=0.0016157 tpb=0.0025003
++ js=6.1049e-017 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=1.0 tref=30
++ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
+.model np_ps2dn_sw d level=3 tlevc=1 area=1e12
++ cj={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mj=0.20024 pb=0.5348 cta=0.0008 tpb=0.001675
++ js=8.1115e-016 n=1.0791 ik={2.08e-009/1e-12} ikr=0
 + bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=1.0 tref=30
 + tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
 * The kit has no card named for an n-well over the substrate. Its n-well junction card
 * (diode_pd2nw, converted from the n-well diode model) stands in.
 .model np_nw2ps d level=3 tlevc=1 area=1e12
-+ cj={sw_nw_pw_cj*1e-12} mj=0.4509 pb=0.5348
-+ cjsw={5.822e-010*1e-6*sw_func_nw_pw_cj} mjsw=0.2433 php=0.5348
-+ cta=0.00165 ctp=0.0008 tpb=0.0022563 tphp=0.00165
-+ js=4.21e-018 jsw=4.94e-018 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ cj={sw_nw_pw_cj*1e-12} mj=0.4509 pb=0.5348 cta=0.00165 tpb=0.0022563
++ js=4.21e-018 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ bv={16.848/sw_func_nw_pw_cj} ibv=0.00106 trs=0 eg=1.17 xti=5.2 tref=30
++ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
+.model np_nw2ps_sw d level=3 tlevc=1 area=1e12
++ cj={5.822e-010*1e-6*sw_func_nw_pw_cj} mj=0.2433 pb=0.5348 cta=0.0008 tpb=0.00165
++ js=4.94e-018 n=1.0791 ik={2.08e-009/1e-12} ikr=0
 + bv={16.848/sw_func_nw_pw_cj} ibv=0.00106 trs=0 eg=1.17 xti=5.2 tref=30
 + tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
 
 * p-wells to the deep n-well at VGND that holds them
-dtub_sp sp_well hv_dnw np_pw2dn area={a_sp} pj={p_sp}
-dtub_sn sn_well hv_dnw np_pw2dn area={a_sn} pj={p_sn}
-dtub_xn xn_well hv_dnw np_pw2dn area={a_xn} pj={p_xn}
-dtub_shunt shunt_well hv_dnw np_pw2dn area={a_shunt} pj={p_shunt}
+dtub_sp sp_well hv_dnw np_pw2dn area={a_sp}
+dtub_sp_sw sp_well hv_dnw np_pw2dn_sw area={p_sp}
+dtub_sn sn_well hv_dnw np_pw2dn area={a_sn}
+dtub_sn_sw sn_well hv_dnw np_pw2dn_sw area={p_sn}
+dtub_xn xn_well hv_dnw np_pw2dn area={a_xn}
+dtub_xn_sw xn_well hv_dnw np_pw2dn_sw area={p_xn}
+dtub_shunt shunt_well hv_dnw np_pw2dn area={a_shunt}
+dtub_shunt_sw shunt_well hv_dnw np_pw2dn_sw area={p_shunt}
 
 * deep n-wells to the substrate
-dtub_hv_dnw hv_sub hv_dnw np_ps2dn area={a_hv_dnw} pj={p_hv_dnw}
+dtub_hv_dnw hv_sub hv_dnw np_ps2dn area={a_hv_dnw}
+dtub_hv_dnw_sw hv_sub hv_dnw np_ps2dn_sw area={p_hv_dnw}
 * the LV deep n-well at VDD holds the series switch, the logic and the VDD gate capacitors over
 * its p-well at VGND
-dtub_lv_pw lv_pw lv_dnw np_pw2dn area={a_lv_pw} pj={p_lv_pw}
-dtub_lv_dnw lv_sub lv_dnw np_ps2dn area={a_lv_dnw} pj={p_lv_dnw}
+dtub_lv_pw lv_pw lv_dnw np_pw2dn area={a_lv_pw}
+dtub_lv_pw_sw lv_pw lv_dnw np_pw2dn_sw area={p_lv_pw}
+dtub_lv_dnw lv_sub lv_dnw np_ps2dn area={a_lv_dnw}
+dtub_lv_dnw_sw lv_sub lv_dnw np_ps2dn_sw area={p_lv_dnw}
 
 * n-wells on the substrate: RZP's driver on DP, MP on HVDD
-dtub_dp dp_sub dp_well np_nw2ps area={a_dp} pj={p_dp}
-dtub_mp mp_sub mp_well np_nw2ps area={a_mp} pj={p_mp}
+dtub_dp dp_sub dp_well np_nw2ps area={a_dp}
+dtub_dp_sw dp_sub dp_well np_nw2ps_sw area={p_dp}
+dtub_mp mp_sub mp_well np_nw2ps area={a_mp}
+dtub_mp_sw mp_sub mp_well np_nw2ps_sw area={p_mp}
 
 * vertical NPNs: each n+ diffusion in an isolated p-well is an emitter, the p-well the base and the
 * deep n-well the collector

@@ -66,9 +66,8 @@ xz_fall VGND c Z HVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.
 * At each RZP turn-on DP first lifts RZP's common node from below GND, which held DP near 1.6 V for
 * 2 ns at ss, 0 C through the weak pull-up alone. The follower carries that part and fades about a
 * threshold below HVDD, and the weak pull-up still sets the rest of RZP's gate ramp.
-* The resistor caps the follower's current, which the parasitic bench is sensitive to. Without it
-* and with 1, 1.5 or 2 kOhm that bench stopped on a too small timestep at the tub tie at an RZP
-* turn-on, at tt or at ss, 85 C, and 3 kOhm held DP's rise to 3.4 ns at ss, 85 C.
+* The resistor caps the follower's current near 0.6 mA. 3 kOhm held DP's rise to 3.4 ns at ss, 85 C,
+* and 2.2 kOhm put RZP's command-to-DP delay at 3.04 ns there, over the 3 ns budget.
 xz_fr HVDD zf HVSS sky130_fd_pr__res_high_po w=0.69 l=2.6 $ about 1.75 kOhm
 xz_f zf c Z VGND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the lift takes under a nanosecond at ss
 * RZP's gate is small, so its return would be the fastest edge by far. The weak pull-up slows the

@@ -546,7 +546,9 @@ here.
      - medium
      - RZP's command reaches DP within the 3 ns of R19, and the burst prints the half-rail width
        difference at every corner (0.73 ns at tt and 0.66 ns at ss_cold in the work's runs).
-     - ``burst`` bench figure ``width_difference_ns``; ``make records`` (outside CI)
+     - ``burst`` bench figure ``width_difference_ns``; ``make records`` (outside CI), rerun with
+       the latched shifters: every row passed, and the model's widths differ by 1.7 ns at tt, more
+       than the transistors' 0.73 ns (Channel model and its long records, Long records)
    * - W5
      - With the bias off in receive, a fire from receive could find the shifters without current,
        and the first edge's delay would depend on the start count.

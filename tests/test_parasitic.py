@@ -159,3 +159,36 @@ def test_collector_charge_from_ngspice(junction_run):
     assert npn > 0.1e-12 and pnp > 0.05e-12
     assert found["npn_charge_pc"] == pytest.approx(npn * 1e12, rel=0.01)
     assert found["pnp_charge_pc"] == pytest.approx(pnp * 1e12, rel=0.01)
+
+
+def tub_run(folder, temp):
+    """The tub junction deck at temp, with tubs.inc's np_pw2dn cards pasted in."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    tubs = (CASES.parent.parent / "benches" / "tubs.inc").read_text().splitlines()
+    cards, keep = [], False
+    for line in tubs:
+        if line.startswith(".model"):
+            keep = line.split()[1] in ("np_pw2dn", "np_pw2dn_sw")
+        elif not line.startswith("+"):
+            keep = False
+        if keep:
+            cards.append(line)
+    assert [line.split()[1] for line in cards if line.startswith(".model")] == ["np_pw2dn", "np_pw2dn_sw"]
+    title, body = (CASES / "tub_junction.sp").read_text().split("\n", 1)
+    (folder / "tub_junction.sp").write_text(f"{title}\n.lib {library} tt\n.temp {temp}\n" + "\n".join(cards) + f"\n{body}")
+    subprocess.run(["ngspice", "-b", "tub_junction.sp"], cwd=folder, check=True, capture_output=True)
+    vectors = rawfile.read(folder / "tub_junction.raw")
+    return rawfile.voltage(vectors, "a"), -vectors["i(vone)"], -vectors["i(vsplit)"]
+
+
+@pytest.mark.parametrize("temp", [0, 85])
+def test_tub_junction_split_is_the_one_card_diode(tmp_path, temp):
+    volts, one, split = tub_run(tmp_path, temp)
+    # below fc times the sidewall's potential (0.29 V at 0 C, 0.22 V at 85 C) the pair is the card
+    below = volts < 0.2
+    assert np.abs(one[below]).max() > 1e-5
+    assert np.abs(split[below] - one[below]).max() < 1e-6 * np.abs(one[below]).max() + 1e-11
+    # past it the one card's sidewall charge steps, and its current jumps while the pair's rises smoothly
+    above = volts >= 0.2
+    assert np.abs(one[above] - split[above]).max() > 0.1 * split[above].max()
+    assert np.all(np.diff(split[volts > -4.9]) > -1e-9)

@@ -799,6 +799,35 @@ gmin and source stepping failed, and ngspice fell back to a transient, which the
 The bench sets itl1=500 and converges from the guess at all five corners, with both HVSS shifters
 off.
 
+### The parasitic bench stopped at a tub junction
+
+With both latched shifters in, the parasitic bench stopped on "timestep too small" at the deep
+n-well tie, at 2.033 us at ss_hot and at 869 ns at ss_cold (`signoff sim signoff/notchpulser.toml
+parasitic --corner ss_cold,ss_hot`), so none of its rows had a value there. Both stops fall during
+RZP's return after a positive pulse, while DP lifts RZP's common node and its p-well above GND.
+
+1. Hand copies of the run deck at ss_hot with a finer step limit (tmax 0.2 ns), rshunt 1e12,
+   tighter chgtol and trtol, reltol 5e-4 and 1e-4, gmin 1e-10 and 1e-14, abstol 1e-10, itl4 30 and
+   100, the Sparse solver instead of KLU, and pivrel 0.1 all stopped at the same point or at an
+   earlier one. vntol 1e-7 ran ss_hot but stopped at ss_cold at 869 ns.
+2. RZP's follower resistor at 2.2 kOhm instead of 1.75 kOhm ran at ss_hot, but stopped at ss_cold
+   and ff_cold, and put RZP's command-to-DP delay at 3.04 ns at ss_hot against the 3 ns row (burst
+   bench). Reverted.
+3. Cause: copies of the ss_cold deck ran through once the p-well diode of RZP's pair alone was
+   taken out, or once its sidewall's fc was raised to 0.9, and its voltage was 0.290 V at the stop,
+   fc times the sidewall's potential at 0 C. Past that point ngspice 45's diode builds the sidewall's
+   charge from the area's coefficient (F1) instead of the sidewall's, so the charge steps by a few
+   femtocoulombs and no time step can follow it. With the kit's card every p-well that rises about
+   0.29 V (0 C) or 0.22 V (85 C) above its deep n-well can stop a run. The earlier stops with the
+   follower's other resistor values fell at the same point of an RZP turn-on; they were not rerun.
+4. Fix: benches/tubs.inc gives each tub junction two diodes, the area on one card and the perimeter
+   on a second that carries the kit's sidewall values as an area. Below the step the pair is the
+   one-card diode to 1e-6 of its current, and past it the pair's current rises smoothly (test
+   tests/test_parasitic.py, deck tests/cases/tub_junction.sp, at 0 C and 85 C). With it the
+   parasitic bench runs at all five corners and meets its rows (`signoff sim
+   signoff/notchpulser.toml parasitic --corner tt,ff_cold,ff_hot,ss_cold,ss_hot`): substrate charge
+   0.33 to 0.69 pC (ss_hot), longest edge 10.31 ns (ss_hot), 1.8 V stress 2.09 V (ff_cold).
+
 ### Pair current when MN turns on
 
 pair_peak (50 uA) reads 353 uA at tt and 336 uA at ss_cold in the burst bench: when MN turns on,

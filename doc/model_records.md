@@ -102,27 +102,29 @@ then runs the model alone twice, with PWL commands built clock by clock from np_
 at start = 4095. The spectrum is taken over 60 whole cycles (8.0 us) from the second cycle on,
 with a rectangular window, which is exact for a burst that repeats at 7.5 MHz, on a 0.1 ns grid.
 HD2 and HD3 are the 15 MHz and 22.5 MHz bins against the 7.5 MHz bin. The figures below come from
-one `make records` on the commit that added RZN's release to the model, and every row of that
-configuration passed. A second `make records` on the commit "Review findings of the model, the
-logic bench and the flow" gave the same figures and plots.
+one `make records` on the commit "Receive power and shifter review findings, failures and open rows
+recorded; operating point from the on state gets 500 Newton iterations", with both latched shifters
+in, and every row of that configuration passed.
 
 | corner | fundamental (V) | HD2 (dBc) | HD3 (dBc) | longest edge, 63 cycles (ns) | pulse rate (MHz) | start = 4095: fire to first rise (us) | start = 4095: longest edge (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4.29 | -26.8 | -9.1 | 7.00 | 7.500 | 27.401 | 7.00 |
-| ss_cold | 3.87 | -27.4 | -9.2 | 7.70 | 7.500 | 27.402 | 7.73 |
-| ss_hot | 3.86 | -26.8 | -9.6 | 9.40 | 7.500 | 27.403 | 9.41 |
-| ff_cold | 4.32 | -27.9 | -9.1 | 6.25 | 7.500 | 27.401 | 6.25 |
-| ff_hot | 4.33 | -26.9 | -9.5 | 7.26 | 7.500 | 27.401 | 7.26 |
+| tt | 4.32 | -25.6 | -9.3 | 7.06 | 7.500 | 27.401 | 7.06 |
+| ss_cold | 3.88 | -26.9 | -9.4 | 7.84 | 7.500 | 27.402 | 7.84 |
+| ss_hot | 3.88 | -25.7 | -9.9 | 9.50 | 7.500 | 27.403 | 9.51 |
+| ff_cold | 4.34 | -26.3 | -9.3 | 6.40 | 7.500 | 27.400 | 6.41 |
+| ff_hot | 4.34 | -25.2 | -9.7 | 7.78 | 7.500 | 27.401 | 7.78 |
 
 At start = 4095 the up command comes 4109 clocks (27.393 us) after the fire, and OUT crosses half
 its rail 8 to 10 ns later. The burst then runs as one fired at start = 0, with the same edges.
 
-HD2 sits near -27 dBc at every corner because the positive and negative pulses are not mirror
-images. Their half-swing widths differ by about 1.3 ns on transistors and on the model (33.9 and
-32.6 ns on transistors, 32.6 and 31.3 ns on the model, tt), since MP's soft turn-on delays the rise
-more than MN's delays the fall. As a check on the model, the same two whole cycles of the model
-bench's 4-cycle burst give -27.8 dBc on transistors and -26.9 dBc on the model at tt, -26.3 and
--26.9 dBc at ss_hot, and -29.2 and -27.9 dBc at ff_cold.
+HD2 sits near -26 dBc at every corner because the positive and negative pulses are not mirror
+images. On the model of this run their half-swing widths are 33.1 and 31.4 ns at tt, 1.7 ns apart
+(1.5 to 2.4 ns over the corners, medians over the 63 cycles of burst63.raw), against 1.3 ns in the
+records before the latched shifters. On transistors the burst bench prints the same difference as
+width_difference_ns, 0.73 ns at tt, so the model now overstates the asymmetry and HD2 with it. An
+earlier check of the model bench's 4-cycle burst, before the latched shifters, gave -27.8 dBc on
+transistors and -26.9 dBc on the model at tt, -26.3 and -26.9 dBc at ss_hot, and -29.2 and -27.9
+dBc at ff_cold; it was not rerun.
 
 ![spectrum of the 63-cycle burst on the model, every corner](model_hd2.png)
 
