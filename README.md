@@ -275,7 +275,10 @@ open and why.
   and Magic's extraction does not produce them. The kit's diode models for them stall ngspice and
   add milliamps of numerical noise to the rail currents (the design failures record has the
   details). The parasitic bench adds copies of those models without their series resistance,
-  with the vertical NPNs and the substrate PNP, at the drawn areas (`benches/tubs.inc`).
+  with the vertical NPNs and the substrate PNP, at the drawn areas (`benches/tubs.inc`). Each
+  junction there is an area diode and a perimeter diode, because ngspice 45 steps a diode's
+  sidewall charge in forward bias past fc times the sidewall's potential, which stopped the
+  parasitic bench whenever a p-well rose about 0.29 V over its deep n-well.
 - `benches/probes.inc` names the extracted core's devices, which the extraction numbers afresh.
   After any change of the layout, `make probes` regenerates it, and a test fails until it is
   current. For the same reason `signoff sim --schematic` does not run the channel benches.
