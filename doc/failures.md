@@ -828,6 +828,15 @@ RZP's return after a positive pulse, while DP lifts RZP's common node and its p-
    signoff/notchpulser.toml parasitic --corner tt,ff_cold,ff_hot,ss_cold,ss_hot`): substrate charge
    0.33 to 0.69 pC (ss_hot), longest edge 10.31 ns (ss_hot), 1.8 V stress 2.09 V (ff_cold).
 
+### The planted fault of RZN's release
+
+The fault run of the CI on 89dcd77 did not catch tests/faults/lslv_release_pullup.patch: with the
+latched np_lslv, its 2.4 um Z pull-up left the model's step fit unconverged at tt, ff_cold and
+ff_hot (5.42 % of the swing left over at tt), so model_edge_time had no value there instead of a
+miss. At 4.8 um every fit converges and the model's return from the negative rail takes 16.3 ns at
+ss_hot against 15 ns (`signoff sim signoff/notchpulser.toml model` at the five corners on a patched
+copy). The patch now plants 4.8 um.
+
 ### Pair current when MN turns on
 
 pair_peak (50 uA) reads 353 uA at tt and 336 uA at ss_cold in the burst bench: when MN turns on,
