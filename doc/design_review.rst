@@ -545,7 +545,8 @@ here.
        model's records were made, because RZP's slow turn-on ended every positive pulse late.
      - medium
      - RZP's command reaches DP within the 3 ns of R19, and the burst prints the half-rail width
-       difference at every corner (0.73 ns at tt and 0.66 ns at ss_cold in the work's runs).
+       difference at every corner (0.73 ns at tt, 0.65 to 1.09 ns over the corners in the CI run of
+       89dcd77).
      - ``burst`` bench figure ``width_difference_ns``; ``make records`` (outside CI), rerun with
        the latched shifters: every row passed, and the model's widths differ by 1.7 ns at tt, more
        than the transistors' 0.73 ns (Channel model and its long records, Long records)
