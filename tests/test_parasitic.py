@@ -12,6 +12,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NPN = "sky130_fd_pr__npn_05v5_w1p00l1p00"
 PNP = "sky130_fd_pr__pnp_05v5_w3p40l3p40"
 CASES = Path(__file__).parent / "cases"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 TIME = np.linspace(0, 400e-9, 40001)
 
 
@@ -135,9 +136,8 @@ def test_collector_charge_without_its_current_fails():
 @pytest.fixture(scope="module")
 def junction_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("junctions")
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     title, body = (CASES / "junctions.sp").read_text().split("\n", 1)
-    (folder / "junctions.sp").write_text(f"{title}\n.lib {library} tt\n{body}")
+    (folder / "junctions.sp").write_text(f"{title}\n.lib {LIBRARY} tt\n{body}")
     subprocess.run(["ngspice", "-b", "junctions.sp"], cwd=folder, check=True, capture_output=True)
     return rawfile.read(folder / "junctions.raw"), netlist.devices(CASES / "junctions.sp")
 
@@ -163,7 +163,6 @@ def test_collector_charge_from_ngspice(junction_run):
 
 def tub_run(folder, temp):
     """The tub junction deck at temp, with tubs.inc's np_pw2dn cards pasted in."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     tubs = (CASES.parent.parent / "benches" / "tubs.inc").read_text().splitlines()
     cards, keep = [], False
     for line in tubs:
@@ -175,7 +174,7 @@ def tub_run(folder, temp):
             cards.append(line)
     assert [line.split()[1] for line in cards if line.startswith(".model")] == ["np_pw2dn", "np_pw2dn_sw"]
     title, body = (CASES / "tub_junction.sp").read_text().split("\n", 1)
-    (folder / "tub_junction.sp").write_text(f"{title}\n.lib {library} tt\n.temp {temp}\n" + "\n".join(cards) + f"\n{body}")
+    (folder / "tub_junction.sp").write_text(f"{title}\n.lib {LIBRARY} tt\n.temp {temp}\n" + "\n".join(cards) + f"\n{body}")
     subprocess.run(["ngspice", "-b", "tub_junction.sp"], cwd=folder, check=True, capture_output=True)
     vectors = rawfile.read(folder / "tub_junction.raw")
     return rawfile.voltage(vectors, "a"), -vectors["i(vone)"], -vectors["i(vsplit)"]
