@@ -9,9 +9,9 @@
 
 * Supply ramps and clock gating for the power-up benches. By default every supply sits at its level
 * from time zero and the clock runs throughout. vdd_from and hv_from scale each supply's level
-* before its ramp.
+* before its ramp, and HVSS may start its ramp t_hvss_lag after HVDD's.
 .param t_ramp=2u vdd_from=1 hv_from=1
-.param t_hv_up=1 t_vdd_up=1 t_vdd_down=2 t_vdd_back=3
+.param t_hv_up=1 t_hvss_lag=0 t_vdd_up=1 t_vdd_down=2 t_vdd_back=3
 .param t_clk_on=0 clk_cycles=0 t_clk_back=4 clk_back_cycles=0 t_clk_again=5
 .param tclk={1/150meg}
 .func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
@@ -26,7 +26,7 @@ chvdd_board hvdd_board 0 100n
 rhvdd hvdd_board hvdd_wire 0.5
 lhvdd hvdd_wire hvdd 2n
 
-vhvss hvss_source 0 pwl(0 {hvss*hv_from} {t_hv_up} {hvss*hv_from} {t_hv_up+t_ramp} {hvss})
+vhvss hvss_source 0 pwl(0 {hvss*hv_from} {t_hv_up+t_hvss_lag} {hvss*hv_from} {t_hv_up+t_hvss_lag+t_ramp} {hvss})
 rhvss_source hvss_source hvss_board 0.1
 chvss_board hvss_board 0 100n
 rhvss hvss_board hvss_wire 0.5

@@ -105,6 +105,20 @@ def out_late_mv(vectors, start, stop):
     return float(np.max(np.abs(finite(voltage(vectors, "out")[mask], "OUT")))) * MV
 
 
+def out_ramp_mv(vectors, hvss):
+    """Largest |OUT| while the HVSS supply ramps, from its first millivolt below 0 to its level.
+
+    The supply is read at its source, as out_low_mv reads VDD's.
+    """
+    time = vectors["time"]
+    supply = finite(voltage(vectors, "hvss_source"), "the HVSS supply")
+    ramp = (supply < -1e-3) & (supply > hvss + 1e-3)
+    if ramp.sum() < 2:
+        raise FigureError("HVSS never ramps in the run")
+    inside = (time >= time[ramp][0]) & (time <= time[ramp][-1])
+    return float(np.max(np.abs(finite(voltage(vectors, "out"), "OUT")[inside]))) * MV
+
+
 def rxn_mv(vectors):
     """Largest |RXN| over the whole run."""
     return float(np.max(np.abs(finite(voltage(vectors, "rxn"), "RXN")))) * MV
@@ -227,6 +241,9 @@ def operating_figures(log):
 def figures(vectors, devices, params, notes=None):
     """Stress, OUT and the HV rails without VDD, RXN and the burst after VDD's return.
 
+    A deck that sets hvss_last brings HVSS up after VDD and a reset release, and its OUT figure is
+    |OUT| over HVSS's ramp.
+
     A deck that sets release_limit drops VDD inside a pulse, so OUT is at a rail when VDD goes and
     the figures are the release time and OUT over the last window without VDD instead of OUT over
     the whole time without it. A deck that also sets drops loses VDD that many times, and its
@@ -236,6 +253,11 @@ def figures(vectors, devices, params, notes=None):
     found = {}
     for name, (value, _) in channel.stress(vectors, devices).items():
         found[name] = value
+    if "hvss_last" in params:
+        found["out_ramp_mv"] = out_ramp_mv(vectors, params["hvss"])
+        found["rxn_max_mv"] = rxn_mv(vectors)
+        found["swing_pct"] = channel.burst(vectors, params)["swing_pct"]
+        return found
     if "drops" in params:
         found.update(absent_windows(vectors, params, notes))
         found["rxn_max_mv"] = rxn_mv(vectors)

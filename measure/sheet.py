@@ -20,8 +20,9 @@ from pathlib import Path
 NPN_BETA = 39
 
 CHANNEL_BENCHES = ("burst", "modes", "ron", "receive", "wake", "sleep", "power", "mismatch", "parasitic",
-                   "powerup_hv", "powerup_vdd", "powerup_brownout", "powerup_op", "powerup_op_on",
-                   "powerup_loss_positive", "powerup_loss_negative", "powerup_loss_late")
+                   "powerup_hv", "powerup_vdd", "powerup_hvss_last", "powerup_hv_last", "powerup_brownout",
+                   "powerup_op", "powerup_op_on", "powerup_loss_positive", "powerup_loss_negative",
+                   "powerup_loss_late")
 
 OTHER_SOURCES = {"model": "Verilog-A model", "logic": "RTL (Icarus, d_cosim)", "flow": "routed logic (OpenROAD)"}
 

@@ -264,6 +264,36 @@ def test_rxn_needs_its_vector():
         powerup.rxn_mv(vectors)
 
 
+# OUT while HVSS ramps after VDD
+
+def hvss_ramp_vectors(out):
+    # HVSS is 0 up to 3 us, ramps to -5 V by 5 us and stays there
+    hvss = np.interp(TIME, [0, 3e-6, 5e-6, 10e-6], [0, 0, -5, -5])
+    return {"time": TIME, "v(hvss_source)": hvss, "v(out)": out}
+
+
+@pytest.mark.parametrize("inside, outside", [(-0.9, 2.0), (0.9, -2.0)])
+def test_out_ramp_counts_only_while_hvss_ramps(inside, outside):
+    # OUT is 2 V before the ramp and at 8 us, after it; the ramp holds one sample of 0.9 V
+    out = np.zeros_like(TIME)
+    out[1000], out[4000], out[8000] = outside, inside, outside
+    assert powerup.out_ramp_mv(hvss_ramp_vectors(out), -5.0) == pytest.approx(900)
+
+
+def test_out_ramp_needs_a_ramp_and_its_vectors():
+    vectors = hvss_ramp_vectors(np.zeros_like(TIME))
+    vectors["v(hvss_source)"] = np.full_like(TIME, -5.0)
+    with pytest.raises(FigureError):
+        powerup.out_ramp_mv(vectors, -5.0)
+    vectors = hvss_ramp_vectors(np.zeros_like(TIME))
+    vectors["v(out)"][4000] = np.nan
+    with pytest.raises(FigureError):
+        powerup.out_ramp_mv(vectors, -5.0)
+    del vectors["v(out)"]
+    with pytest.raises(ValueError):
+        powerup.out_ramp_mv(vectors, -5.0)
+
+
 # Several drops of VDD, the last one without a return
 
 LATE = np.linspace(0, 14e-6, 14001)
