@@ -54,6 +54,16 @@ xb1_p b pull VGND VGND sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * keeper and both outputs come up on the off side.
 xcb b VGND sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 58 fF, a third of b's gate load
 xkn a b HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off keeper, well under the pull-up
+
+* off while HVSS ramps
+* Below a threshold of HVSS nothing here conducts and a follows the rail only by capacitive
+* division, so with VDD up and the command low the wide first stage can win and latch the shifter
+* on. The MIM holds ramp near GND while HVSS falls, the diode carries its charging current, and
+* the pull-down copies it about ten times out of a, at any ramp rate. Once HVSS is still, ramp
+* sits at the diode's leakage level and the pull-down is off.
+xramp_c ramp VGND sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.14 pF, several times a's capacitance
+xramp_d ramp ramp HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xramp a ramp HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the diode
 * feed sits at VDD while the shifter is off, and its charge reaches the mirror when the cut turns
 * on. With c as fast as b, that kick pulled a back below the first stage's threshold at ss, 0 C
 * before pull had reached VDD, and NG's turn-on took 1 ns longer. c is slow and loaded instead,
@@ -115,5 +125,6 @@ cw10 e1 HVSS 2f
 cw11 zs_top HVSS 3f
 cw12 d HVSS 2f
 cw13 k HVSS 2f
+cw14 ramp HVSS 2f
 
 .ends np_lslv

@@ -635,6 +635,12 @@ Findings while building the repairs
      - None yet. A release that senses VDD's level, as np_lshv's reservoir does, needs a signal
        referred to HVSS; listed in signoff/pending.
      - scratch run only, outside CI; no bench yet
+   * - P6
+     - With VDD up and rst_n released before HVSS, np_lslv latched on as HVSS ramped and put
+       2.47 V on the series switch (tt).
+     - high
+     - A pull-down copying HVSS's ramp current holds node a at HVSS.
+     - stress rows of ``powerup_hvss_last`` and ``powerup_hv_last``
 
 Changes made during design
 --------------------------

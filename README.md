@@ -76,9 +76,11 @@ signoff/pending lists every row that is still open, with its best figure and the
 
 The supplies may come up and go down in any order. While VDD is absent each HV shifter holds its
 switches off from its own rail, and rst_n must be held low while VDD is below 1.62 V, as a
-power-on reset does. If VDD is lost with rst_n still high, each shifter still lets its switch go
-from its own rail within 2 us (powerup_loss_late bench), but RXN can then follow OUT's dip to about
--255 mV (tt), which is open in signoff/pending.
+power-on reset does. rst_n may be released once VDD is up, before the HV rails arrive, and the
+channel then waits in receive while they ramp (powerup_hvss_last and powerup_hv_last benches). If
+VDD is lost with rst_n still high, each shifter still lets its switch go from its own rail within
+2 us (powerup_loss_late bench), but RXN can then follow OUT's dip to about -255 mV (tt), which is
+open in signoff/pending.
 
 The burst at the typical corner, drawn by `python3 -m measure.plot` from the burst run of that
 sign-off run, on the extracted core:
@@ -101,7 +103,7 @@ schematic's net names.
 | --- | --- | --- |
 | np_core | blocks/np_core.spice, layout/np_core.tcl | MP, MN, both RZ pairs with their drivers and MIMs, RZP's gate clamp, shunt and series switches with their 1.8 V drivers, rail decoupling; drawn and extracted |
 | np_lshv | blocks/np_lshv.spice | 1.8 V to GND..HVDD shifter, latched on its HV rails and set and reset by short mirror pulses, released from its own rail when VDD is lost; outputs Z (RZP's driver) and ZB (MP's gate, soft turn-on) |
-| np_lslv | blocks/np_lslv.spice | 1.8 V to HVSS..GND shifter, held on from VDD through its command and latched off, turned off by a short mirror pulse and by a kick from VDD when VDD is lost; outputs Z (RZN's driver) and ZS (MN's gate, soft turn-on, cut by a timer) |
+| np_lslv | blocks/np_lslv.spice | 1.8 V to HVSS..GND shifter, held on from VDD through its command and latched off, turned off by a short mirror pulse and by a kick from VDD when VDD is lost, held off while HVSS ramps by a pull-down that copies the rail's charging current; outputs Z (RZN's driver) and ZS (MN's gate, soft turn-on, cut by a timer) |
 | np_bias | blocks/np_bias.spice | gate lines from IREF for the four shifters; the HVSS shifters' pfet line runs only while TX is high and keeps its voltage on a hold capacitor in receive; cut in sleep |
 | np_channel | blocks/np_channel.spice | wires the blocks, included by the benches |
 | np_timing | rtl/np_timing.sv | counter, start compare, phase sequencer |

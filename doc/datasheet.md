@@ -90,9 +90,10 @@ They are internal to the channel.
 The supplies may come up and go down in any order. While VDD is absent, each HV shifter holds its
 switches off from its own rail (MP and RZP's driver from HVDD, MN and RZN's driver from HVSS), so
 OUT stays at ground through the element and the HV rails draw only leakage. rst_n must be held low
-while VDD is below 1.62 V, as a power-on reset does. The power-up benches ramp the HV rails before
-VDD, VDD before the HV rails, and drop VDD for 5 us with the HV rails up, at every corner (rows
-powerup_* below).
+while VDD is below 1.62 V, as a power-on reset does, and may be released as soon as VDD is up. The
+power-up benches ramp the HV rails before VDD, VDD before the HV rails, HVDD and VDD with the reset
+released before HVSS, VDD with the reset released before both HV rails, and drop VDD for 5 us with
+the HV rails up, at every corner (rows powerup_* below).
 
 Every row is judged at five corners. The slow corners take the low end of every supply and the fast
 corners the high end.

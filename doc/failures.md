@@ -859,3 +859,45 @@ driver or clamp that pulls gp to sp while DP is low.
 With the latched np_lshv, the brown-out's reset turns RZP off within 1.5 ns, together with RZN, and
 both pairs' gate charge comes from OUT: 158 mV at tt, 120 to 158 mV over the corners. The row stays
 in signoff/pending with the records of the earlier section.
+
+## HVSS ramping after VDD and a reset release
+
+With VDD up, rst_n released 1 us later and the channel in receive, np_lslv of the DOWN path came up
+on while HVSS ramped. Its node a lagged HVSS by 0.4 to 0.8 V, the first stage pulled b down, and ZS
+turned MN on. In powerup_hvss_last (HVDD, VDD, then HVSS over 1 us) OUT fell to -0.95 V at tt and
+RXN to -0.66 V through the series switch: 2.47 V from the switch's gate to RXN (2.60 V at ff_cold,
+2.56 V at ff_hot) and 5.90 V of VGS on RZP's OUT-side device (5.81 V at ff_cold, 5.69 V at
+ff_hot). powerup_hv_last (VDD, then both HV rails) read 2.46, 2.60 and 2.56 V. ss_cold and
+ss_hot held at 1 us ramps (`signoff sim` of both benches, five corners, np_lslv of bdba889).
+
+Cause: while |HVSS| is below a threshold nothing in the shifter conducts, and a and b follow the
+rail only by capacitive division. At HVSS = -1 V (tt, 1 us) a sat 0.39 V and b 0.67 V above HVSS,
+and the first stage's nfet, 190 times wider than the off keeper, won the race. The first stage's
+pfet cannot help before pull is a threshold below GND, and with VDD up pull starts at +0.5 V. The
+lag is capacitive at every ramp rate: cutting the pull-up's leakage (a 6/2 um pfet) changed
+nothing.
+
+A deck of np_lslv alone (VDD 1.8 V, command low, bias at its held level, core loads on Z and ZS,
+HVSS from 0 to its level in 50 ns, 1 us and 5 us) gave the largest a - HVSS over each ramp at the
+five corners, and the shifters bench (block level) the slower on edge of DOWN to NG at ss_hot
+(2.585 ns before any change). Scratch runs, outside CI:
+
+| change | worst a - HVSS | corner, ramp | DOWN to NG at ss_hot |
+| --- | --- | --- | --- |
+| none | 1.42 V | ss_cold, 50 ns | 2.585 ns |
+| 1. off keeper 0.42/2 um instead of 0.42/10 um | 0.83 V | ff_cold, 50 ns | 2.617 ns (2.641 ns at ss_cold) |
+| 1. off keeper 0.42/1 um | 0.69 V | ff_cold, 50 ns | 2.827 ns (3.209 ns at ss_cold) |
+| 2. keeper from pull to HVSS, gate b, 0.42/2 um | 0.84 V | ff_cold, 50 ns | 2.821 ns |
+| 3. 18 fF MIM from a to HVSS | 0.77 V | ff_cold, 50 ns | 2.920 ns |
+| 4. ramp follower (kept) | 0.25 V | ff_cold, 50 ns | 2.610 ns |
+
+Every keeper fights the pull-up at each turn-on and is weakest exactly while |HVSS| is small; the
+MIM on a slows the pull-up in the same way. The kept fix adds a node ramp with a 0.14 pF MIM to
+GND, a diode-connected 0.42/0.5 um nfet to HVSS and a 4/0.5 um nfet from a to HVSS. The diode
+carries the MIM's charging current while HVSS moves and the pull-down copies it about ten times, so
+a follows the rail at any ramp rate, b stays above -0.38 V, and nothing conducts once HVSS is still.
+With it both benches meet their rows at the five corners: OUT over the ramp 8 to 38 mV, RXN 12 to
+44 mV, 1.8 V stress 2.06 V (ff_cold), VGS 5.21 V (ff_hot). Scratch copies of both run decks at tt,
+ff_cold, ff_hot and ss_cold held too with 50 ns ramps (OUT 74 mV, RXN 100 mV at most), with 5 us
+ramps (OUT 26 mV, RXN 39 mV at most), and with rst_n held low through the whole ramp (OUT 15 mV at
+most), where the same copy of powerup_hvss_last on the earlier shifter swung OUT to -2.25 V at tt.
