@@ -641,6 +641,12 @@ Findings while building the repairs
      - high
      - A pull-down copying HVSS's ramp current holds node a at HVSS.
      - stress rows of ``powerup_hvss_last`` and ``powerup_hv_last``
+   * - P7
+     - RXN's +-0.2 V range rests on the testbenches' buf_2 on each command: a reset in receive
+       drops RZN as TX rises.
+     - low
+     - The documents name the buffers and drop a 20 mV claim.
+     - row ``powerup_brownout_rxn`` (buf_2 only)
 
 Changes made during design
 --------------------------

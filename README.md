@@ -120,7 +120,7 @@ schematic's net names.
 | IREF | bias input | 10 uA into the pin, off in sleep |
 | UP, DOWN, RZP, RZN, TX, SLEEP | commands from np_timing | 1.8 V logic |
 | OUT | transducer node | HVSS to HVDD |
-| RXN | receive node to the LNA | within +-0.2 V of ground |
+| RXN | receive node to the LNA | within +-0.2 V of ground with one sky130_fd_sc_hd__buf_2 on VDD and VGND a command; not held when VDD is lost with rst_n high (open row powerup_loss_late_rxn) |
 
 | np_timing port | width | meaning |
 | --- | --- | --- |
@@ -223,20 +223,21 @@ to ABC with the rest of the logic rather than onto the kit's adder cells, which 
 input delay of a fifth of the period and a least one of 0.5 ns. rst_n and sleep_req reach only
 synchronizer flops and are false paths, while the synchronized reset's release at the state
 registers is timed as recovery and removal from its flop. The outputs drive the channel's 1.8 V
-buffers next to the block and have a fifth of the period outside. Then flow/report.tcl reads the
-routed block into OpenROAD once per corner, with only that corner's Liberty, the committed SDC and
-the extracted parasitics, and reports the worst setup and hold slack, the recovery and removal slack
-of the reset release, each synchronous pin's worst setup and hold path, the cell area without fill
-and tap cells, and the antenna check. From the pin paths measure.flow takes each pin's setup time
-(the period less the input delay less the setup slack) and hold time (the input delay less the hold
-slack), and prints the worst over the pins and both corners (pin_setup_ns and pin_hold_ns). The
-routing DRC count comes from the detailed router's report and metrics. The power figure is the
-flow's own final report at the fast corner, with OpenSTA's default activity (every input toggling on
-a tenth of the clocks). The idle figures (idle_power_slow_uw and idle_power_fast_uw, at most 50 uW
-each) come from report_power at each corner with every input still, rst_n high and the clock
-running at 150 MHz. They leave out the clock port's own net (about 23 fF), which the chip's clock
-driver charges. The clock tree is built from the gate's output alone (CTS_ARGS in flow/config.mk),
-because a tree on the free clock spent more than the flops behind it.
+buffers next to the block, one sky130_fd_sc_hd__buf_2 on VDD and VGND a command, and have a fifth of
+the period outside. Then flow/report.tcl reads the routed block into OpenROAD once per corner, with
+only that corner's Liberty, the committed SDC and the extracted parasitics, and reports the worst
+setup and hold slack, the recovery and removal slack of the reset release, each synchronous pin's
+worst setup and hold path, the cell area without fill and tap cells, and the antenna check. From the
+pin paths measure.flow takes each pin's setup time (the period less the input delay less the setup
+slack) and hold time (the input delay less the hold slack), and prints the worst over the pins and
+both corners (pin_setup_ns and pin_hold_ns). The routing DRC count comes from the detailed router's
+report and metrics. The power figure is the flow's own final report at the fast corner, with
+OpenSTA's default activity (every input toggling on a tenth of the clocks). The idle figures
+(idle_power_slow_uw and idle_power_fast_uw, at most 50 uW each) come from report_power at each
+corner with every input still, rst_n high and the clock running at 150 MHz. They leave out the clock
+port's own net (about 23 fF), which the chip's clock driver charges. The clock tree is built from
+the gate's output alone (CTS_ARGS in flow/config.mk), because a tree on the free clock spent more
+than the flops behind it.
 
 A slot of fewer than four clocks drives its path for less time than the shifter's delay and the
 output edge take, so OUT makes only a partial pulse there (about 2.5 V at pw = 2 on the model

@@ -62,7 +62,7 @@ isolated p-well for each, and the 1.8 V switches sit in a second deep n-well at 
 | VGND | ground | 0 V | transducer and logic ground |
 | IREF | bias input | 10 uA into the pin | reference of the shifters, may be off in sleep |
 | OUT | analog | HVSS to HVDD | transducer node |
-| RXN | analog | within +-0.2 V of VGND | receive node to the LNA |
+| RXN | analog | within +-0.2 V of VGND with the command buffers of the testbench conditions; not held when VDD is lost with rst_n high (open row powerup_loss_late_rxn) | receive node to the LNA |
 | clk | input | 150 MHz | timing generator clock |
 | rst_n | input | | reset, active low, asserted asynchronously and released through a two-flop synchronizer |
 | fire | input | | starts one transmit period |
@@ -86,6 +86,7 @@ They are internal to the channel.
 | load on RXN | 5 pF in parallel with 10 kOhm |
 | supply feed in every testbench | 0.5 Ohm and 2 nH from a source decoupled by 100 nF |
 | logic inputs in every testbench | 50 Ohm, 0.3 ns edges |
+| commands in every channel testbench | one sky130_fd_sc_hd__buf_2 on VDD and VGND a command, between np_timing and the channel |
 
 The supplies may come up and go down in any order. While VDD is absent, each HV shifter holds its
 switches off from its own rail (MP and RZP's driver from HVDD, MN and RZN's driver from HVSS), so
@@ -376,7 +377,7 @@ Rows not met, with the reason that signoff/pending gives:
 - notchpulser `wiring_paths`, missed: the series switch's wiring is 0.761 Ohm against its 9.04 Ohm channel at ff_cold, 8.4 % against 5 % (6.1 % at tt, 3.9 % at ss_hot); the generator's single contact column per strip and the via1 columns above it already make 4.1 % before any strap. Three recorded attempts (design failures record, wiring of the drawn core): in the 1.8 V p-well 36.3 %, beside the shunt 8.4 % (kept), with 40 fingers 7.4 % but the shunt's path then 0.288 Ohm against 0.3
 - notchpulser `pair_peak`, missed: RZP's XR-side device carries 353 uA at tt and 336 uA at ss_cold (burst bench) for a few nanoseconds as MN turns on, against 50 uA: RZP's pfet driver stops emptying gp a threshold above DP's low level and leaves gp 0.85 to 0.93 V above sp, and the clamp acts only once sp is about 0.9 V below GND. Three recorded attempts (design failures record, pair current when MN turns on): the latched HVDD shifter, 330 uA; a 0.25 or 0.46 pF MIM from DP to gp, 1750 and 2870 uA; the clamp widened to 16 and 40 um, 320 and 322 uA. The fix is gp's off level about 0.3 V lower, in the core
 - notchpulser `powerup_brownout_out_low`, missed: OUT dips to 158 mV at tt (120 to 158 mV over the corners in the work's power-up runs) when the reset of a brown-out turns both pairs off from receive: RZN's and RZP's gates fall together while the pairs still conduct, and their MIMs draw their charge through the pairs, most of it from OUT. Recorded attempts (design failures record, brown-out dip of OUT): the shifters' hold alone on the core of c04d987, 100.3 mV; the same on the core with its wiring sized for current, 143 mV; RZN's shifter pulling XN down through 6 um instead of 16 um, 131 mV; the latched shifters, 158 mV
-- notchpulser `powerup_loss_late_rxn`, missed: RXN reaches -255 mV at tt and -178 mV at ss_cold when VDD is lost in receive with rst_n still high, against 150 mV: np_lslv releases RZN within 25 ns while the series switch's gate, which nothing pulls down without VDD, still sits near 0.6 V, so RXN follows OUT's and XR's dip from RZN's falling gate. Three recorded attempts (design failures record, VDD lost in receive with rst_n high): the fast kick, 264 mV; XN's pull-down 6 um, 273 mV; a slow kick through a long pfet, 135 mV at most but a release that stalled at ss_cold and ss_hot after a recent return, 116 uA from HVSS. With rst_n low as VDD passes 1.62 V RXN stays within 20 mV
+- notchpulser `powerup_loss_late_rxn`, missed: RXN reaches -255 mV at tt and -178 mV at ss_cold when VDD is lost in receive with rst_n still high, against 150 mV: np_lslv releases RZN within 25 ns while the series switch's gate, which nothing pulls down without VDD, still sits near 0.6 V, so RXN follows OUT's and XR's dip from RZN's falling gate. Three recorded attempts (design failures record, VDD lost in receive with rst_n high): the fast kick, 264 mV; XN's pull-down 6 um, 273 mV; a slow kick through a long pfet, 135 mV at most but a release that stalled at ss_cold and ss_hot after a recent return, 116 uA from HVSS
 <!-- end of generated results -->
 
 The four edge kinds, the RZ residual and the pulse rate of the burst testbench at each corner (the

@@ -779,9 +779,10 @@ the kick reached only -1.04 V: the long pfet barely conducted, node a of the DOW
 2.46 V above HVSS, and its first stage drew 116 uA (ss_cold) and 72 uA (ss_hot) from HVSS to the end
 of the run (rows powerup_loss_late_hv_current and powerup_loss_late_lslv_latch). A release that can
 stall part-way is worse than a fast one, so the fast kick is kept and the RXN row of
-powerup_loss_late stays in signoff/pending. With rst_n low as VDD passes 1.62 V, as the datasheet
-asks, the reset turns the series switch off first and RXN stays within 20 mV (powerup_loss_positive
-and powerup_loss_negative). A fix needs the series switch's gate pulled to GND without VDD, or RZN's
+powerup_loss_late stays in signoff/pending. With rst_n low as VDD passes 1.62 V and VDD lost inside
+a slot, RXN stayed within 20 mV (powerup_loss_positive and powerup_loss_negative); a brown-out in
+receive reaches 94 mV at ss_cold (powerup_brownout_rxn), so that is no bound for a reset in
+receive. A fix needs the series switch's gate pulled to GND without VDD, or RZN's
 gate lowered slowly only when VDD is gone, both in the core.
 
 ### A slow VDD fall in receive
