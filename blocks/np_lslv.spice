@@ -58,9 +58,12 @@ xkn a b HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 p
 * off while HVSS ramps
 * Below a threshold of HVSS nothing here conducts and a follows the rail only by capacitive
 * division, so with VDD up and the command low the wide first stage can win and latch the shifter
-* on. The MIM holds ramp near GND while HVSS falls, the diode carries its charging current, and
-* the pull-down copies it about ten times out of a, at any ramp rate. Once HVSS is still, ramp
-* sits at the diode's leakage level and the pull-down is off.
+* on. While HVSS falls, the MIM's charging current flows through the diode, which holds ramp 0.7 to
+* 0.9 V above HVSS, and the pull-down copies that current about ten times out of a, at any ramp
+* rate (about 7 uA for 5 V in 1 us). Once HVSS is still, the diode lets ramp down from there over
+* microseconds, and the pull-down's current falls with the diode's, to about 0.25 uA 0.3 us after a
+* 1 us ramp (tt, from ramp's slope in powerup_hvss_last). Bursts move ramp by 61 mV at most (burst
+* bench, five corners).
 xramp_c ramp VGND sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.14 pF, several times a's capacitance
 xramp_d ramp ramp HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xramp a ramp HVSS HVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the diode

@@ -103,7 +103,7 @@ schematic's net names.
 | --- | --- | --- |
 | np_core | blocks/np_core.spice, layout/np_core.tcl | MP, MN, both RZ pairs with their drivers and MIMs, RZP's gate clamp, shunt and series switches with their 1.8 V drivers, rail decoupling; drawn and extracted |
 | np_lshv | blocks/np_lshv.spice | 1.8 V to GND..HVDD shifter, latched on its HV rails and set and reset by short mirror pulses, released from its own rail when VDD is lost; outputs Z (RZP's driver) and ZB (MP's gate, soft turn-on) |
-| np_lslv | blocks/np_lslv.spice | 1.8 V to HVSS..GND shifter, held on from VDD through its command and latched off, turned off by a short mirror pulse and by a kick from VDD when VDD is lost, held off while HVSS ramps by a pull-down that copies the rail's charging current; outputs Z (RZN's driver) and ZS (MN's gate, soft turn-on, cut by a timer) |
+| np_lslv | blocks/np_lslv.spice | 1.8 V to HVSS..GND shifter, held on from VDD through its command and latched off, turned off by a short mirror pulse and by a kick from VDD when VDD is lost, held off while HVSS ramps by a pull-down that copies the current of a MIM charged by the ramp; outputs Z (RZN's driver) and ZS (MN's gate, soft turn-on, cut by a timer) |
 | np_bias | blocks/np_bias.spice | gate lines from IREF for the four shifters; the HVSS shifters' pfet line runs only while TX is high and keeps its voltage on a hold capacitor in receive; cut in sleep |
 | np_channel | blocks/np_channel.spice | wires the blocks, included by the benches |
 | np_timing | rtl/np_timing.sv | counter, start compare, phase sequencer |
