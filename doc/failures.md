@@ -896,12 +896,13 @@ Every keeper fights the pull-up at each turn-on and is weakest exactly while |HV
 MIM on a slows the pull-up in the same way. The kept fix adds a node ramp with a 0.14 pF MIM to
 GND, a diode-connected 0.42/0.5 um nfet to HVSS and a 4/0.5 um nfet from a to HVSS. The diode
 carries the MIM's charging current while HVSS moves and the pull-down copies it about ten times, so
-a follows the rail at any ramp rate and b stays above -0.38 V. Once HVSS is still the diode lets
+a follows the rail at any ramp rate and b stays above -0.38 V (deck of np_lslv alone). Once HVSS is still the diode lets
 ramp down from 0.7 to 0.9 V above HVSS over microseconds, and the pull-down's current falls with it
 (about 0.25 uA 0.3 us after the ramp of powerup_hvss_last at tt, from ramp's slope in the CI run of
 783e338); the bursts of that run move ramp by 61 mV at most over the five corners.
-With it both benches meet their rows at the five corners: OUT over the ramp 8 to 38 mV, RXN 12 to
-44 mV, 1.8 V stress 2.06 V (ff_cold), VGS 5.21 V (ff_hot). Scratch copies of both run decks at tt,
+With it both benches meet their rows at the five corners (CI run of 783e338, extracted core with
+schematic shifters): OUT over the ramp 8.5 to 38 mV, RXN 12 to 44 mV, 1.8 V stress 2.059 V and VGS
+5.208 V, both at ff_hot. Scratch copies of both run decks at tt,
 ff_cold, ff_hot and ss_cold held too with 50 ns ramps (OUT 74 mV, RXN 100 mV at most), with 5 us
 ramps (OUT 26 mV, RXN 39 mV at most), and with rst_n held low through the whole ramp (OUT 15 mV at
 most), where the same copy of powerup_hvss_last on the earlier shifter swung OUT to -2.25 V at tt.
